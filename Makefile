@@ -1,0 +1,56 @@
+# magpie-ladder build: every view from source into build/
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+SIGNOFF ?= signoff
+
+KIT := $(PDK_ROOT)/$(PDK)
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+CELL_SPICE := $(KIT)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+.PHONY: all cells ladder ctrl test typical signoff clean
+
+all: cells ladder ctrl
+
+cells: $(CELL_NETLISTS)
+
+# xschem wants its own folder in HOME, and memory undo when several start at once
+build/cells/%.spice: cells/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+ladder: build/ladder/arrays.spice
+
+build/ladder/arrays.spice: magpie/synth.py
+	$(PYTHON) -m magpie.synth --order 3 --ripple-db 0.1 --clock-to-edge 37.65 --out-dir build/ladder
+
+ctrl: build/ctrl/ctrl.spice
+
+build/ctrl/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/ctrl/yosys.log -c rtl/synth.tcl
+
+build/ctrl/ctrl.spice: build/ctrl/ctrl.v magpie/gatenet.py
+	$(PYTHON) magpie/gatenet.py $< --library $(CELL_SPICE) --out $@ --cells-out build/ctrl/cells.txt
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# the whole filter at the typical corner
+typical: all
+	$(SIGNOFF) sim signoff/magpie_ladder.toml tone_narrow --corner tt
+	$(SIGNOFF) sim signoff/magpie_ladder.toml tone_wide --corner tt
+	$(SIGNOFF) sim signoff/magpie_ladder.toml stop --corner tt
+
+signoff: all
+	$(SIGNOFF) run signoff/magpie_ladder.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,14 @@
+* edge_wide: whole filter at the -3 dB frequency, 18.89 kHz, wide range
+.include fixture.spice
+.param fclk=512e3 range=1 ftone=18.89e3 amp=0.4 step=0 ten=1u
+
+* 96 cycles to settle, then 192 measured (7 tone periods)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vin) v(vdd) i(vdd)
+tran 20n 562.5u 0 125n
+wrdata tone.dat v(vout) v(vin) v(vdd) i(vdd)
+.endc
+.end

@@ -1,0 +1,14 @@
+* offset: whole filter with no input, wide range, short record
+.include fixture.spice
+.param fclk=512e3 range=1 ftone=1e3 amp=0 step=0 ten=1u
+
+* 18 cycles of reset and 102 to settle, then the last 32 averaged
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vcm)
+tran 20n 234.4u 0 125n
+wrdata offset.dat v(vout) v(vcm)
+.endc
+.end

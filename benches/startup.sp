@@ -1,0 +1,13 @@
+* startup: EN rising with a 0.2 V input step, narrow range
+.include fixture.spice
+.param fclk=128e3 range=0 ftone=1e3 amp=0 step=0.2 ten=10u
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(vout) v(vcm)
+tran 20n 1.2m 0 500n
+wrdata startup.dat v(vout) v(vcm)
+.endc
+.end

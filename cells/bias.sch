@@ -1,0 +1,496 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Cascoded NMOS mirror tree, Ib = IREF/3 per output, x4 with range high} -300 -640 0 0 0.4 0.4 {}
+T {reference, 3 units for IREF = 1 uA,
+L=4 bottom for matching and output resistance} -60 60 0 0 0.2 0.2 {}
+T {cascode bias, IREF/12 in each of two branches.
+MCD is long and narrow so that vcas leaves about
+0.13 V across every bottom device} 160 60 0 0 0.2 0.2 {}
+T {ib1 base leg 1 unit, wide legs 3 units (nf=3)} 560 60 0 0 0.2 0.2 {}
+T {ib2 base leg 1 unit, wide legs 3 units (nf=3)} 960 60 0 0 0.2 0.2 {}
+T {ib3 base leg 1 unit, wide legs 3 units (nf=3)} 1360 60 0 0 0.2 0.2 {}
+T {The wide legs are switched at their gates, so no switch sits in the current path
+and every leg keeps its cascode. Minimum devices, no DC current.
+vcas has no clamp because MCD discharges it once MPB is off. A clamp holding MCD
+at zero bias leaves its internal nodes singular at ss_cold.} -60 360 0 0 0.2 0.2 {}
+T {en and range inverters} 960 560 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -300 -560 0 0 {name=p1 lab=iref}
+C {devices/ipin.sym} -300 -530 0 0 {name=p2 lab=en}
+C {devices/ipin.sym} -300 -500 0 0 {name=p3 lab=range}
+C {devices/iopin.sym} -200 -560 0 0 {name=p4 lab=ib1}
+C {devices/iopin.sym} -200 -530 0 0 {name=p5 lab=ib2}
+C {devices/iopin.sym} -200 -500 0 0 {name=p6 lab=ib3}
+C {devices/iopin.sym} -200 -470 0 0 {name=p7 lab=vdd}
+C {devices/iopin.sym} -200 -440 0 0 {name=p8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=MRC
+W=6
+L=1
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -230 0 0 {name=l1 lab=iref}
+C {devices/lab_pin.sym} 20 -170 0 0 {name=l2 lab=ref_leg}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=l3 lab=vcas}
+C {devices/lab_pin.sym} 20 -200 0 0 {name=l4 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MR
+W=6
+L=4
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l5 lab=ref_leg}
+C {devices/lab_pin.sym} 20 30 0 0 {name=l6 lab=vss}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l7 lab=iref}
+C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MNA
+W=1
+L=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -30 0 0 {name=l9 lab=cascode_pgate}
+C {devices/lab_pin.sym} 220 30 0 0 {name=l10 lab=vss}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l11 lab=iref}
+C {devices/lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -400 0 0 {name=MPA
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -430 0 0 {name=l13 lab=vdd}
+C {devices/lab_pin.sym} 220 -370 0 0 {name=l14 lab=cascode_pgate}
+C {devices/lab_pin.sym} 180 -400 0 0 {name=l15 lab=cascode_pgate}
+C {devices/lab_pin.sym} 220 -400 0 0 {name=l16 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -400 0 0 {name=MPB
+W=1
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -430 0 0 {name=l17 lab=vdd}
+C {devices/lab_pin.sym} 420 -370 0 0 {name=l18 lab=vcas}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=l19 lab=cascode_pgate}
+C {devices/lab_pin.sym} 420 -400 0 0 {name=l20 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCD
+W=0.42
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=vcas}
+C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=vss}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=vcas}
+C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MC1
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -230 0 0 {name=l25 lab=ib1}
+C {devices/lab_pin.sym} 620 -170 0 0 {name=l26 lab=base1}
+C {devices/lab_pin.sym} 580 -200 0 0 {name=l27 lab=vcas}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=l28 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MB1
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -30 0 0 {name=l29 lab=base1}
+C {devices/lab_pin.sym} 620 30 0 0 {name=l30 lab=vss}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=iref}
+C {devices/lab_pin.sym} 620 0 0 0 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MC1X
+W=6
+L=1
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=ib1}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l34 lab=wide1}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=vcas}
+C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB1X
+W=6
+L=4
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 -30 0 0 {name=l37 lab=wide1}
+C {devices/lab_pin.sym} 820 30 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l39 lab=wide_gate}
+C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MC2
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -230 0 0 {name=l41 lab=ib2}
+C {devices/lab_pin.sym} 1020 -170 0 0 {name=l42 lab=base2}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l43 lab=vcas}
+C {devices/lab_pin.sym} 1020 -200 0 0 {name=l44 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MB2
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l45 lab=base2}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l46 lab=vss}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l47 lab=iref}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l48 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MC2X
+W=6
+L=1
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -230 0 0 {name=l49 lab=ib2}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l50 lab=wide2}
+C {devices/lab_pin.sym} 1180 -200 0 0 {name=l51 lab=vcas}
+C {devices/lab_pin.sym} 1220 -200 0 0 {name=l52 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB2X
+W=6
+L=4
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=l53 lab=wide2}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=l54 lab=vss}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l55 lab=wide_gate}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=l56 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MC3
+W=2
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -230 0 0 {name=l57 lab=ib3}
+C {devices/lab_pin.sym} 1420 -170 0 0 {name=l58 lab=base3}
+C {devices/lab_pin.sym} 1380 -200 0 0 {name=l59 lab=vcas}
+C {devices/lab_pin.sym} 1420 -200 0 0 {name=l60 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB3
+W=2
+L=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1420 -30 0 0 {name=l61 lab=base3}
+C {devices/lab_pin.sym} 1420 30 0 0 {name=l62 lab=vss}
+C {devices/lab_pin.sym} 1380 0 0 0 {name=l63 lab=iref}
+C {devices/lab_pin.sym} 1420 0 0 0 {name=l64 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -200 0 0 {name=MC3X
+W=6
+L=1
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -230 0 0 {name=l65 lab=ib3}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l66 lab=wide3}
+C {devices/lab_pin.sym} 1580 -200 0 0 {name=l67 lab=vcas}
+C {devices/lab_pin.sym} 1620 -200 0 0 {name=l68 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3X
+W=6
+L=4
+nf=3
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=l69 lab=wide3}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=l70 lab=vss}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l71 lab=wide_gate}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSW
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 20 270 0 0 {name=l73 lab=wide_gate}
+C {devices/lab_pin.sym} 20 330 0 0 {name=l74 lab=iref}
+C {devices/lab_pin.sym} -20 300 0 0 {name=l75 lab=range}
+C {devices/lab_pin.sym} 20 300 0 0 {name=l76 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MKX
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 270 0 0 {name=l77 lab=wide_gate}
+C {devices/lab_pin.sym} 220 330 0 0 {name=l78 lab=vss}
+C {devices/lab_pin.sym} 180 300 0 0 {name=l79 lab=range_n}
+C {devices/lab_pin.sym} 220 300 0 0 {name=l80 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MKG
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l81 lab=iref}
+C {devices/lab_pin.sym} 420 330 0 0 {name=l82 lab=vss}
+C {devices/lab_pin.sym} 380 300 0 0 {name=l83 lab=en_n}
+C {devices/lab_pin.sym} 420 300 0 0 {name=l84 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MKP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 820 270 0 0 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 820 330 0 0 {name=l90 lab=cascode_pgate}
+C {devices/lab_pin.sym} 780 300 0 0 {name=l91 lab=en}
+C {devices/lab_pin.sym} 820 300 0 0 {name=l92 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 300 0 0 {name=MIEP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 270 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1020 330 0 0 {name=l94 lab=en_n}
+C {devices/lab_pin.sym} 980 300 0 0 {name=l95 lab=en}
+C {devices/lab_pin.sym} 1020 300 0 0 {name=l96 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 500 0 0 {name=MIEN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 470 0 0 {name=l97 lab=en_n}
+C {devices/lab_pin.sym} 1020 530 0 0 {name=l98 lab=vss}
+C {devices/lab_pin.sym} 980 500 0 0 {name=l99 lab=en}
+C {devices/lab_pin.sym} 1020 500 0 0 {name=l100 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MIRP
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 270 0 0 {name=l101 lab=vdd}
+C {devices/lab_pin.sym} 1220 330 0 0 {name=l102 lab=range_n}
+C {devices/lab_pin.sym} 1180 300 0 0 {name=l103 lab=range}
+C {devices/lab_pin.sym} 1220 300 0 0 {name=l104 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MIRN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 470 0 0 {name=l105 lab=range_n}
+C {devices/lab_pin.sym} 1220 530 0 0 {name=l106 lab=vss}
+C {devices/lab_pin.sym} 1180 500 0 0 {name=l107 lab=range}
+C {devices/lab_pin.sym} 1220 500 0 0 {name=l108 lab=vss}

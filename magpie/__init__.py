@@ -1,0 +1,1 @@
+"""Ladder synthesis and waveform measurement for magpie-ladder."""

@@ -1,0 +1,193 @@
+"""Figures from ngspice wrdata records: clocked sampling, tone fits, THD, power and settling."""
+
+import collections
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+SineFit = collections.namedtuple("SineFit", "amplitude phase dc resid_rms")
+
+
+# records
+
+def read_columns(path, names):
+    """Columns of a wrdata file (wr_singlescale, wr_vecnames) as float arrays, in the order asked."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such data file")
+    with path.open() as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path}: empty file or no header line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
+            try:
+                row = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+            if not all(math.isfinite(value) for value in row):
+                raise MeasureError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+            rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: {len(rows)} data rows, at least 2 are needed")
+    data = np.array(rows)
+
+    lowered = [name.lower() for name in header]
+    if lowered[0] == "time" and np.any(np.diff(data[:, 0]) <= 0):
+        bad = int(np.nonzero(np.diff(data[:, 0]) <= 0)[0][0]) + 3
+        raise MeasureError(f"{path}:{bad}: time does not increase")
+
+    columns = []
+    for name in names:
+        if name in header:
+            index = header.index(name)
+        elif name.lower() in lowered:
+            index = lowered.index(name.lower())
+        else:
+            raise MeasureError(f"{path}: no column {name!r} (columns are {' '.join(header)})")
+        columns.append(data[:, index].copy())
+    return columns
+
+
+def sample(t, v, times):
+    t = np.asarray(t, dtype=float)
+    times = np.atleast_1d(np.asarray(times, dtype=float))
+    if times.size and (times.min() < t[0] or times.max() > t[-1]):
+        raise MeasureError(
+            f"sampling instants {times.min():g} to {times.max():g} s fall outside the record {t[0]:g} to {t[-1]:g} s")
+    return np.interp(times, t, np.asarray(v, dtype=float))
+
+
+def clock_instants(fclk, offset_s, t_start, t_stop):
+    """k / fclk + offset for every whole k that lands inside [t_start, t_stop]."""
+    if not fclk > 0:
+        raise MeasureError(f"clock frequency must be positive, got {fclk}")
+    slack = 1e-9
+    first = math.ceil((t_start - offset_s) * fclk - slack)
+    last = math.floor((t_stop - offset_s) * fclk + slack)
+    times = np.arange(first, last + 1) / fclk + offset_s
+    return np.clip(times, t_start, t_stop)
+
+
+# tone fits
+
+def folded(frequency, fs):
+    """Frequency after sampling at fs, folded into 0..fs/2."""
+    f = math.fmod(frequency, fs)
+    if f < 0:
+        f += fs
+    return min(f, fs - f)
+
+
+def tone_basis(count, fs, frequencies):
+    n = np.arange(count)
+    columns = [np.ones(count)]
+    for frequency in frequencies:
+        phase = 2 * np.pi * frequency / fs * n
+        columns += [np.cos(phase), np.sin(phase)]
+    return np.column_stack(columns)
+
+
+def check_tones(fs, frequencies, count):
+    tolerance = fs / max(count, 1) / 4
+    aliases = [folded(f, fs) for f in frequencies]
+    for index, alias in enumerate(aliases):
+        if alias < tolerance or abs(alias - fs / 2) < tolerance:
+            raise MeasureError(
+                f"tone at {frequencies[index]:g} Hz aliases to {alias:g} Hz, at DC or fs/2, and cannot be fitted")
+        for other in range(index):
+            if abs(alias - aliases[other]) < tolerance:
+                raise MeasureError(
+                    f"tones at {frequencies[other]:g} and {frequencies[index]:g} Hz alias onto each other")
+
+
+def sine_fit(samples, fs, f0):
+    """Least squares for DC + cos + sin at f0, samples at n / fs; x = dc + A cos(2 pi f0 n / fs + phase)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.size < 4:
+        raise MeasureError(f"{samples.size} samples, at least 4 are needed for a tone fit")
+    check_tones(fs, [f0], samples.size)
+    basis = tone_basis(samples.size, fs, [f0])
+    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    residual = samples - basis @ coefficients
+    dc, a, b = coefficients
+    return SineFit(float(math.hypot(a, b)), float(math.atan2(-b, a)), float(dc),
+                   float(math.sqrt(np.mean(residual ** 2))))
+
+
+def thd_pct(samples, fs, f0, harmonics=5):
+    """THD from one joint fit of the tone and harmonics 2..harmonics, each at its aliased frequency."""
+    samples = np.asarray(samples, dtype=float)
+    if harmonics < 2:
+        raise MeasureError(f"harmonics must be at least 2, got {harmonics}")
+    frequencies = [k * f0 for k in range(1, harmonics + 1)]
+    if samples.size < 2 * len(frequencies) + 2:
+        raise MeasureError(f"{samples.size} samples are too few for a fit of {harmonics} harmonics")
+    check_tones(fs, frequencies, samples.size)
+    basis = tone_basis(samples.size, fs, frequencies)
+    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    amplitudes = np.hypot(coefficients[1::2], coefficients[2::2])
+    if amplitudes[0] == 0:
+        raise MeasureError("no fundamental in the record")
+    return float(100 * math.sqrt(np.sum(amplitudes[1:] ** 2)) / amplitudes[0])
+
+
+# supply power
+
+def window(t, v, t_start, t_stop):
+    """Samples of v on [t_start, t_stop], with the ends interpolated."""
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    return times, np.interp(times, t, v)
+
+
+def power_uw(t, v_supply, i_supply, fclk, t_start, t_stop):
+    """Mean of v * (-i) over the whole clock periods from t_start, in uW."""
+    t = np.asarray(t, dtype=float)
+    if t_start < t[0] or t_stop > t[-1] or not t_stop > t_start:
+        raise MeasureError(f"power window {t_start:g} to {t_stop:g} s is not inside the record {t[0]:g} to {t[-1]:g} s")
+    periods = math.floor((t_stop - t_start) * fclk + 1e-9)
+    if periods < 1:
+        raise MeasureError(f"power window {t_start:g} to {t_stop:g} s holds no whole clock period")
+    t_end = min(t_start + periods / fclk, t_stop)
+    power = np.asarray(v_supply, dtype=float) * -np.asarray(i_supply, dtype=float)
+    times, values = window(t, power, t_start, t_end)
+    energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
+    return float(1e6 * energy / (t_end - t_start))
+
+
+def time_mean(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+# settling
+
+def settle_time(times, values, target, tol, t0):
+    """Time from t0 to the first sample from which every later sample stays within tol of target."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    after = times >= t0
+    times, values = times[after], values[after]
+    if times.size == 0:
+        raise MeasureError(f"no samples after t0 = {t0:g} s")
+    outside = np.nonzero(np.abs(values - target) > tol)[0]
+    if outside.size == 0:
+        return float(times[0] - t0)
+    last = int(outside[-1])
+    if last == times.size - 1:
+        raise MeasureError(
+            f"record ends unsettled at {times[-1]:g} s: {values[-1]:g} against {target:g} +- {tol:g}")
+    return float(times[last + 1] - t0)

@@ -1,0 +1,155 @@
+"""Bench figures from an ngspice wrdata record, printed as name = value lines."""
+
+import argparse
+import math
+import sys
+
+from magpie import measure
+
+FULL_SCALE_V = 0.4
+
+
+def tone(args):
+    wanted = ["time", args.out, args.input]
+    if args.power:
+        wanted += ["v(vdd)", "i(vdd)"]
+    try:
+        t, out, vin = measure.read_columns(args.data, wanted[:3])
+    except (measure.MeasureError, OSError) as error:
+        return [], [str(error)]
+
+    t_begin = t[0] + args.skip_cycles / args.clock_hz
+    figures, failures = [], []
+    fits = None
+    try:
+        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
+        out_samples = measure.sample(t, out, instants)
+        in_samples = measure.sample(t, vin, instants)
+        out_fit = measure.sine_fit(out_samples, args.clock_hz, args.tone_hz)
+        in_fit = measure.sine_fit(in_samples, args.clock_hz, args.tone_hz)
+        fits = out_fit, in_fit
+    except measure.MeasureError as error:
+        failures.append(str(error))
+
+    if fits:
+        out_fit, in_fit = fits
+        if in_fit.amplitude == 0 or out_fit.amplitude == 0:
+            failures.append(f"tone amplitude is zero (in {in_fit.amplitude:g}, out {out_fit.amplitude:g})")
+        else:
+            gain = 20 * math.log10(out_fit.amplitude / in_fit.amplitude)
+            figures.append((args.atten, -gain) if args.atten else ("gain_db", gain))
+        if out_fit.resid_rms == 0:
+            failures.append("output fit residual is exactly zero")
+        else:
+            figures.append((args.resid_name, 20 * math.log10(FULL_SCALE_V / out_fit.resid_rms)))
+        if args.thd:
+            try:
+                figures.append(("thd_pct", measure.thd_pct(out_samples, args.clock_hz, args.tone_hz)))
+            except measure.MeasureError as error:
+                failures.append(str(error))
+
+    if args.power:
+        try:
+            supply, current = measure.read_columns(args.data, wanted[3:])
+            figures.append(("power_uw", measure.power_uw(t, supply, current, args.clock_hz, t_begin, t[-1])))
+        except measure.MeasureError as error:
+            failures.append(str(error))
+    return figures, failures
+
+
+def settle(args):
+    try:
+        t, out, reference = measure.read_columns(args.data, ["time", args.out, args.target_from])
+        target = measure.time_mean(t, reference) + args.step
+        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, max(args.t0_s, t[0]), t[-1])
+        samples = measure.sample(t, out, instants)
+        seconds = measure.settle_time(instants, samples, target, args.tol, args.t0_s)
+    except (measure.MeasureError, OSError) as error:
+        return [], [str(error)]
+    return [("settle_us", 1e6 * seconds)], []
+
+
+def offset(args):
+    try:
+        t, out, reference = measure.read_columns(args.data, ["time", args.out, args.reference])
+        t_begin = t[-1] - args.last_cycles / args.clock_hz
+        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
+        if len(instants) < args.last_cycles:
+            raise measure.MeasureError(f"only {len(instants)} samples in the last {args.last_cycles} cycles")
+        level = measure.sample(t, out, instants).mean() - measure.sample(t, reference, instants).mean()
+    except (measure.MeasureError, OSError) as error:
+        return [], [str(error)]
+    return [("vos_abs_mv", 1e3 * abs(level))], []
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        self.print_usage(sys.stderr)
+        self.exit(1, f"{self.prog}: {message}\n")
+
+
+def positive(text):
+    value = float(text)
+    if not (value > 0 and math.isfinite(value)):
+        raise argparse.ArgumentTypeError(f"must be positive and finite, got {text}")
+    return value
+
+
+def parser():
+    top = Parser(prog="python3 -m magpie.post", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    tone_parser = commands.add_parser("tone", help="gain, fit residual, THD and power of a tone run")
+    tone_parser.add_argument("--data", required=True)
+    tone_parser.add_argument("--clock-hz", type=positive, required=True)
+    tone_parser.add_argument("--tone-hz", type=positive, required=True)
+    tone_parser.add_argument("--skip-cycles", type=int, default=0)
+    tone_parser.add_argument("--sample-offset-s", type=float, default=0.0)
+    tone_parser.add_argument("--out", default="v(vout)")
+    tone_parser.add_argument("--in", dest="input", default="v(vin)")
+    tone_parser.add_argument("--thd", action="store_true")
+    tone_parser.add_argument("--power", action="store_true")
+    tone_parser.add_argument("--atten", default=None, metavar="NAME")
+    tone_parser.add_argument("--resid-name", default="resid_db", metavar="NAME")
+    tone_parser.set_defaults(run=tone)
+
+    settle_parser = commands.add_parser("settle", help="settling time of a step")
+    settle_parser.add_argument("--data", required=True)
+    settle_parser.add_argument("--clock-hz", type=positive, required=True)
+    settle_parser.add_argument("--sample-offset-s", type=float, default=0.0)
+    settle_parser.add_argument("--t0-s", type=float, required=True)
+    settle_parser.add_argument("--out", default="v(vout)")
+    settle_parser.add_argument("--target-from", required=True)
+    settle_parser.add_argument("--step", type=float, required=True)
+    settle_parser.add_argument("--tol", type=positive, required=True)
+    settle_parser.set_defaults(run=settle)
+
+    offset_parser = commands.add_parser("offset", help="output DC offset from VCM over the last cycles")
+    offset_parser.add_argument("--data", required=True)
+    offset_parser.add_argument("--clock-hz", type=positive, required=True)
+    offset_parser.add_argument("--sample-offset-s", type=float, default=0.0)
+    offset_parser.add_argument("--last-cycles", type=int, required=True)
+    offset_parser.add_argument("--out", default="v(vout)")
+    offset_parser.add_argument("--reference", default="v(vcm)")
+    offset_parser.set_defaults(run=offset)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    if getattr(args, "skip_cycles", 0) < 0:
+        print("magpie.post: --skip-cycles must not be negative", file=sys.stderr)
+        return 1
+    figures, failures = args.run(args)
+    for name, value in figures:
+        if math.isfinite(value):
+            print(f"{name} = {value:g}")
+        else:
+            failures.append(f"{name} is {value}")
+    for failure in failures:
+        print(f"magpie.post: {failure}", file=sys.stderr)
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,30 @@
+* Integrator 3: the output node and the second termination
+* Integrates on phase 1, so VOUT is held through phase 2. sum and inn are joined above, as in integ1.
+.subckt integ3 v2 v3 sum inn vcm p1 p1b p1e p2 p2b p2e rst ibias en vdd vss
+
+* amplifier and integrating capacitor
+xota vcm inn v3 ibias en vdd vss ota
+xci sum v3 carr_ci3
+xreset sum v3 rst vss sw_n
+
+* shared virtual-ground plate, released first on the early phases
+xplate_sum plate sum p1e vss sw_n
+xplate_cm plate vcm p2e vss sw_n
+
+* from integrator 2, non-inverting: samples v2 in phase 2
+xc23 plate f23_bot carr_c23
+xf23_sig f23_bot v2 p2 p2b vdd vss sw_tg
+xf23_cm f23_bot vcm p1 vss sw_n
+
+* termination, inverting: v3 in phase 1
+xct3 plate t3_bot carr_ct3
+xt3_sig t3_bot v3 p1 p1b vdd vss sw_tg
+xt3_cm t3_bot vcm p2 vss sw_n
+
+* estimated wire loads
+cw_sum sum vss 8f
+cw_plate plate vss 12f
+cw_f23 f23_bot vss 4f
+cw_t3 t3_bot vss 4f
+cw_out v3 vss 25f
+.ends integ3

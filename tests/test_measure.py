@@ -1,0 +1,373 @@
+import math
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from magpie import measure
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+FCLK = 128e3
+TONE = 1e3
+
+
+def write_record(path, columns):
+    """A file laid out as ngspice 45 wrdata writes it with wr_singlescale and wr_vecnames."""
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    lines = [" " + "".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) + " " for row in data]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def uneven_grid(t_stop, step, seed=1, also=()):
+    rng = np.random.default_rng(seed)
+    steps = step * rng.uniform(0.2, 1.0, int(2 * t_stop / step))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = np.concatenate((t[t < t_stop], [t_stop], also))
+    return np.unique(t)
+
+
+def post(*args):
+    return subprocess.run([sys.executable, "-m", "magpie.post", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def figures(stdout):
+    result = {}
+    for line in stdout.splitlines():
+        name, value = line.split(" = ")
+        result[name] = float(value)
+    return result
+
+
+def tone_record(path, t, out, vin, **extra):
+    return write_record(path, {"time": t, "v(vout)": out, "v(vin)": vin, **extra})
+
+
+# reading
+
+def test_reads_real_ngspice_record():
+    t, out, vdd = measure.read_columns(CASES / "rc_tone.txt", ["time", "v(vout)", "v(vdd)"])
+    assert t[0] == 0 and t[-1] == pytest.approx(1.2e-3)
+    assert np.all(np.diff(t) > 0)
+    assert np.ptp(np.diff(t)) > 1e-7
+    assert out[0] == pytest.approx(0.9)
+    assert np.all(vdd == 1.8)
+
+
+def test_real_ngspice_record_figures():
+    done = post("tone", "--data", str(CASES / "rc_tone.txt"), "--clock-hz", "256000", "--tone-hz", "8000",
+                "--skip-cycles", "64", "--sample-offset-s", "1e-6", "--power")
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    expected = 20 * math.log10(1 / math.sqrt(1 + (2 * math.pi * 8e3 * 10e3 * 1e-9) ** 2))
+    assert result["gain_db"] == pytest.approx(expected, abs=0.01)
+    assert result["power_uw"] == pytest.approx(1.8 * 1.8 / 10e3 * 1e6, rel=1e-6)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(measure.MeasureError, match="no such"):
+        measure.read_columns(tmp_path / "absent.txt", ["time"])
+
+
+def test_missing_column(tmp_path):
+    path = write_record(tmp_path / "r.txt", {"time": [0, 1e-6, 2e-6], "v(vout)": [0, 1, 2]})
+    with pytest.raises(measure.MeasureError, match="no column 'v\\(vin\\)'"):
+        measure.read_columns(path, ["time", "v(vin)"])
+
+
+@pytest.mark.parametrize("bad_line", [
+    " 2.00000000e-06  abc 1.0",
+    " 2.00000000e-06  1.0",
+    " 2.00000000e-06  1.0 2.0 3.0",
+    " 2.00000000e-06  nan 1.0",
+    " 2.0000e-06  1.0e 1.0",
+])
+def test_garbled_line(tmp_path, bad_line):
+    path = write_record(tmp_path / "r.txt", {"time": [0, 1e-6], "v(vout)": [0, 1], "v(vin)": [0, 1]})
+    path.write_text(path.read_text() + bad_line + "\n" + " 3e-06 1.0 1.0\n")
+    with pytest.raises(measure.MeasureError, match=":4:"):
+        measure.read_columns(path, ["time", "v(vout)"])
+
+
+def test_short_record(tmp_path):
+    path = write_record(tmp_path / "r.txt", {"time": [0.0], "v(vout)": [1.0]})
+    with pytest.raises(measure.MeasureError, match="1 data rows"):
+        measure.read_columns(path, ["time", "v(vout)"])
+    (tmp_path / "empty.txt").write_text("")
+    with pytest.raises(measure.MeasureError, match="empty"):
+        measure.read_columns(tmp_path / "empty.txt", ["time"])
+
+
+@pytest.mark.parametrize("times", [[0, 2e-6, 1e-6], [0, 1e-6, 1e-6]])
+def test_time_must_increase(tmp_path, times):
+    path = write_record(tmp_path / "r.txt", {"time": times, "v(vout)": [0, 1, 2]})
+    with pytest.raises(measure.MeasureError, match="does not increase"):
+        measure.read_columns(path, ["time", "v(vout)"])
+
+
+# sampling
+
+def test_sample_interpolates_and_rejects_outside():
+    t = np.array([0.0, 1.0, 3.0])
+    v = np.array([0.0, 2.0, 6.0])
+    assert measure.sample(t, v, [0.5, 2.0, 3.0]) == pytest.approx([1.0, 4.0, 6.0])
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.sample(t, v, [0.5, 3.5])
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.sample(t, v, [-0.1])
+
+
+def test_clock_instants():
+    times = measure.clock_instants(FCLK, 3e-6, 10 / FCLK, 20 / FCLK)
+    assert times == pytest.approx(np.arange(10, 20) / FCLK + 3e-6)
+    exact = measure.clock_instants(1e3, 0.0, 0.0, 5e-3)
+    assert len(exact) == 6 and exact[-1] == pytest.approx(5e-3)
+
+
+# tone fits
+
+def test_sine_fit_uneven_grid():
+    t = uneven_grid(10e-3, 1e-6)
+    v = 0.9 + 0.3 * np.cos(2 * np.pi * TONE * t + 0.4)
+    instants = measure.clock_instants(FCLK, 3.5e-6, 0, t[-1])
+    fit = measure.sine_fit(measure.sample(t, v, instants), FCLK, TONE)
+    assert fit.amplitude == pytest.approx(0.3, rel=1e-4)
+    assert fit.dc == pytest.approx(0.9, abs=1e-5)
+    assert fit.phase == pytest.approx(0.4 + 2 * np.pi * TONE * 3.5e-6, abs=1e-4)
+    assert fit.resid_rms < 1e-5
+
+
+def test_sine_fit_rejects_tone_at_dc_or_nyquist():
+    samples = np.cos(np.pi * np.arange(64))
+    with pytest.raises(measure.MeasureError, match="fs/2"):
+        measure.sine_fit(samples, FCLK, FCLK / 2)
+    with pytest.raises(measure.MeasureError, match="DC"):
+        measure.sine_fit(samples, FCLK, FCLK)
+
+
+@pytest.mark.parametrize("out_amplitude, expected_db", [(0.1, -6.0206), (0.4, 6.0206)])
+def test_gain_known_ratio(tmp_path, out_amplitude, expected_db):
+    t = uneven_grid(12e-3, 1e-6)
+    vin = 0.9 + 0.2 * np.cos(2 * np.pi * TONE * t)
+    out = 0.9 + out_amplitude * np.cos(2 * np.pi * TONE * t - 0.7)
+    path = tone_record(tmp_path / "r.txt", t, out, vin)
+    common = ["tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000",
+              "--skip-cycles", "100", "--sample-offset-s", "7.5e-6"]
+    done = post(*common)
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain_db"] == pytest.approx(expected_db, abs=2e-3)
+
+    swapped = post(*common, "--out", "v(vin)", "--in", "v(vout)")
+    assert figures(swapped.stdout)["gain_db"] == pytest.approx(-expected_db, abs=2e-3)
+
+    atten = post(*common, "--atten", "atten_narrow_db")
+    assert figures(atten.stdout) == pytest.approx({"atten_narrow_db": -expected_db, "resid_db": figures(done.stdout)["resid_db"]},
+                                                  abs=2e-3)
+
+
+def test_thd_known_harmonics():
+    fs = FCLK
+    n = np.arange(640)
+    phase = 2 * np.pi * TONE / fs * n
+    samples = 0.9 + 0.4 * np.cos(phase + 0.3) + 0.002 * np.cos(2 * phase + 1.0) + 0.004 * np.sin(3 * phase)
+    assert measure.thd_pct(samples, fs, TONE) == pytest.approx(math.sqrt(1.0 ** 2 + 0.5 ** 2), rel=1e-6)
+    assert measure.thd_pct(samples, fs, TONE, harmonics=2) == pytest.approx(0.5, rel=1e-6)
+
+
+def test_thd_aliased_harmonic():
+    fs = 10e3
+    tone = 3e3
+    n = np.arange(500)
+    samples = np.cos(2 * np.pi * tone / fs * n) + 0.01 * np.cos(2 * np.pi * 2 * tone / fs * n)
+    assert measure.thd_pct(samples, fs, tone, harmonics=2) == pytest.approx(1.0, rel=1e-6)
+    with pytest.raises(measure.MeasureError, match="DC or fs/2"):
+        measure.thd_pct(samples, fs, tone, harmonics=5)
+    with pytest.raises(measure.MeasureError, match="onto each other"):
+        measure.thd_pct(samples, 7e3, tone, harmonics=4)
+
+
+def test_thd_cli(tmp_path):
+    t = uneven_grid(6e-3, 0.5e-6)
+    phase = 2 * np.pi * TONE * t
+    out = 0.9 + 0.4 * np.cos(phase) + 0.004 * np.cos(3 * phase)
+    path = tone_record(tmp_path / "r.txt", t, out, 0.9 + 0.4 * np.cos(phase))
+    done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000",
+                "--skip-cycles", "10", "--thd")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["thd_pct"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_residual_sees_spur(tmp_path):
+    t = uneven_grid(6e-3, 0.25e-6)
+    vin = 0.9 + 0.4 * np.cos(2 * np.pi * TONE * t)
+    spur = 0.004 * np.cos(2 * np.pi * FCLK / 3 * t + 0.2)
+    common = ["--clock-hz", "128000", "--tone-hz", "1000", "--skip-cycles", "10", "--sample-offset-s", "2e-6"]
+
+    clean = post("tone", "--data", str(tone_record(tmp_path / "a.txt", t, vin, vin)), *common)
+    assert figures(clean.stdout)["resid_db"] > 90
+
+    dirty = post("tone", "--data", str(tone_record(tmp_path / "b.txt", t, vin + spur, vin)), *common,
+                 "--resid-name", "resid_narrow_db")
+    result = figures(dirty.stdout)
+    assert result["resid_narrow_db"] == pytest.approx(20 * math.log10(0.4 / (0.004 / math.sqrt(2))), abs=0.05)
+    assert result["gain_db"] == pytest.approx(0, abs=1e-3)
+
+
+# power
+
+def test_power_whole_periods_only():
+    period = 1 / FCLK
+    t = uneven_grid(3.25 * period, period / 200, also=[3 * period])
+    current = -(4 + 3 * np.cos(2 * np.pi * FCLK * t)) * 1e-6
+    supply = np.full_like(t, 1.8)
+    assert measure.power_uw(t, supply, current, FCLK, 0.0, t[-1]) == pytest.approx(1.8 * 4.0, rel=1e-4)
+    assert measure.power_uw(t, supply, -current, FCLK, 0.0, t[-1]) == pytest.approx(-1.8 * 4.0, rel=1e-4)
+
+    current = np.where(t > 3 * period, -500e-6, current)
+    assert measure.power_uw(t, supply, current, FCLK, 0.0, t[-1]) == pytest.approx(1.8 * 4.0, rel=1e-4)
+
+
+def test_power_constant_exact():
+    t = uneven_grid(2.7e-3, 1e-6)
+    value = measure.power_uw(t, np.full_like(t, 1.8), np.full_like(t, -5e-6), 1e3, 0.2e-3, t[-1])
+    assert value == pytest.approx(9.0, rel=1e-9)
+    with pytest.raises(measure.MeasureError, match="no whole clock period"):
+        measure.power_uw(t, np.full_like(t, 1.8), np.full_like(t, -5e-6), 1e3, 2.0e-3, t[-1])
+    with pytest.raises(measure.MeasureError, match="not inside"):
+        measure.power_uw(t, np.full_like(t, 1.8), np.full_like(t, -5e-6), 1e3, 0.0, 3e-3)
+
+
+def test_power_cli(tmp_path):
+    period = 1 / FCLK
+    t = uneven_grid(40.5 * period, period / 100, also=[10 * period, 40 * period])
+    vin = 0.9 + 0.2 * np.cos(2 * np.pi * 16 * TONE * t)
+    current = np.where(t < 10 * period, -300e-6, -5e-6)
+    current = np.where(t > 40 * period, -300e-6, current)
+    path = tone_record(tmp_path / "r.txt", t, vin, vin, **{"v(vdd)": np.full_like(t, 1.8), "i(vdd)": current})
+    done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "16000",
+                "--skip-cycles", "10", "--power")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["power_uw"] == pytest.approx(9.0, rel=1e-6)
+
+
+# settling
+
+def test_settle_known_exponential():
+    tau = 10e-6
+    t0 = 5e-6
+    t = np.linspace(0, 100e-6, 100001)
+    rising = np.where(t < t0, 0.9, 1.1 - 0.2 * np.exp(-(t - t0) / tau))
+    falling = 2.2 - rising
+    expected = tau * math.log(0.2 / 0.025)
+    assert measure.settle_time(t, rising, 1.1, 0.025, t0) == pytest.approx(expected, abs=2e-9)
+    assert measure.settle_time(t, falling, 1.1, 0.025, t0) == pytest.approx(expected, abs=2e-9)
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.05), (0.05, 0.3)])
+def test_settle_last_excursion_wins(first, second):
+    t = np.arange(20) * 1e-6
+    v = np.full(20, 1.0)
+    v[4] += first
+    v[11] -= second
+    assert measure.settle_time(t, v, 1.0, 0.025, 2e-6) == pytest.approx(10e-6)
+
+
+def test_settle_unsettled_record():
+    t = np.arange(10) * 1e-6
+    v = np.linspace(0, 0.9, 10)
+    with pytest.raises(measure.MeasureError, match="unsettled"):
+        measure.settle_time(t, v, 1.0, 0.025, 0.0)
+
+
+def test_settle_cli(tmp_path):
+    tau = 20e-6
+    t0 = 40e-6
+    t = uneven_grid(400e-6, 0.2e-6)
+    vcm = 0.9 + 1e-3 * np.sin(2 * np.pi * t / 400e-6)
+    out = np.where(t < t0, 0.9, 0.9 + 0.2 * (1 - np.exp(-(t - t0) / tau)))
+    path = write_record(tmp_path / "s.txt", {"time": t, "v(vout)": out, "v(vcm)": vcm})
+    offset = 3e-6
+    done = post("settle", "--data", str(path), "--clock-hz", "128000", "--sample-offset-s", str(offset),
+                "--t0-s", str(t0), "--target-from", "v(vcm)", "--step", "0.2", "--tol", "0.025")
+    assert done.returncode == 0, done.stderr
+    crossing = t0 + tau * math.log(0.2 / 0.025)
+    first = math.ceil((crossing - offset) * FCLK) / FCLK + offset
+    assert figures(done.stdout)["settle_us"] == pytest.approx(1e6 * (first - t0), abs=1e-3)
+
+
+# command-line failures
+
+@pytest.mark.parametrize("case", ["missing_file", "missing_column", "garbled", "short"])
+def test_cli_failures(tmp_path, case):
+    t = uneven_grid(2e-3, 1e-6)
+    vin = 0.9 + 0.2 * np.cos(2 * np.pi * TONE * t)
+    path = tone_record(tmp_path / "r.txt", t, vin, vin)
+    args = ["tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000"]
+    if case == "missing_file":
+        args[2] = str(tmp_path / "absent.txt")
+    elif case == "missing_column":
+        args += ["--out", "v(vout2)"]
+    elif case == "garbled":
+        lines = path.read_text().splitlines()
+        lines[50] = lines[50][:20] + "x" + lines[50][21:]
+        path.write_text("\n".join(lines) + "\n")
+    else:
+        path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    done = post(*args)
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert done.stderr.strip()
+
+
+def test_cli_power_failure_keeps_other_figures(tmp_path):
+    t = uneven_grid(2e-3, 1e-6)
+    vin = 0.9 + 0.2 * np.cos(2 * np.pi * TONE * t)
+    path = tone_record(tmp_path / "r.txt", t, vin, vin)
+    done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000", "--power")
+    assert done.returncode == 1
+    assert "power_uw" not in done.stdout
+    assert "gain_db" in done.stdout
+    assert "v(vdd)" in done.stderr
+
+
+def test_cli_settle_unsettled(tmp_path):
+    t = uneven_grid(100e-6, 0.5e-6)
+    path = write_record(tmp_path / "s.txt", {"time": t, "v(vout)": 0.9 + 1e3 * t, "v(vcm)": np.full_like(t, 0.9)})
+    done = post("settle", "--data", str(path), "--clock-hz", "128000", "--t0-s", "0",
+                "--target-from", "v(vcm)", "--step", "0.2", "--tol", "0.025")
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "unsettled" in done.stderr
+
+
+def test_cli_bad_argument_exits_one():
+    done = post("tone", "--data", "x", "--clock-hz", "-5", "--tone-hz", "1000")
+    assert done.returncode == 1
+    assert done.stdout == ""
+
+
+# offset
+
+@pytest.mark.parametrize("level", [+7e-3, -7e-3])
+def test_offset_cli_known_level(tmp_path, level):
+    t = uneven_grid(300e-6, 0.1e-6)
+    vcm = np.full_like(t, 0.9)
+    out = 0.9 + level + 0.05 * np.exp(-t / 20e-6)
+    path = write_record(tmp_path / "o.txt", {"time": t, "v(vout)": out, "v(vcm)": vcm})
+    done = post("offset", "--data", str(path), "--clock-hz", "512000", "--sample-offset-s", "0.9e-6",
+                "--last-cycles", "32")
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["vos_abs_mv"] == pytest.approx(7.0, abs=0.01)
+
+
+def test_offset_cli_short_record(tmp_path):
+    t = uneven_grid(20e-6, 0.1e-6)
+    path = write_record(tmp_path / "o.txt", {"time": t, "v(vout)": np.full_like(t, 0.91), "v(vcm)": np.full_like(t, 0.9)})
+    done = post("offset", "--data", str(path), "--clock-hz", "512000", "--last-cycles", "32")
+    assert done.returncode == 1
+    assert done.stdout == ""
