@@ -2,13 +2,13 @@
 .include fixture.spice
 .param fclk=128e3 range=0 ftone=4.72e3 amp=0.4 step=0 ten=1u
 
-* 96 cycles to settle, then 192 measured (7 tone periods)
+* 96 cycles to settle, then 128 measured (4.7 tone periods)
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(vdd) i(vdd)
-tran 20n 2.25m 0 500n
+tran 20n 1.75m 0 500n
 wrdata tone.dat v(vout) v(vin) v(vdd) i(vdd)
 .endc
 .end

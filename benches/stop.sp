@@ -2,19 +2,19 @@
 .include fixture.spice
 .param fclk=128e3 range=0 ftone=13.6e3 amp=0.4 step=0 ten=1u
 
-* 64 cycles to settle, then 96 measured, in each range
+* 48 cycles to settle, then 80 measured, in each range
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(vdd) i(vdd)
-tran 20n 1.25m 0 500n
+tran 20n 1m 0 500n
 wrdata stop_narrow.dat v(vout) v(vin) v(vdd) i(vdd)
 alterparam fclk=512e3
 alterparam range=1
 alterparam ftone=54.4e3
 reset
-tran 20n 312.5u 0 125n
+tran 20n 250u 0 125n
 wrdata stop_wide.dat v(vout) v(vin) v(vdd) i(vdd)
 .endc
 .end

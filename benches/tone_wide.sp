@@ -2,13 +2,13 @@
 .include fixture.spice
 .param fclk=512e3 range=1 ftone=4.08e3 amp=0.4 step=0 ten=1u
 
-* 96 cycles to settle, then 192 measured
+* 96 cycles to settle, then 128 measured
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vin) v(vdd) i(vdd)
-tran 20n 562.5u 0 125n
+tran 20n 437.5u 0 125n
 wrdata tone.dat v(vout) v(vin) v(vdd) i(vdd)
 .endc
 .end

@@ -158,20 +158,17 @@ class Ladder:
         return dataclasses.asdict(self)
 
 
-def node_responses(ladder, x, clock_to_edge):
-    """Phasors of V1(n), V2(n+1/2) and V3(n) for a unit input tone at f = x fedge."""
-    theta = 2 * np.pi * np.asarray(x, dtype=float) / clock_to_edge
+def ladder_matrix(ladder, theta):
+    """Charge equations of the three integrators, one row each, at z = exp(j theta)."""
     z = np.exp(1j * theta)
     h = np.exp(0.5j * theta)
     zi = 1 / z
     hi = 1 / h
     m = np.zeros(theta.shape + (3, 3), dtype=complex)
-    rhs = np.zeros(theta.shape + (3,), dtype=complex)
     L = ladder
 
     m[..., 0, 0] = L.ci1 * (1 - zi) + L.ct1
     m[..., 0, 1] = L.c21 * hi
-    rhs[..., 0] = L.cin * hi
 
     m[..., 1, 0] = -L.c12
     m[..., 1, 1] = L.ci2 * h * (1 - zi)
@@ -179,9 +176,31 @@ def node_responses(ladder, x, clock_to_edge):
 
     m[..., 2, 1] = -L.c23 * h
     m[..., 2, 2] = L.ci3 * (z - 1) + L.ct3 * z
+    return m
 
-    nodes = np.linalg.solve(m, rhs[..., None])[..., 0]
+
+def node_responses(ladder, x, clock_to_edge):
+    """Phasors of V1(n), V2(n+1/2) and V3(n) for a unit input tone at f = x fedge."""
+    theta = 2 * np.pi * np.asarray(x, dtype=float) / clock_to_edge
+    rhs = np.zeros(theta.shape + (3,), dtype=complex)
+    rhs[..., 0] = ladder.cin * np.exp(-0.5j * theta)
+    nodes = np.linalg.solve(ladder_matrix(ladder, theta), rhs[..., None])[..., 0]
     return nodes[..., 0], nodes[..., 1], nodes[..., 2]
+
+
+def charge_responses(ladder, x, clock_to_edge):
+    """|V3| for a unit charge added to each integrator once a clock, at f = x fedge.
+
+    Capacitances are in the ladder's own unit, so the result is in volts per (that unit x 1 V).
+    """
+    theta = 2 * np.pi * np.asarray(x, dtype=float) / clock_to_edge
+    m = ladder_matrix(ladder, theta)
+    gains = []
+    for row in range(3):
+        rhs = np.zeros(theta.shape + (3,), dtype=complex)
+        rhs[..., row] = 1
+        gains.append(np.abs(np.linalg.solve(m, rhs[..., None])[..., 0][..., 2]))
+    return gains
 
 
 def response(ladder, x, clock_to_edge):

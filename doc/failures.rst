@@ -1,0 +1,57 @@
+Design failures
+===============
+
+Each note gives what failed, its cause and the fix. Figures are from schematic-level runs at the
+corner named.
+
+Standard transmission gate at mid-rail
+--------------------------------------
+A transmission gate of nfet_01v8 and pfet_01v8 measured about 600 kOhm at 0.855 V at ss_cold,
+because both devices are nearly off there once body bias is added. The gate now uses
+nfet_01v8_lvt (L = 0.5 um) and pfet_01v8_lvt (L = 0.35 um), which gives 18.9 kOhm at worst.
+
+Clock generator gap too short
+-----------------------------
+The first delay chain of four inverters at L = 1 um gave a 2.5 ns gap and a 1 ns lead at tt,
+because a short-channel stage is only about 0.5 ns. The chains are now six stages at L = 2.4 um,
+about 2.7 ns each, for a 15.8 ns gap and a 5.3 ns lead at tt.
+
+Early phase rising before its phase
+-----------------------------------
+p1e rose 5 to 10 ps before p1, because the NAND tripped while the heavily loaded p1 was still
+rising and the lightly loaded p1e driver caught up. The p1e pull-up was halved to 0.84 um, and
+p1e now rises 39 to 215 ps after p1.
+
+Systematic OTA offset from the nulling replica
+----------------------------------------------
+The OTA showed -19 mV of systematic offset, because the diode that sets the nulling device's
+gate was stacked in the mirror's diode branch and left the two mirror devices at 0.17 V and
+0.85 V. The stacked diode moved into its own Ib/4 replica branch.
+
+Bias pin headroom at ss_cold
+----------------------------
+With a PMOS mirror of W/L 2, vdd - ibias reached 0.76 V at ss_cold in the wide range, too close
+to the cascoded sink's compliance. The mirror was widened to W/L 4, which gives 0.70 V.
+
+Bias operating point with EN low
+--------------------------------
+The operating point with EN low did not converge at ss_cold, because a clamp on the cascode
+bias held the long W = 0.42 um, L = 20 um device at zero bias and its internal nodes went
+singular. The clamp was removed, since that device discharges the cascode bias once the
+reference branch is off.
+
+Reset released one count late
+-----------------------------
+In the first whole-filter runs at tt the reset flop missed its count and rst was released after
+33 cycles instead of 17, or never. The simulator's time step across a clock edge grew to 280 ps,
+longer than the counter's clock-to-Q, so the flop saw its new D input in the same step as its
+clock. ngspice's default charge tolerance (1e-14 C) is larger than the charge on a standard
+cell's internal node. The whole-filter fixture now sets chgtol = 1e-15, which gives the right
+count, and trtol = 14, which brings the run time back to about 0.5 s a clock cycle on one core.
+Sampled VOUT moved by 0.2 mV against a run at chgtol = 1e-16.
+
+Whole-filter run time
+---------------------
+The first whole-filter run took 5 minutes for 288 clock cycles, against the 3 minutes allowed.
+The control logic's 300 kit-cell transistors took 70% of the time. ngspice's device bypass and
+the KLU solver, with the tolerances above, cut the cost to about 0.5 s a cycle on an idle core.
