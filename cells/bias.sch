@@ -8,15 +8,15 @@ T {Cascoded NMOS mirror tree, Ib = IREF/3 per output, x4 with range high} -300 -
 T {reference, 3 units for IREF = 1 uA,
 L=4 bottom for matching and output resistance} -60 60 0 0 0.2 0.2 {}
 T {cascode bias, IREF/12 in each of two branches.
-MCD is long and narrow so that vcas leaves about
-0.13 V across every bottom device} 160 60 0 0 0.2 0.2 {}
+MCD1 to MCD4 stack to one long narrow diode (L = 4 x 5 um) so that vcas leaves
+about 0.13 V across every bottom device. A single L = 20 um device went singular
+at zero bias when the bias turned on at ss_cold.} 160 60 0 0 0.2 0.2 {}
 T {ib1 base leg 1 unit, wide legs 3 units (nf=3)} 560 60 0 0 0.2 0.2 {}
 T {ib2 base leg 1 unit, wide legs 3 units (nf=3)} 960 60 0 0 0.2 0.2 {}
 T {ib3 base leg 1 unit, wide legs 3 units (nf=3)} 1360 60 0 0 0.2 0.2 {}
 T {The wide legs are switched at their gates, so no switch sits in the current path
 and every leg keeps its cascode. Minimum devices, no DC current.
-vcas has no clamp because MCD discharges it once MPB is off. A clamp holding MCD
-at zero bias leaves its internal nodes singular at ss_cold.} -60 360 0 0 0.2 0.2 {}
+vcas has no clamp because the MCD stack discharges it once MPB is off.} -60 360 0 0 0.2 0.2 {}
 T {en and range inverters} 960 560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -560 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -300 -530 0 0 {name=p2 lab=en}
@@ -116,9 +116,9 @@ C {devices/lab_pin.sym} 420 -430 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 420 -370 0 0 {name=l18 lab=vcas}
 C {devices/lab_pin.sym} 380 -400 0 0 {name=l19 lab=cascode_pgate}
 C {devices/lab_pin.sym} 420 -400 0 0 {name=l20 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCD
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCD1
 W=0.42
-L=20
+L=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -130,10 +130,64 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=vcas}
-C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=vss}
-C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=vcas}
-C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
+C {devices/lab_pin.sym} 420 -30 0 0 {name=lcd1d lab=vcas}
+C {devices/lab_pin.sym} 420 30 0 0 {name=lcd1s lab=cd1}
+C {devices/lab_pin.sym} 380 0 0 0 {name=lcd1g lab=vcas}
+C {devices/lab_pin.sym} 420 0 0 0 {name=lcd1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -600 800 0 0 {name=MCD2
+W=0.42
+L=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -580 770 0 0 {name=lcd2d lab=cd1}
+C {devices/lab_pin.sym} -580 830 0 0 {name=lcd2s lab=cd2}
+C {devices/lab_pin.sym} -620 800 0 0 {name=lcd2g lab=vcas}
+C {devices/lab_pin.sym} -580 800 0 0 {name=lcd2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -400 800 0 0 {name=MCD3
+W=0.42
+L=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -380 770 0 0 {name=lcd3d lab=cd2}
+C {devices/lab_pin.sym} -380 830 0 0 {name=lcd3s lab=cd3}
+C {devices/lab_pin.sym} -420 800 0 0 {name=lcd3g lab=vcas}
+C {devices/lab_pin.sym} -380 800 0 0 {name=lcd3b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} -200 800 0 0 {name=MCD4
+W=0.42
+L=5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} -180 770 0 0 {name=lcd4d lab=cd3}
+C {devices/lab_pin.sym} -180 830 0 0 {name=lcd4s lab=vss}
+C {devices/lab_pin.sym} -220 800 0 0 {name=lcd4g lab=vcas}
+C {devices/lab_pin.sym} -180 800 0 0 {name=lcd4b lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -200 0 0 {name=MC1
 W=2
 L=1

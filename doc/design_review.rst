@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, by reading and arithmetic against the
+The architecture was reviewed before any circuit was drawn, by reading and arithmetic against the
 specification, with each finding worked through a concrete failing case. The table keeps the
 result. Severity is high where a binding row fails or CI cannot finish, and medium where a margin
 or a check is lost. No limit was eased to close a finding.

@@ -54,4 +54,23 @@ Whole-filter run time
 ---------------------
 The first whole-filter run took 5 minutes for 288 clock cycles, against the 3 minutes allowed.
 The control logic's 300 kit-cell transistors took 70% of the time. ngspice's device bypass and
-the KLU solver, with the tolerances above, cut the cost to about 0.5 s a cycle on an idle core.
+the KLU solver, with the tolerances above, cut the cost to about 0.6 s a cycle on an idle core.
+
+Singular matrices at ss_cold
+----------------------------
+With device bypass and the KLU solver, tone_wide at ss_cold stopped at 344.8 us with "timestep
+too small", after a singular matrix at integrator 1's shared plate, which floats between its two
+plate switches during the non-overlap gap. Dropping either option let that run through, but
+without KLU every run was about 40% slower, and without bypass tone_narrow at ss_cold stopped
+at the bias turn-on instead, on a singular matrix at the cascode bias node vcas. That node was
+held only by one W = 0.42 um, L = 20 um diode, which sits at zero bias while the bias is off.
+The diode is now a stack of four L = 5 um devices with a common gate (vcas moved from 0.73 V to
+0.76 V at tt), and with both options back on tone_narrow and tone_wide at ss_cold ran through.
+The plate failure was not isolated further than that.
+
+Bias turn-on with a longer step limit
+-------------------------------------
+Raising the step limit from 500 ns to 1 us (and from 125 ns to 250 ns in the wide range) made
+tone_narrow and tone_wide at ss_cold stop at the bias turn-on, the second clock edge after EN,
+on a singular matrix at the cascode bias node vcas. That node is only held by the long diode
+device while the bias is off. The limits went back to 500 ns and 125 ns.

@@ -95,17 +95,23 @@ def positive(text):
     return value
 
 
+def record_parser(commands, name, help_text):
+    """A subcommand that reads one wrdata record sampled once a clock."""
+    sub = commands.add_parser(name, help=help_text)
+    sub.add_argument("--data", required=True)
+    sub.add_argument("--clock-hz", type=positive, required=True)
+    sub.add_argument("--sample-offset-s", type=float, default=0.0)
+    sub.add_argument("--out", default="v(vout)")
+    return sub
+
+
 def parser():
     top = Parser(prog="python3 -m magpie.post", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
 
-    tone_parser = commands.add_parser("tone", help="gain, fit residual, THD and power of a tone run")
-    tone_parser.add_argument("--data", required=True)
-    tone_parser.add_argument("--clock-hz", type=positive, required=True)
+    tone_parser = record_parser(commands, "tone", "gain, fit residual, THD and power of a tone run")
     tone_parser.add_argument("--tone-hz", type=positive, required=True)
     tone_parser.add_argument("--skip-cycles", type=int, default=0)
-    tone_parser.add_argument("--sample-offset-s", type=float, default=0.0)
-    tone_parser.add_argument("--out", default="v(vout)")
     tone_parser.add_argument("--in", dest="input", default="v(vin)")
     tone_parser.add_argument("--thd", action="store_true")
     tone_parser.add_argument("--power", action="store_true")
@@ -113,23 +119,15 @@ def parser():
     tone_parser.add_argument("--resid-name", default="resid_db", metavar="NAME")
     tone_parser.set_defaults(run=tone)
 
-    settle_parser = commands.add_parser("settle", help="settling time of a step")
-    settle_parser.add_argument("--data", required=True)
-    settle_parser.add_argument("--clock-hz", type=positive, required=True)
-    settle_parser.add_argument("--sample-offset-s", type=float, default=0.0)
+    settle_parser = record_parser(commands, "settle", "settling time of a step")
     settle_parser.add_argument("--t0-s", type=float, required=True)
-    settle_parser.add_argument("--out", default="v(vout)")
     settle_parser.add_argument("--target-from", required=True)
     settle_parser.add_argument("--step", type=float, required=True)
     settle_parser.add_argument("--tol", type=positive, required=True)
     settle_parser.set_defaults(run=settle)
 
-    offset_parser = commands.add_parser("offset", help="output DC offset from VCM over the last cycles")
-    offset_parser.add_argument("--data", required=True)
-    offset_parser.add_argument("--clock-hz", type=positive, required=True)
-    offset_parser.add_argument("--sample-offset-s", type=float, default=0.0)
+    offset_parser = record_parser(commands, "offset", "output DC offset from VCM over the last cycles")
     offset_parser.add_argument("--last-cycles", type=int, required=True)
-    offset_parser.add_argument("--out", default="v(vout)")
     offset_parser.add_argument("--reference", default="v(vcm)")
     offset_parser.set_defaults(run=offset)
     return top

@@ -1,0 +1,131 @@
+# magpie-ladder
+
+magpie-ladder is a switched-capacitor channel filter for one I or Q path of a narrowband
+sub-GHz receiver baseband, on SKY130 at 1.8 V. It is a third-order, 0.1 dB ripple Chebyshev
+lowpass built as a leapfrog of three stray-insensitive SC integrators with LDI clocking, so that
+the response rests on capacitor ratios and the clock alone. The ripple edge is the clock divided
+by 37.65: 3.4 kHz at 128 kHz in the narrow range and 13.6 kHz at 512 kHz in the wide range.
+RANGE scales every amplifier's bias by four together with the clock, so the narrow range draws
+only what its speed needs.
+
+```
+             RANGE   EN          CLK
+               |     |            |
+          +----v-----v---+   +----v----+
+          |     ctrl     |-->|  clkgen |--> p1 p1b p1e p1eb p2 p2b p2e p2eb
+          +--+----+----+-+   +---------+
+       range_q bias_en rst
+             |    |    |
+ IREF --> +--v----v-+  +-----------------> reset switch of each integrator
+          |   bias   |==> Ib x1 or x4 to the three OTAs
+          +----------+
+ VIN --> [ aa: R, C ] --> integ1 --V1--> integ2 --V2--> integ3 --V3--> VOUT
+                            ^  ^ Ct1      |  ^            |  ^ Ct3
+                            |  +--V1      |  +-----V3-----+  +--V3
+                            +-----V2------+
+ VCM --> switch returns and OTA non-inverting inputs (2 pF inside)
+```
+
+Integrators 1 and 3 integrate on phase 1 and integrator 2 on phase 2. Each branch capacitor has
+its top plate on a shared plate node that is switched between VCM and the summing node by the
+early phases, so the signal-side plates are always released last. VOUT is integrator 3's output
+and is held through phase 2.
+
+## Results
+
+Every figure below is from the schematic (the cells netlisted from xschem with junction areas
+and estimated wire loads), run by `signoff run signoff/magpie_ladder.toml` in the CI run of this
+revision. None is from the model or an extracted layout yet. Corners are tt (1.8 V, 27 C),
+ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
+
+RESULTS_TABLE
+
+The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. This revision
+ends SIGNOFF OPEN: everything that fails is on `signoff/pending`, which also lists each part of
+the specification that is not built yet.
+
+## Getting started
+
+The project needs the tools of its machine: ngspice 45, xschem, Yosys with read_slang, Python 3
+with numpy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
+row. `.ci/run` installs pytest and runs the whole check.
+
+| Command | What it does |
+|---|---|
+| `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
+| `make test` | builds every view and runs the unit tests |
+| `make signoff` | the whole sign-off over all corners, about 20 minutes on 8 cores |
+
+`make` alone netlists the cells into `build/cells`, writes the capacitor arrays from the ladder
+synthesis into `build/ladder`, and synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`.
+While designing, one bench at one corner is run with
+`signoff sim signoff/magpie_ladder.toml BENCH --corner tt`.
+
+## Design
+
+**Ladder.** `magpie/synth.py` computes the prototype (g = 1.0316, 1.1474, 1.0316), prewarps it
+for LDI, fits the exact sampled-data response of this switch phasing back to the prototype
+(the terminations see undelayed samples, so they and the integrating capacitors move by a few
+percent), and scales V1 and V2 down by about 1.46 and 1.49 so that all three nodes peak at the
+same level. The base branch is 150 fF. The unit is about 100.7 fF (6.945 um square of
+cap_mim_m3_1), chosen so that the smallest branch (V3 into integrator 2) is exactly one unit.
+Every other capacitor is whole units plus at most one rectangle with the unit's
+perimeter-to-area ratio. The realised set puts the -3 dB point at 1.390 fedge and gives
+30.9 dB at 4 fedge in the difference equations.
+
+**Integrators.** `netlist/integ1.spice` to `integ3.spice` hold one OTA, the integrating array,
+an nfet_01v8_lvt reset switch across it, the plate switches and the branch arrays. The summing
+node and the amplifier's gate are separate ports, joined at the top level, so that the pm bench
+can break the loop there.
+
+| Cell | Contents |
+|---|---|
+| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 10/1), 0.8 pF Miller MIM, triode nulling device biased from an Ib/4 replica, power-down clamps. Tail 2 Ib, second stage 4 Ib |
+| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output switched at their gates for the wide range |
+| sw_n | one nfet_01v8_lvt, W/L = 0.5/0.5. At L = 0.5 um its threshold is 0.71 V at ss_cold with VCM on the source |
+| sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V |
+| clkgen | input buffer, cross-coupled NOR latch, six-stage L = 2.4 um delay chains, early phases from a NAND of the fourth tap and the phase |
+| aa | four 90 kOhm res_high_po segments into 11 pF of MIM; a transmission gate shorts three of them in the wide range |
+| ctrl | `rtl/ctrl.sv`: EN and RANGE synchronisers, bias enable, 16-cycle reset count. 21 sky130_fd_sc_hd cells |
+
+**Clocking and reset.** EN low clears ctrl, turns the bias off and holds every integrator in
+reset. After EN rises the bias starts with the second synchroniser stage and rst is released
+16 clock cycles later. RANGE takes effect at a clock edge and switches the bias legs and the
+anti-alias resistor together.
+
+## Benches
+
+Whole-filter benches (`benches/tone_*`, `edge_*`, `stop`, `startup`, `offset`) include
+`benches/fixture.spice`, which feeds VIN, VCM and CLK through 1 kOhm with 1 ns edges, sinks
+IREF from the supply that is measured, and loads VOUT with 1 pF of MIM. VOUT is sampled once a
+clock, 50 ns before the end of phase 2, and fitted at the known tone by least squares
+(`magpie/post.py`). Each tone bench also prints the rms residual of its fit in dB below
+0.4 V peak, which an oscillation would raise. Power is the mean supply current over whole clock
+periods of the same run.
+
+The pm bench freezes the clock in each of four states (phase 1, phase 2, and each of them in
+reset), breaks each integrator's loop at its amplifier's gate and measures the loop gain by
+Middlebrook's double injection (`magpie/stability.py`). Integrators 1 and 3 integrate in phase 1
+and integrator 2 in phase 2; the others hold.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. `benches/noise.sp` runs .noise on each integrator in its integrate
+state and `magpie/noise.py` takes the whole output noise as charge left on the integrating
+capacitor, adds kT/C of every branch capacitor in its sampling phase, and carries both to VOUT
+through the ladder's difference equations as white sampled sources. Taking all of the output
+noise as charge on Ci overstates the part above the loop's crossover.
+
+CPU_TABLE
+
+## Folders
+
+| Folder | Contents |
+|---|---|
+| cells | xschem leaf cells |
+| netlist | SPICE integrators and the top level |
+| rtl | ctrl and its Yosys script |
+| magpie | ladder synthesis, measurement, stability and noise code, gate netlist writer |
+| benches | ngspice testbenches |
+| signoff | sign-off configuration, the locked limits and the pending list |
+| tests | unit tests, with the inputs they use in tests/cases |
+| doc | design review and failure notes |
