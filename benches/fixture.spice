@@ -10,8 +10,9 @@
 
 * With the default chgtol of 1e-14 the step across a clock edge outgrew the flops' clock-to-Q,
 * and the reset flop missed its count. The tighter charge tolerance fixes that, and trtol=14 wins
-* back the time (sampled VOUT moved by 0.2 mV against a run at chgtol=1e-16).
-.option bypass=1 klu chgtol=1e-15 trtol=14
+* back the time (sampled VOUT moved by 0.2 mV against a run at chgtol=1e-16). Device bypass is
+* left off: together with trtol=14 it let a synchroniser flop with D low flip for a cycle.
+.option klu chgtol=1e-15 trtol=14
 
 * supply, VCM reference and the SoC bias current (drawn from the same supply)
 vdd vdd 0 {vdd}

@@ -2,7 +2,7 @@
 .include fixture.spice
 .param fclk=128e3 range=0 ftone=13.6e3 amp=0.4 step=0 ten=1u
 
-* 48 cycles to settle, then 80 measured, in each range
+* 64 cycles to settle, then 64 measured, in each range
 .control
 set num_threads=1
 set wr_singlescale

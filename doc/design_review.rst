@@ -31,9 +31,11 @@ or a check is lost. No limit was eased to close a finding.
    * - About 19 whole-filter transients, offset runs, model samples and faults come close to the
        CI budget if a whole-filter run takes 5 minutes, and that time was assumed.
      - high
-     - Records are counted in clock cycles, the first whole-filter run was timed before the
-       others were written, and every whole-filter run is held to 3 minutes of one core.
-     - the CPU time of each bench in the README, taken from the CI run
+     - Records are counted in clock cycles, and the first whole-filter run was timed before the
+       others were written. Records and simulator options were then cut until a run took under
+       3 minutes of an idle core. Under the eight parallel runs of CI they still take longer,
+       which the README records.
+     - the run time of each bench in the README, taken from the CI run
    * - In hold and reset only the integrating capacitor sits at the summing node, so the feedback
        factor rises to about 0.96 and the crossover by 1.2 to 1.6 times, with the reset switch's
        pole on top. The locked margin row covers the integrate phase only.

@@ -53,8 +53,9 @@ Sampled VOUT moved by 0.2 mV against a run at chgtol = 1e-16.
 Whole-filter run time
 ---------------------
 The first whole-filter run took 5 minutes for 288 clock cycles, against the 3 minutes allowed.
-The control logic's 300 kit-cell transistors took 70% of the time. ngspice's device bypass and
-the KLU solver, with the tolerances above, cut the cost to about 0.6 s a cycle on an idle core.
+The control logic's 300 kit-cell transistors took 70% of the time. The KLU solver and the
+tolerances above cut the cost to about 0.8 s a cycle on an idle core. Device bypass cut it
+further, but is left off (see below).
 
 Singular matrices at ss_cold
 ----------------------------
@@ -74,3 +75,11 @@ Raising the step limit from 500 ns to 1 us (and from 125 ns to 250 ns in the wid
 tone_narrow and tone_wide at ss_cold stop at the bias turn-on, the second clock edge after EN,
 on a singular matrix at the cascode bias node vcas. That node is only held by the long diode
 device while the bias is off. The limits went back to 500 ns and 125 ns.
+
+Synchroniser flop flipping with bypass
+--------------------------------------
+In stop at ff_hot the fit residual of the 13.6 kHz tone fell to 41 dB against the 40 dB row.
+The supply current showed the wide-range bias for two cycles: range_meta, whose D input is low,
+had risen to 1.96 V at cycle 89 and range_q had followed. The same run without device bypass, or
+with bypass at the default trtol, kept range_meta at 0 V. Bypass is now off in the whole-filter
+fixture, which costs about 30% in run time.

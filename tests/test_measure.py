@@ -50,8 +50,17 @@ def tone_record(path, t, out, vin, **extra):
 
 # reading
 
-def test_reads_real_ngspice_record():
-    t, out, vdd = measure.read_columns(CASES / "rc_tone.txt", ["time", "v(vout)", "v(vdd)"])
+@pytest.fixture(scope="module")
+def rc_record(tmp_path_factory):
+    """The RC deck's record, written by ngspice itself so that the reader meets its real layout."""
+    folder = tmp_path_factory.mktemp("rc")
+    done = subprocess.run(["ngspice", "-b", str(CASES / "rc_tone.sp")], cwd=folder, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    return folder / "rc_tone.txt"
+
+
+def test_reads_real_ngspice_record(rc_record):
+    t, out, vdd = measure.read_columns(rc_record, ["time", "v(vout)", "v(vdd)"])
     assert t[0] == 0 and t[-1] == pytest.approx(1.2e-3)
     assert np.all(np.diff(t) > 0)
     assert np.ptp(np.diff(t)) > 1e-7
@@ -59,8 +68,8 @@ def test_reads_real_ngspice_record():
     assert np.all(vdd == 1.8)
 
 
-def test_real_ngspice_record_figures():
-    done = post("tone", "--data", str(CASES / "rc_tone.txt"), "--clock-hz", "256000", "--tone-hz", "8000",
+def test_real_ngspice_record_figures(rc_record):
+    done = post("tone", "--data", str(rc_record), "--clock-hz", "256000", "--tone-hz", "8000",
                 "--skip-cycles", "64", "--sample-offset-s", "1e-6", "--power")
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)

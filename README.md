@@ -115,6 +115,15 @@ capacitor, adds kT/C of every branch capacitor in its sampling phase, and carrie
 through the ladder's difference equations as white sampled sources. Taking all of the output
 noise as charge on Ci overstates the part above the loop's crossover.
 
+### Run time
+
+Each run below is one ngspice process on one core, timed in the CI run of this revision, where
+sign-off ran eight of them at a time on the machine's 8 cores. A whole-filter record is
+224 clock cycles (stop has two records of 128), and alone such a run takes about 160 s. Under the
+eight-way load of CI the whole-filter runs take 2 to 4.5 minutes, so tone_narrow, tone_wide and
+stop are over the 3 minutes of one core that were set for a whole-filter run. The control
+logic's 300 kit-cell transistors take about 70% of that time.
+
 CPU_TABLE
 
 ## Folders
