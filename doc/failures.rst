@@ -54,8 +54,9 @@ Whole-filter run time
 ---------------------
 The first whole-filter run took 5 minutes for 288 clock cycles, against the 3 minutes allowed.
 The control logic's 300 kit-cell transistors took 70% of the time. The KLU solver and the
-tolerances above cut the cost to about 0.8 s a cycle on an idle core. Device bypass cut it
-further, but is left off (see below).
+tolerances above, and records cut to 224 cycles, bring a run to about 4 minutes of an idle core
+and 4.5 to 7.5 minutes under the eight runs at a time of CI. Device bypass made runs about 30%
+faster but is left off (see below). The run time is still over its 3 minutes.
 
 Singular matrices at ss_cold
 ----------------------------
@@ -66,8 +67,8 @@ without KLU every run was about 40% slower, and without bypass tone_narrow at ss
 at the bias turn-on instead, on a singular matrix at the cascode bias node vcas. That node was
 held only by one W = 0.42 um, L = 20 um diode, which sits at zero bias while the bias is off.
 The diode is now a stack of four L = 5 um devices with a common gate (vcas moved from 0.73 V to
-0.76 V at tt), and with both options back on tone_narrow and tone_wide at ss_cold ran through.
-The plate failure was not isolated further than that.
+0.76 V at tt). With it, tone_narrow and tone_wide at ss_cold ran through with both options and
+with KLU alone. The plate failure was not isolated further than that.
 
 Bias turn-on with a longer step limit
 -------------------------------------

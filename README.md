@@ -38,7 +38,61 @@ and estimated wire loads), run by `signoff run signoff/magpie_ladder.toml` in th
 revision. None is from the model or an extracted layout yet. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| gain_narrow | -0.5 to 0.5 dB | -0.147 | -0.171 | -0.121 | met, schematic |
+| gain_wide | -0.5 to 0.5 dB | -0.15 | -0.177 | -0.128 | met, schematic |
+| atten_narrow | >= 28 dB | 31.5 | 31.7 | 31.3 | met, schematic |
+| atten_wide | >= 28 dB | 31.5 | 31.9 | 31.3 | met, schematic |
+| agree_narrow | <= 1 dB |  |  |  | pending, not built |
+| agree_wide | <= 1 dB |  |  |  | pending, not built |
+| thd_narrow | <= 0.5 % | 0.0236 | 0.0198 | 0.0946 | met, schematic |
+| f3db_narrow | 4.5784 to 4.8616 kHz |  |  |  | pending, not built, worst of 10 seeds |
+| f3db_wide | 18.333 to 19.467 kHz |  |  |  | pending, not built, worst of 10 seeds |
+| edge_narrow_tt | -3.6 to -2.4 dB | -3.14 |  |  | met, schematic |
+| edge_wide | -3.6 to -2.4 dB | -3.15 | -3.22 | -3.11 | met, schematic |
+| ota_pm | >= 60 deg | 89.3 | 89.1 | 89.3 | met, schematic |
+| startup | <= 1000 us | 228 | 228 | 244 | met, schematic |
+| power_narrow | <= 24 uW | 16 |  |  | met, schematic |
+| power_wide | <= 80 uW | 56.1 |  |  | met, schematic |
+| noise_narrow | <= 250 uVrms | 578 | 534 | 649 | stretch, missed |
+| offset | <= 20 mV | 51.8 |  |  | stretch, missed, worst of 10 seeds |
+| logic_bench | <= 0 |  |  |  | pending, not built |
+| logic_reset | <= 0 |  |  |  | pending, not built |
+| flow_setup_slow | >= 0 ns |  |  |  | pending, not built |
+| flow_hold_slow | >= 0 ns |  |  |  | pending, not built |
+| flow_setup_fast | >= 0 ns |  |  |  | pending, not built |
+| flow_hold_fast | >= 0 ns |  |  |  | pending, not built |
+| flow_route | <= 0 |  |  |  | pending, not built |
+| switch_tau_n | <= 20 ns | 8.21 | 12.6 | 6.57 | met, schematic |
+| switch_tau_tg | <= 20 ns | 4.84 | 8.52 | 3.66 | met, schematic |
+| ota_gain | >= 60 dB | 68.7 | 68.4 | 68.8 | met, schematic |
+| ota_swing_gain | >= 55 dB | 67.9 | 67.5 | 68 | met, schematic |
+| ota_slew | >= 0.2 V/us | 0.525 | 0.451 | 0.63 | met, schematic |
+| bias_drift | <= 5 % | 0.0501 | 0.0507 | 0.0537 | met, schematic |
+| pm_hold | >= 45 deg | 89.7 | 89 | 89.9 | met, schematic |
+| pm_reset | >= 45 deg | 86.2 | 85.1 | 86.6 | met, schematic |
+| resid_tone_narrow | >= 40 dB | 74.9 | 76.4 | 62.2 | met, schematic |
+| resid_tone_wide | >= 40 dB | 72.4 | 53 | 73.9 | met, schematic |
+| resid_edge_narrow | >= 40 dB | 73.6 | 67.2 | 53.6 | met, schematic |
+| resid_edge_wide | >= 40 dB | 72.3 | 65 | 74.1 | met, schematic |
+| resid_stop_narrow | >= 40 dB | 67.3 | 67.4 | 66.4 | met, schematic |
+| resid_stop_wide | >= 40 dB | 61.9 | 60.4 | 64.6 | met, schematic |
+| alias_narrow | >= 8 dB | 10.4 | 12 | 8.73 | met, schematic |
+| alias_wide | >= 8 dB | 10.6 | 13 | 8.82 | met, schematic |
+| clkgen_gap | 10 to 40 ns | 15.8 | 19.2 | 13.6 | met, schematic |
+| clkgen_lead | 3 to 10 ns | 5.34 | 6.05 | 4.27 | met, schematic |
+| clkgen_width | >= 47.5 % | 49.2 | 49 | 49.3 | met, schematic |
+
+Rows from gain_narrow to flow_route are the specification's, locked in
+`signoff/magpie_ladder.limits.toml`. The rows below them are the project's own: switch time
+constants, amplifier gain and slew, bias compliance, loop margins in hold and reset, the fit
+residuals, the anti-alias attenuation at the first alias band and the clock generator's timing.
+A figure is the worst over the runs at that corner (both range settings where a row has them).
+The two stretch rows gate nothing and are both missed. The noise figure is an estimate (see
+Benches), dominated by the amplifiers' mirror loads and second stages. The offset is the worst of
+ten fixed mismatch seeds at tt in the wide range. Rows marked pending belong to parts that are not
+built yet: the model, and the logic's bench, reset test and flow.
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. This revision
 ends SIGNOFF OPEN: everything that fails is on `signoff/pending`, which also lists each part of
@@ -54,7 +108,7 @@ row. `.ci/run` installs pytest and runs the whole check.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, about 20 minutes on 8 cores |
+| `make signoff` | the whole sign-off over all corners, about 22 minutes on 8 cores |
 
 `make` alone netlists the cells into `build/cells`, writes the capacitor arrays from the ladder
 synthesis into `build/ladder`, and synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`.
@@ -119,12 +173,28 @@ noise as charge on Ci overstates the part above the loop's crossover.
 
 Each run below is one ngspice process on one core, timed in the CI run of this revision, where
 sign-off ran eight of them at a time on the machine's 8 cores. A whole-filter record is
-224 clock cycles (stop has two records of 128), and alone such a run takes about 160 s. Under the
-eight-way load of CI the whole-filter runs take 2 to 4.5 minutes, so tone_narrow, tone_wide and
-stop are over the 3 minutes of one core that were set for a whole-filter run. The control
-logic's 300 kit-cell transistors take about 70% of that time.
+224 clock cycles (stop has two records of 128 and startup one of 154). Every whole-filter run is
+over the 3 minutes of one core that were set for it: alone such a run takes about 4 minutes, and
+under the eight-way load of CI 4.5 to 7.5 minutes. The control logic's 300 kit-cell transistors
+take about 70% of that time. The whole sign-off took 22 minutes of wall time.
 
-CPU_TABLE
+| Bench | Runs | Seconds a run, least to most |
+|---|---|---|
+| stop | 3 | 431 to 441 |
+| edge_wide | 3 | 373 to 424 |
+| tone_narrow | 3 | 374 to 408 |
+| edge_narrow | 3 | 357 to 394 |
+| tone_wide | 3 | 368 to 381 |
+| startup | 3 | 274 to 303 |
+| offset | 10 | 189 to 214 |
+| clkgen | 3 | 27 to 28 |
+| ota_step | 3 | 5 to 6 |
+| pm | 6 | 4 to 5 |
+| noise | 3 | 1 to 2 |
+| bias_dc | 6 | 1 to 1 |
+| ota_ac | 6 | 1 to 1 |
+| alias | 3 | 0 to 0 |
+| switch_ron | 3 | 0 to 0 |
 
 ## Folders
 
