@@ -38,8 +38,7 @@ def inband_gain(ladder_ff, clock_to_edge, band_over_edge, points=2000):
     """
     x = np.linspace(0.0, band_over_edge, points)
     gains = synth.charge_responses(ladder_ff, x, clock_to_edge)
-    fs_over_edge = clock_to_edge
-    return [2.0 / fs_over_edge * float(np.trapezoid(g ** 2, x)) for g in gains]
+    return [2.0 / clock_to_edge * float(np.trapezoid(g ** 2, x)) for g in gains]
 
 
 def estimate_uvrms(capacitors_ff, output_variance, temp_c, clock_to_edge, band_over_edge):
