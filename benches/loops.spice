@@ -17,6 +17,7 @@ iref_source vdd iref 1u
 vrange range_q 0 {range*vdd}
 vrangeb range_qb 0 {(1-range)*vdd}
 ven en 0 {vdd}
+venb enb 0 0
 xbias iref en range_q ib1 ib2 ib3 vdd 0 bias
 
 * phase lines, one state at a time
@@ -35,9 +36,9 @@ xaa vin vaa range_q range_qb vdd 0 aa
 xload v3 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ladder, each loop split at its amplifier's gate for double injection
-xi1 vaa v1 v2 sum1 inn1 vcm p1 p1b p1e p2 p2b p2e rst ib1 en vdd 0 integ1
-xi2 v1 v2 v3 sum2 inn2 vcm p1 p1b p1e p2 p2b p2e rst ib2 en vdd 0 integ2
-xi3 v2 v3 sum3 inn3 vcm p1 p1b p1e p2 p2b p2e rst ib3 en vdd 0 integ3
+xi1 vaa v1 v2 sum1 inn1 vcm p1 p1b p1e p2 p2b p2e rst ib1 en enb vdd 0 integ1
+xi2 v1 v2 v3 sum2 inn2 vcm p1 p1b p1e p2 p2b p2e rst ib2 en enb vdd 0 integ2
+xi3 v2 v3 sum3 inn3 vcm p1 p1b p1e p2 p2b p2e rst ib3 en enb vdd 0 integ3
 vz1 inn1 sum1 dc 0 ac 0
 vz2 inn2 sum2 dc 0 ac 0
 vz3 inn3 sum3 dc 0 ac 0

@@ -8,6 +8,7 @@ module ctrl (
     input  logic en,
     input  logic range_in,
     output logic bias_en,
+    output logic bias_enb,
     output logic rst,
     output logic range_q,
     output logic range_qb
@@ -45,6 +46,7 @@ module ctrl (
     end
 
     assign bias_en  = en_sync;
+    assign bias_enb = ~en_sync;
     assign range_qb = ~range_q;
 
 endmodule
