@@ -31,7 +31,7 @@ ladder: build/ladder/arrays.spice
 build/ladder/arrays.spice: magpie/synth.py
 	$(PYTHON) -m magpie.synth --order 3 --ripple-db 0.1 --clock-to-edge 37.65 --out-dir build/ladder
 
-ctrl: build/ctrl/ctrl.spice
+ctrl: build/ctrl/ctrl.spice build/ctrl/ctrl.vvp
 
 build/ctrl/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
 	@mkdir -p build/ctrl
@@ -39,6 +39,14 @@ build/ctrl/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
 
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v magpie/gatenet.py
 	$(PYTHON) magpie/gatenet.py $< --library $(CELL_SPICE) --out $@ --cells-out build/ctrl/cells.txt
+
+# the same gate netlist for d_cosim, with the kit's functional models and 1 ns per gate
+CELL_VERILOG := $(KIT)/libs.ref/sky130_fd_sc_hd/verilog
+
+build/ctrl/ctrl.vvp: build/ctrl/ctrl.v
+	printf '`timescale 1ns/1ps\n' > build/ctrl/timescale.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl -o $@ build/ctrl/timescale.v $< \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
 
 test: all
 	$(PYTHON) -m pytest -q tests

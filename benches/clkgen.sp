@@ -5,6 +5,7 @@ clock generator with its switch loads
 .param period = {1/fclk}
 .param clk_v1 = {clk_start_high*vdd}
 .param clk_v2 = {vdd - clk_v1}
+.param en_fall = {5.75*period}
 
 * supplies, clkgen on its own source for the current figure
 vsup vdd 0 {vdd}
@@ -17,7 +18,12 @@ vrate rate 0 {fclk}
 vck ckdrive 0 pulse({clk_v1} {clk_v2} {period - clk_start_high*period/2} 1n 1n {period/2 - 1n} {period})
 rck ckdrive clk 1k
 
-xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb vclkgen 0 clkgen
+* en high for the timing figures, then low from 5.75 periods, in the middle of a phase 2.
+* At 128 kHz en_fall lies past the end of the run.
+ven endrive 0 pwl(0 {vdd} {en_fall} {vdd} {en_fall + 1n} 0)
+ren endrive en 1k
+
+xdut clk en p1 p1b p1e p1eb p2 p2b p2e p2eb vclkgen 0 clkgen
 
 * switch terminals on a 0.9 V node and on 150 fF plates
 vcm vcmsrc 0 0.9
@@ -61,13 +67,15 @@ cw8 p2eb 0 10f
 
 .control
 set num_threads=1
-save p1 p1b p1e p1eb p2 p2b p2e p2eb i(vclk) rate vdd
+save p1 p1b p1e p1eb p2 p2b p2e p2eb clk en i(vclk) rate vdd
 
 * read fclk and vdd from the circuit
 op
 let period_s = 1/v(rate)
 let half_v = v(vdd)/2
-let stop_s = 5*period_s
+let stop_s = 8*period_s
+let park_from = 6.25*period_s
+set tpark = "$&park_from"
 let t0 = 3*period_s
 let after_p1 = t0 + period_s/4
 let after_p2 = t0 + 3*period_s/4
@@ -203,6 +211,23 @@ echo "lead_ns = $&lead2_ns"
 echo "width_pct = $&width1_pct"
 echo "width_pct = $&width2_pct"
 print early_rise_ns clkgen_ua_512k start_overlap_v
+
+* parked with en low while clk keeps toggling: phase 1 lines high, phase 2 lines low
+let parked = time ge $tpark
+let full = v(vdd)[0]
+let park_high = full
+foreach line p1 p1e p2b p2eb
+  let level = vecmin(parked*v($line) + (1 - parked)*full)
+  let park_high = (park_high + level - abs(park_high - level))/2
+end
+let park_low = 0
+foreach line p2 p2e p1b p1eb
+  let level = vecmax(parked*v($line))
+  let park_low = (park_low + level + abs(park_low - level))/2
+end
+let clk_swing = vecmax(parked*v(clk)) + vecmax(parked*(full - v(clk))) - full
+let parked_ok = (park_high gt 0.9*full)*(park_low lt 0.1*full)*(clk_swing gt 0.5*full)
+print parked_ok park_high park_low
 
 * supply current at 128 kHz
 alterparam fclk = 128e3

@@ -30,7 +30,6 @@ let ref_wide = -1
 meas tran ref_narrow find v(iref) at=1.99u > /dev/null
 meas tran ref_wide find v(iref) at=11.99u > /dev/null
 let measured = (ref_narrow gt 0)*(ref_wide gt 0)
-let held = 0
 foreach k 1 2 3
   let v{$k}_narrow = 0
   let v{$k}_wide = 0
@@ -41,17 +40,19 @@ foreach k 1 2 3
   let measured = measured*(v{$k}_narrow gt 0)*(v{$k}_wide gt 0)*(v{$k}_end gt 0)
 end
 
-* windows after the step up and after the step down
+* windows after the step up and after the step down. The first sample after a step is taken
+* 0.92 us later in the wide range and 3.7 us later in the narrow one, what is left of a phase
+* after the gaps, so the residue is judged from there on.
 let up = (time ge 2u)*(time lt 12u)
 let down = time ge 12u
-let late_up = (time ge 3u)*(time lt 12u)
-let late_down = time ge 13u
+let late_up = (time ge 2.92u)*(time lt 12u)
+let late_down = time ge 15.7u
 
 * reference gate excursion from its level before each step
 let ref_step = up*abs(v(iref) - ref_narrow) + down*abs(v(iref) - ref_wide)
 let ref_dip_mv = measured*1e3*vecmax(ref_step) + (1 - measured)*999
 
-* integrator outputs, peak excursion and what is left 1 us after each step
+* integrator outputs, peak excursion and what is left at the first sample
 let kick_mv = 0
 let kick_left_mv = 0
 foreach k 1 2 3

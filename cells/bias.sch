@@ -14,10 +14,13 @@ at zero bias when the bias turned on at ss_cold.} 160 60 0 0 0.2 0.2 {}
 T {ib1 base leg 1 unit, wide legs 3 units (nf=3)} 560 60 0 0 0.2 0.2 {}
 T {ib2 base leg 1 unit, wide legs 3 units (nf=3)} 960 60 0 0 0.2 0.2 {}
 T {ib3 base leg 1 unit, wide legs 3 units (nf=3)} 1360 60 0 0 0.2 0.2 {}
-T {The wide legs are switched at their gates, so no switch sits in the current path
-and every leg keeps its cascode. Minimum devices, no DC current.
+T {MSW1 to MSW3 open each wide leg between its cascode and its bottom device. The wide
+bottom gates stay on iref in both ranges, because switching them onto iref shared their
+72 um2 with the 56 um2 of the reference and collapsed it for about 200 ns at every RANGE
+step. A minimum switch drops 3.5 mV at 1 uA (ss_cold), small against the 0.15 V
+across the bottom device.
 vcas has no clamp because the MCD stack discharges it once MPB is off.} -60 360 0 0 0.2 0.2 {}
-T {en and range inverters} 960 560 0 0 0.2 0.2 {}
+T {en inverter} 960 560 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -300 -560 0 0 {name=p1 lab=iref}
 C {devices/ipin.sym} -300 -530 0 0 {name=p2 lab=en}
 C {devices/ipin.sym} -300 -500 0 0 {name=p3 lab=range}
@@ -239,7 +242,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=ib1}
-C {devices/lab_pin.sym} 820 -170 0 0 {name=l34 lab=wide1}
+C {devices/lab_pin.sym} 820 -170 0 0 {name=l34 lab=cas1}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=vcas}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB1X
@@ -258,7 +261,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l37 lab=wide1}
 C {devices/lab_pin.sym} 820 30 0 0 {name=l38 lab=vss}
-C {devices/lab_pin.sym} 780 0 0 0 {name=l39 lab=wide_gate}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l39 lab=iref}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l40 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MC2
 W=2
@@ -311,7 +314,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l49 lab=ib2}
-C {devices/lab_pin.sym} 1220 -170 0 0 {name=l50 lab=wide2}
+C {devices/lab_pin.sym} 1220 -170 0 0 {name=l50 lab=cas2}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l51 lab=vcas}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l52 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MB2X
@@ -330,7 +333,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l53 lab=wide2}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l54 lab=vss}
-C {devices/lab_pin.sym} 1180 0 0 0 {name=l55 lab=wide_gate}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=l55 lab=iref}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l56 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MC3
 W=2
@@ -383,7 +386,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l65 lab=ib3}
-C {devices/lab_pin.sym} 1620 -170 0 0 {name=l66 lab=wide3}
+C {devices/lab_pin.sym} 1620 -170 0 0 {name=l66 lab=cas3}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l67 lab=vcas}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l68 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MB3X
@@ -402,44 +405,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l69 lab=wide3}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l70 lab=vss}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l71 lab=wide_gate}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l71 lab=iref}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l72 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MSW
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 20 270 0 0 {name=l73 lab=wide_gate}
-C {devices/lab_pin.sym} 20 330 0 0 {name=l74 lab=iref}
-C {devices/lab_pin.sym} -20 300 0 0 {name=l75 lab=range}
-C {devices/lab_pin.sym} 20 300 0 0 {name=l76 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 200 300 0 0 {name=MKX
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 270 0 0 {name=l77 lab=wide_gate}
-C {devices/lab_pin.sym} 220 330 0 0 {name=l78 lab=vss}
-C {devices/lab_pin.sym} 180 300 0 0 {name=l79 lab=range_n}
-C {devices/lab_pin.sym} 220 300 0 0 {name=l80 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MKG
 W=0.42
 L=0.15
@@ -512,25 +479,7 @@ C {devices/lab_pin.sym} 1020 470 0 0 {name=l97 lab=en_n}
 C {devices/lab_pin.sym} 1020 530 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 980 500 0 0 {name=l99 lab=en}
 C {devices/lab_pin.sym} 1020 500 0 0 {name=l100 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=MIRP
-W=0.42
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1220 270 0 0 {name=l101 lab=vdd}
-C {devices/lab_pin.sym} 1220 330 0 0 {name=l102 lab=range_n}
-C {devices/lab_pin.sym} 1180 300 0 0 {name=l103 lab=range}
-C {devices/lab_pin.sym} 1220 300 0 0 {name=l104 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 500 0 0 {name=MIRN
+C {sky130_fd_pr/nfet_01v8.sym} 800 -100 0 0 {name=MSW1
 W=0.42
 L=0.15
 nf=1
@@ -544,7 +493,43 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1220 470 0 0 {name=l105 lab=range_n}
-C {devices/lab_pin.sym} 1220 530 0 0 {name=l106 lab=vss}
-C {devices/lab_pin.sym} 1180 500 0 0 {name=l107 lab=range}
-C {devices/lab_pin.sym} 1220 500 0 0 {name=l108 lab=vss}
+C {devices/lab_pin.sym} 820 -130 0 0 {name=lsw1d lab=cas1}
+C {devices/lab_pin.sym} 820 -70 0 0 {name=lsw1s lab=wide1}
+C {devices/lab_pin.sym} 780 -100 0 0 {name=lsw1g lab=range}
+C {devices/lab_pin.sym} 820 -100 0 0 {name=lsw1b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -100 0 0 {name=MSW2
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=lsw2d lab=cas2}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=lsw2s lab=wide2}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=lsw2g lab=range}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=lsw2b lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MSW3
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 0 {name=lsw3d lab=cas3}
+C {devices/lab_pin.sym} 1620 -70 0 0 {name=lsw3s lab=wide3}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=lsw3g lab=range}
+C {devices/lab_pin.sym} 1620 -100 0 0 {name=lsw3b lab=vss}

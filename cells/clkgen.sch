@@ -4,7 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {input buffer, minimum size} 240 -620 0 0 0.25 0.25 {}
+T {input NOR with en_n, pfets 0.84 in series
+as in the latch} 240 -620 0 0 0.25 0.25 {}
+T {en low holds ckb low, as if clk stayed high, so the latch parks in phase 1
+(p1 and p1e high, p2 and p2e low) and the phases stop in shutdown} 240 -980 0 0 0.25 0.25 {}
 T {NOR latch, pfets 0.84 in series
 to match the nfet edges} 840 -620 0 0 0.25 0.25 {}
 T {Delay inverters at L=2.4, about 2.7 ns a stage at tt. All six set the gap (13.6 to 19.2 ns
@@ -19,6 +22,7 @@ T {p1eb minimum,
 unloaded} 3840 -140 0 0 0.25 0.25 {}
 T {phase 2, sized as phase 1} 240 360 0 0 0.25 0.25 {}
 C {devices/ipin.sym} 60 -700 0 0 {name=p1 lab=clk}
+C {devices/ipin.sym} 60 -740 0 0 {name=p12 lab=en}
 C {devices/opin.sym} 60 -660 0 0 {name=p2 lab=p1}
 C {devices/opin.sym} 60 -620 0 0 {name=p3 lab=p1b}
 C {devices/opin.sym} 60 -580 0 0 {name=p4 lab=p1e}
@@ -43,7 +47,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 320 -530 0 1 {name=l1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 320 -530 0 1 {name=l1 sig_type=std_logic lab=ckb_top}
 C {devices/lab_pin.sym} 280 -500 0 0 {name=l2 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 320 -470 0 1 {name=l3 sig_type=std_logic lab=ckb}
 C {devices/lab_pin.sym} 320 -500 0 1 {name=l4 sig_type=std_logic lab=vdd}
@@ -1253,3 +1257,75 @@ C {devices/lab_pin.sym} 4220 570 0 1 {name=l269 sig_type=std_logic lab=p2eb}
 C {devices/lab_pin.sym} 4180 600 0 0 {name=l270 sig_type=std_logic lab=k2}
 C {devices/lab_pin.sym} 4220 630 0 1 {name=l271 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4220 600 0 1 {name=l272 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -800 0 0 {name=MPEN
+W=0.84
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 -830 0 1 {name=lpens sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 280 -800 0 0 {name=lpeng sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 320 -770 0 1 {name=lpend sig_type=std_logic lab=ckb_top}
+C {devices/lab_pin.sym} 320 -800 0 1 {name=lpenb sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 450 -400 0 0 {name=MNEN
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 470 -430 0 1 {name=lnend sig_type=std_logic lab=ckb}
+C {devices/lab_pin.sym} 430 -400 0 0 {name=lneng sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 470 -370 0 1 {name=lnens sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 470 -400 0 1 {name=lnenb sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -800 0 0 {name=MPI
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -830 0 1 {name=lpis sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 580 -800 0 0 {name=lpig sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 620 -770 0 1 {name=lpid sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 620 -800 0 1 {name=lpib sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -700 0 0 {name=MNI
+W=0.42
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" 
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" 
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 620 -730 0 1 {name=lnid sig_type=std_logic lab=en_n}
+C {devices/lab_pin.sym} 580 -700 0 0 {name=lnig sig_type=std_logic lab=en}
+C {devices/lab_pin.sym} 620 -670 0 1 {name=lnis sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 620 -700 0 1 {name=lnib sig_type=std_logic lab=vss}

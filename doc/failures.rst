@@ -45,10 +45,48 @@ Reset released one count late
 In the first whole-filter runs at tt the reset flop missed its count and rst was released after
 33 cycles instead of 17, or never. The simulator's time step across a clock edge grew to 280 ps,
 longer than the counter's clock-to-Q, so the flop saw its new D input in the same step as its
-clock. ngspice's default charge tolerance (1e-14 C) is larger than the charge on a standard
-cell's internal node. The whole-filter fixture now sets chgtol = 1e-15, which gives the right
-count, and trtol = 14, which brings the run time back to about 0.5 s a clock cycle on one core.
-Sampled VOUT moved by 0.2 mV against a run at chgtol = 1e-16.
+clock. The fixture then set chgtol = 1e-15 and trtol = 14, and this note said that the count
+was right. It was not: ctrl alone counted right with those options, but inside the whole filter
+VOUT left VCM 14.5 clock periods into the start-up run at tt and ss_cold and 17.5 at ff_hot,
+where the RTL releases rst at 18.5. No figure noticed, because nothing looked at the logic.
+
+Every whole-filter run now saves clk, EN, RANGE, bias_en, rst and range_q, and
+``magpie.sequence`` replays the RTL on the run's own EN, RANGE and clock edges and counts every
+output change that is missing, extra or more than 100 ns late (the sequence rows). Start-up at
+tt, with the same deck and the machine at a load of about 5 on 8 cores, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Logic in the whole filter
+     - Simulator options
+     - Run time
+     - rst after bias_en
+   * - kit-cell netlist
+     - chgtol = 1e-15, trtol = 14
+     - 4 min 36 s
+     - 12 edges
+   * - kit-cell netlist
+     - chgtol = 1e-15, trtol = 7
+     - 7 min 11 s
+     - 20 edges
+   * - gate netlist in Icarus (d_cosim)
+     - chgtol = 1e-15, trtol forced to 1
+     - 7 min 19 s
+     - 16 edges
+
+The kit-cell flops miscount in both directions at trtol = 7 as well, so the whole-filter decks
+now run the synthesised gate netlist of ctrl in Icarus through d_cosim, with the kit's
+functional cell models and 1 ns a gate, between kit-cell buffers as transistors (buf_1 at the
+inputs, buf_2 at the outputs). The gate netlist as kit-cell transistors is still built and
+tested on its own (``tests/test_gatenet.py``).
+
+Icarus alone would not have made up the time. ngspice drops trtol to 1 whenever a deck holds an
+XSPICE device and logs "Reducing trtol to 1 for xspice 'A' devices", which made the d_cosim run
+as slow as trtol = 7 with transistor flops. ``set xtrtol=14`` keeps the analog blocks' trtol,
+and the charge tolerance goes back to its default, because it was tightened only for the
+transistor flops. 100 us of the shutdown bench took 30 s with trtol forced to 1, 10 s with
+xtrtol = 14 and chgtol = 1e-15, and 4.2 s with xtrtol = 14 and the default chgtol.
 
 Whole-filter run time
 ---------------------
@@ -82,5 +120,10 @@ Synchroniser flop flipping with bypass
 In stop at ff_hot the fit residual of the 13.6 kHz tone fell to 41 dB against the 40 dB row.
 The supply current showed the wide-range bias for two cycles: range_meta, whose D input is low,
 had risen to 1.96 V at cycle 89 and range_q had followed. The same run without device bypass, or
-with bypass at the default trtol, kept range_meta at 0 V. Bypass is now off in the whole-filter
-fixture, which costs about 30% in run time.
+with bypass at the default trtol, kept range_meta at 0 V. Bypass was then turned off in the
+whole-filter fixture, and this note said that that fixed it. It did not: in the next CI run,
+with bypass off, the supply current per clock still rose from 9.4 uA to 18 and 31 uA for three
+cycles at a time (tone_narrow at ff_hot, cycles 29 to 31 and 161 to 163, and edge_narrow at
+ff_hot, cycles 35 to 37, 144 to 146 and 198 to 200), inside the measured windows. The flops now
+run in Icarus (see the reset note above), and the sequence rows fail on any range_q change that
+RANGE did not cause.

@@ -60,6 +60,14 @@ def read_columns(path, names):
     return columns
 
 
+def check_end(t, end_s, tolerance=1e-6):
+    """A transient that aborts still leaves a record, so its last time must be the deck's stop time."""
+    last = float(t[-1])
+    if abs(last - end_s) > tolerance * end_s:
+        shortfall = "stops short of" if last < end_s else "runs past"
+        raise MeasureError(f"record ends at {last:g} s and {shortfall} the run's end at {end_s:g} s")
+
+
 def sample(t, v, times):
     t = np.asarray(t, dtype=float)
     times = np.atleast_1d(np.asarray(times, dtype=float))
@@ -110,6 +118,13 @@ def check_tones(fs, frequencies, count):
             if abs(alias - aliases[other]) < tolerance:
                 raise MeasureError(
                     f"tones at {frequencies[other]:g} and {frequencies[index]:g} Hz alias onto each other")
+
+
+def check_whole_period(count, fs, f0):
+    """Fits need the samples to span at least one whole period of the tone."""
+    needed = math.ceil(fs / f0 - 1e-9)
+    if count < needed:
+        raise MeasureError(f"{count} samples after the skip, one period of the {f0:g} Hz tone needs {needed}")
 
 
 def sine_fit(samples, fs, f0):

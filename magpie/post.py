@@ -9,12 +9,19 @@ from magpie import measure
 FULL_SCALE_V = 0.4
 
 
+def read_record(args, names):
+    """The record's columns, refused when it stops short of the run's own end time."""
+    columns = measure.read_columns(args.data, names)
+    measure.check_end(columns[0], args.end_s)
+    return columns
+
+
 def tone(args):
     wanted = ["time", args.out, args.input]
     if args.power:
         wanted += ["v(vdd)", "i(vdd)"]
     try:
-        t, out, vin = measure.read_columns(args.data, wanted[:3])
+        t, out, vin = read_record(args, wanted[:3])
     except (measure.MeasureError, OSError) as error:
         return [], [str(error)]
 
@@ -23,6 +30,7 @@ def tone(args):
     fits = None
     try:
         instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
+        measure.check_whole_period(len(instants), args.clock_hz, args.tone_hz)
         out_samples = measure.sample(t, out, instants)
         in_samples = measure.sample(t, vin, instants)
         out_fit = measure.sine_fit(out_samples, args.clock_hz, args.tone_hz)
@@ -59,7 +67,7 @@ def tone(args):
 
 def settle(args):
     try:
-        t, out, reference = measure.read_columns(args.data, ["time", args.out, args.target_from])
+        t, out, reference = read_record(args, ["time", args.out, args.target_from])
         target = measure.time_mean(t, reference) + args.step
         instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, max(args.t0_s, t[0]), t[-1])
         samples = measure.sample(t, out, instants)
@@ -71,7 +79,7 @@ def settle(args):
 
 def offset(args):
     try:
-        t, out, reference = measure.read_columns(args.data, ["time", args.out, args.reference])
+        t, out, reference = read_record(args, ["time", args.out, args.reference])
         t_begin = t[-1] - args.last_cycles / args.clock_hz
         instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
         if len(instants) < args.last_cycles:
@@ -100,6 +108,7 @@ def record_parser(commands, name, help_text):
     sub = commands.add_parser(name, help=help_text)
     sub.add_argument("--data", required=True)
     sub.add_argument("--clock-hz", type=positive, required=True)
+    sub.add_argument("--end-s", type=positive, required=True, help="stop time of the deck's transient")
     sub.add_argument("--sample-offset-s", type=float, default=0.0)
     sub.add_argument("--out", default="v(vout)")
     return sub

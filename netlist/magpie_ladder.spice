@@ -3,7 +3,7 @@
 
 * control and clocks
 xctrl clk en range bias_en bias_enb rst range_q range_qb vdd vss ctrl
-xclkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
+xclkgen clk bias_en p1 p1b p1e p1eb p2 p2b p2e p2eb vdd vss clkgen
 xbias iref bias_en range_q ib1 ib2 ib3 vdd vss bias
 
 * anti-alias pole

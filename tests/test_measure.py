@@ -70,12 +70,26 @@ def test_reads_real_ngspice_record(rc_record):
 
 def test_real_ngspice_record_figures(rc_record):
     done = post("tone", "--data", str(rc_record), "--clock-hz", "256000", "--tone-hz", "8000",
-                "--skip-cycles", "64", "--sample-offset-s", "1e-6", "--power")
+                "--skip-cycles", "64", "--sample-offset-s", "1e-6", "--end-s", "1.2e-3", "--power")
     assert done.returncode == 0, done.stderr
     result = figures(done.stdout)
     expected = 20 * math.log10(1 / math.sqrt(1 + (2 * math.pi * 8e3 * 10e3 * 1e-9) ** 2))
     assert result["gain_db"] == pytest.approx(expected, abs=0.01)
     assert result["power_uw"] == pytest.approx(1.8 * 1.8 / 10e3 * 1e6, rel=1e-6)
+
+
+def test_aborted_ngspice_record_fails(tmp_path):
+    done = subprocess.run(["ngspice", "-b", str(CASES / "rc_cut.sp")], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    record = tmp_path / "rc_cut.txt"
+    t = measure.read_columns(record, ["time"])[0]
+    assert t[-1] == pytest.approx(0.6e-3, abs=5e-6)
+
+    done = post("tone", "--data", str(record), "--clock-hz", "256000", "--tone-hz", "8000",
+                "--skip-cycles", "64", "--sample-offset-s", "1e-6", "--end-s", "1.2e-3", "--power")
+    assert done.returncode == 1
+    assert done.stdout == ""
+    assert "stops short of the run's end at 0.0012 s" in done.stderr
 
 
 def test_missing_file(tmp_path):
@@ -166,7 +180,7 @@ def test_gain_known_ratio(tmp_path, out_amplitude, expected_db):
     out = 0.9 + out_amplitude * np.cos(2 * np.pi * TONE * t - 0.7)
     path = tone_record(tmp_path / "r.txt", t, out, vin)
     common = ["tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000",
-              "--skip-cycles", "100", "--sample-offset-s", "7.5e-6"]
+              "--skip-cycles", "100", "--sample-offset-s", "7.5e-6", "--end-s", "12e-3"]
     done = post(*common)
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["gain_db"] == pytest.approx(expected_db, abs=2e-3)
@@ -206,7 +220,7 @@ def test_thd_cli(tmp_path):
     out = 0.9 + 0.4 * np.cos(phase) + 0.004 * np.cos(3 * phase)
     path = tone_record(tmp_path / "r.txt", t, out, 0.9 + 0.4 * np.cos(phase))
     done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000",
-                "--skip-cycles", "10", "--thd")
+                "--skip-cycles", "10", "--end-s", "6e-3", "--thd")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["thd_pct"] == pytest.approx(1.0, rel=2e-3)
 
@@ -215,7 +229,8 @@ def test_residual_sees_spur(tmp_path):
     t = uneven_grid(6e-3, 0.25e-6)
     vin = 0.9 + 0.4 * np.cos(2 * np.pi * TONE * t)
     spur = 0.004 * np.cos(2 * np.pi * FCLK / 3 * t + 0.2)
-    common = ["--clock-hz", "128000", "--tone-hz", "1000", "--skip-cycles", "10", "--sample-offset-s", "2e-6"]
+    common = ["--clock-hz", "128000", "--tone-hz", "1000", "--skip-cycles", "10", "--sample-offset-s", "2e-6",
+              "--end-s", "6e-3"]
 
     clean = post("tone", "--data", str(tone_record(tmp_path / "a.txt", t, vin, vin)), *common)
     assert figures(clean.stdout)["resid_db"] > 90
@@ -225,6 +240,59 @@ def test_residual_sees_spur(tmp_path):
     result = figures(dirty.stdout)
     assert result["resid_narrow_db"] == pytest.approx(20 * math.log10(0.4 / (0.004 / math.sqrt(2))), abs=0.05)
     assert result["gain_db"] == pytest.approx(0, abs=1e-3)
+
+
+def narrow_tone_record(path, t_stop):
+    t = uneven_grid(t_stop, 0.5e-6)
+    vin = 0.9 + 0.4 * np.cos(2 * np.pi * TONE * t)
+    return tone_record(path, t, 0.9 + 0.39 * np.cos(2 * np.pi * TONE * t - 0.3), vin,
+                       **{"v(vdd)": np.full_like(t, 1.8), "i(vdd)": np.full_like(t, -9e-6)})
+
+
+def narrow_tone(path, end_s):
+    return post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000", "--skip-cycles", "96",
+                "--sample-offset-s", "3.85625e-6", "--end-s", end_s, "--thd", "--power")
+
+
+def test_truncated_tone_record_fails(tmp_path):
+    whole = narrow_tone(narrow_tone_record(tmp_path / "whole.txt", 1.75e-3), "1.75e-3")
+    assert whole.returncode == 0, whole.stderr
+    assert figures(whole.stdout)["gain_db"] == pytest.approx(20 * math.log10(0.39 / 0.4), abs=1e-3)
+
+    cut = narrow_tone_record(tmp_path / "cut.txt", 1.2e-3)
+    done = narrow_tone(cut, "1.75e-3")
+    assert done.returncode == 1 and done.stdout == ""
+    assert "stops short" in done.stderr
+
+
+def test_tone_fit_needs_one_period(tmp_path):
+    done = narrow_tone(narrow_tone_record(tmp_path / "cut.txt", 1.2e-3), "1.2e-3")
+    assert done.returncode == 1
+    assert "gain_db" not in done.stdout and "thd_pct" not in done.stdout
+    assert "58 samples after the skip, one period of the 1000 Hz tone needs 128" in done.stderr
+
+    short_by_one = narrow_tone(narrow_tone_record(tmp_path / "short.txt", 1.742e-3), "1.742e-3")
+    assert short_by_one.returncode == 1
+    assert "127 samples" in short_by_one.stderr
+
+
+def test_record_past_the_end_fails(tmp_path):
+    done = narrow_tone(narrow_tone_record(tmp_path / "long.txt", 1.75e-3), "1.5e-3")
+    assert done.returncode == 1
+    assert "runs past the run's end" in done.stderr
+
+
+@pytest.mark.parametrize("command", ["settle", "offset"])
+def test_truncated_step_record_fails(tmp_path, command):
+    t = uneven_grid(100e-6, 0.2e-6)
+    path = write_record(tmp_path / "s.txt", {"time": t, "v(vout)": np.full_like(t, 0.9), "v(vcm)": np.full_like(t, 0.9)})
+    if command == "settle":
+        args = ["--t0-s", "10e-6", "--target-from", "v(vcm)", "--step", "0", "--tol", "0.025"]
+    else:
+        args = ["--last-cycles", "32"]
+    done = post(command, "--data", str(path), "--clock-hz", "512000", "--end-s", "200e-6", *args)
+    assert done.returncode == 1 and done.stdout == ""
+    assert "stops short" in done.stderr
 
 
 # power
@@ -259,7 +327,7 @@ def test_power_cli(tmp_path):
     current = np.where(t > 40 * period, -300e-6, current)
     path = tone_record(tmp_path / "r.txt", t, vin, vin, **{"v(vdd)": np.full_like(t, 1.8), "i(vdd)": current})
     done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "16000",
-                "--skip-cycles", "10", "--power")
+                "--skip-cycles", "10", "--end-s", str(float(t[-1])), "--power")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["power_uw"] == pytest.approx(9.0, rel=1e-6)
 
@@ -302,7 +370,7 @@ def test_settle_cli(tmp_path):
     path = write_record(tmp_path / "s.txt", {"time": t, "v(vout)": out, "v(vcm)": vcm})
     offset = 3e-6
     done = post("settle", "--data", str(path), "--clock-hz", "128000", "--sample-offset-s", str(offset),
-                "--t0-s", str(t0), "--target-from", "v(vcm)", "--step", "0.2", "--tol", "0.025")
+                "--t0-s", str(t0), "--target-from", "v(vcm)", "--step", "0.2", "--tol", "0.025", "--end-s", "400e-6")
     assert done.returncode == 0, done.stderr
     crossing = t0 + tau * math.log(0.2 / 0.025)
     first = math.ceil((crossing - offset) * FCLK) / FCLK + offset
@@ -316,7 +384,7 @@ def test_cli_failures(tmp_path, case):
     t = uneven_grid(2e-3, 1e-6)
     vin = 0.9 + 0.2 * np.cos(2 * np.pi * TONE * t)
     path = tone_record(tmp_path / "r.txt", t, vin, vin)
-    args = ["tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000"]
+    args = ["tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000", "--end-s", "2e-3"]
     if case == "missing_file":
         args[2] = str(tmp_path / "absent.txt")
     elif case == "missing_column":
@@ -337,7 +405,7 @@ def test_cli_power_failure_keeps_other_figures(tmp_path):
     t = uneven_grid(2e-3, 1e-6)
     vin = 0.9 + 0.2 * np.cos(2 * np.pi * TONE * t)
     path = tone_record(tmp_path / "r.txt", t, vin, vin)
-    done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000", "--power")
+    done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000", "--end-s", "2e-3", "--power")
     assert done.returncode == 1
     assert "power_uw" not in done.stdout
     assert "gain_db" in done.stdout
@@ -348,14 +416,14 @@ def test_cli_settle_unsettled(tmp_path):
     t = uneven_grid(100e-6, 0.5e-6)
     path = write_record(tmp_path / "s.txt", {"time": t, "v(vout)": 0.9 + 1e3 * t, "v(vcm)": np.full_like(t, 0.9)})
     done = post("settle", "--data", str(path), "--clock-hz", "128000", "--t0-s", "0",
-                "--target-from", "v(vcm)", "--step", "0.2", "--tol", "0.025")
+                "--target-from", "v(vcm)", "--step", "0.2", "--tol", "0.025", "--end-s", "100e-6")
     assert done.returncode == 1
     assert done.stdout == ""
     assert "unsettled" in done.stderr
 
 
 def test_cli_bad_argument_exits_one():
-    done = post("tone", "--data", "x", "--clock-hz", "-5", "--tone-hz", "1000")
+    done = post("tone", "--data", "x", "--clock-hz", "-5", "--tone-hz", "1000", "--end-s", "1e-3")
     assert done.returncode == 1
     assert done.stdout == ""
 
@@ -369,7 +437,7 @@ def test_offset_cli_known_level(tmp_path, level):
     out = 0.9 + level + 0.05 * np.exp(-t / 20e-6)
     path = write_record(tmp_path / "o.txt", {"time": t, "v(vout)": out, "v(vcm)": vcm})
     done = post("offset", "--data", str(path), "--clock-hz", "512000", "--sample-offset-s", "0.9e-6",
-                "--last-cycles", "32")
+                "--last-cycles", "32", "--end-s", "300e-6")
     assert done.returncode == 0, done.stderr
     assert figures(done.stdout)["vos_abs_mv"] == pytest.approx(7.0, abs=0.01)
 
@@ -377,6 +445,6 @@ def test_offset_cli_known_level(tmp_path, level):
 def test_offset_cli_short_record(tmp_path):
     t = uneven_grid(20e-6, 0.1e-6)
     path = write_record(tmp_path / "o.txt", {"time": t, "v(vout)": np.full_like(t, 0.91), "v(vcm)": np.full_like(t, 0.9)})
-    done = post("offset", "--data", str(path), "--clock-hz", "512000", "--last-cycles", "32")
+    done = post("offset", "--data", str(path), "--clock-hz", "512000", "--last-cycles", "32", "--end-s", "20e-6")
     assert done.returncode == 1
     assert done.stdout == ""
