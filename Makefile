@@ -13,7 +13,7 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl test typical signoff clean
+.PHONY: all cells ladder ctrl test typical signoff crossings clean
 
 all: cells ladder ctrl
 
@@ -59,6 +59,10 @@ typical: all
 
 signoff: all
 	$(SIGNOFF) run signoff/magpie_ladder.toml
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: all
+	$(SIGNOFF) run crossings/crossings.toml
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
-* Whole-filter core: the filter and its 1 pF load, supply, VCM, reference current and signal,
-* without the clock, enable and range sources that each bench drives its own way
+* Whole-filter core: the filter and its 1 pF load, supply, VCM and reference current, without
+* the signal, clock, enable and range sources that each bench drives its own way
 
 .include ../build/ladder/arrays.spice
 .include ../netlist/ctrl.spice
@@ -22,11 +22,6 @@ rref_source vdd iref_s 1g
 
 * ammeter in the IREF pin, so that the filter's own supply current can be told apart
 viref iref_s iref 0
-
-* signal: a tone about VCM, and a step at EN for the start-up bench
-vsig sig_s 0 sin({vdd/2} {amp} {ftone})
-vstep sig sig_s pwl(0 0 {ten} 0 {ten+1n} {step})
-rsig sig vin 1k
 
 xdut vin vout vcm iref clk range en vdd 0 magpie_ladder
 xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

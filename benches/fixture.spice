@@ -1,4 +1,4 @@
-* Whole-filter fixture: the core with a steady clock, EN rising once and RANGE held,
+* Whole-filter fixture: the core with a tone, a steady clock, EN rising once and RANGE held,
 * each through its source impedance with real edges
 .include core.spice
 
@@ -11,3 +11,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd})
 ren en_s en 1k
 vrange range_s 0 {range*vdd}
 rrange range_s range 1k
+
+* signal: a tone about VCM, and a step at EN for the start-up bench
+vsig sig_s 0 sin({vdd/2} {amp} {ftone})
+vstep sig sig_s pwl(0 0 {ten} 0 {ten+1n} {step})
+rsig sig vin 1k

@@ -1,7 +1,7 @@
 * mode: whole filter with a 4 kHz tone, RANGE and the clock switched narrow to wide and back,
 * then EN dropped and raised
 .include core.spice
-.param ftone=4e3 amp=0.4 step=0 ten=1u
+.param ftone=4e3 amp=0.4 ten=1u
 + tnarrow=7.8125u t1={72*tnarrow+50n} t2={112*tnarrow+50n} t3={196*tnarrow+50n} t4={201*tnarrow+50n}
 
 * Both clocks fall together at every narrow period, and the switch-over comes 50 ns after such
@@ -19,6 +19,9 @@ vrange range_s 0 pwl(0 0 {t1} 0 {t1+1n} {vdd} {t2} {vdd} {t2+1n} 0)
 rrange range_s range 1k
 ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {t3} {vdd} {t3+1n} 0 {t4} 0 {t4+1n} {vdd})
 ren en_s en 1k
+
+vsig sig_s 0 sin({vdd/2} {amp} {ftone})
+rsig sig_s vin 1k
 
 * each stretch ends in 125 us of settled tone (half a period) that the recovery is judged against
 .control

@@ -1,6 +1,6 @@
 * shutdown: whole filter with EN low from power-up, raised with a tone running, then dropped again
 .include core.spice
-.param fclk=128e3 range=0 ftone=1e3 amp=0.4 step=0 ten=40u toff=301u
+.param fclk=128e3 ftone=1e3 amp=0.4 ten=40u toff=301u
 
 vclk clk_s 0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
 rclk clk_s clk 1k
@@ -8,6 +8,8 @@ ven en_s 0 pwl(0 0 {ten} 0 {ten+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 ren en_s en 1k
 vrange range_s 0 0
 rrange range_s range 1k
+vsig sig_s 0 sin({vdd/2} {amp} {ftone})
+rsig sig_s vin 1k
 
 * held levels over the last 16 us of the first EN low, and current and levels over
 * 10 whole cycles once the second has settled (359.375 to 437.5 us)

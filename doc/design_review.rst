@@ -2,8 +2,9 @@ Design review
 =============
 
 The architecture was reviewed before any circuit was drawn, by reading and arithmetic against the
-specification, with each finding worked through a concrete failing case. The table keeps the
-result. Severity is high where a binding row fails or CI cannot finish, and medium where a margin
+specification, with each finding worked through a concrete failing case. The first landing was
+then reviewed from its netlists and the waveforms of its CI run, which added the last eight rows
+of the table. Severity is high where a binding row fails or CI cannot finish, and medium where a margin
 or a check is lost. No limit was eased to close a finding.
 
 .. list-table::
@@ -32,10 +33,9 @@ or a check is lost. No limit was eased to close a finding.
        CI budget if a whole-filter run takes 5 minutes, and that time was assumed.
      - high
      - Records are counted in clock cycles, and the first whole-filter run was timed before the
-       others were written. Records and simulator options were then cut until a run took under
-       3 minutes of an idle core. Under the eight parallel runs of CI they still take longer,
-       which the README records.
-     - the run time of each bench in the README, taken from the CI run
+       others were written. The logic runs in Icarus and the decks keep trtol = 14 with XSPICE
+       devices present (see the failure notes).
+     - the run time of each bench in the README, with the machine load it was taken under
    * - In hold and reset only the integrating capacitor sits at the summing node, so the feedback
        factor rises to about 0.96 and the crossover by 1.2 to 1.6 times, with the reset switch's
        pole on top. The locked margin row covers the integrate phase only.
@@ -70,6 +70,58 @@ or a check is lost. No limit was eased to close a finding.
      - medium
      - Each input pair is about four times minimum area (10 um2 a device).
      - the offset stretch row with ten seeds
+
+   * - The kit-cell flops miscount inside the whole filter: VOUT leaves VCM 14.5 clock periods
+       after EN at tt and ss_cold and 17.5 at ff_hot, against 18.5 from the RTL.
+     - high
+     - ctrl runs as its gate netlist in Icarus (d_cosim) between kit-cell buffers. Every
+       whole-filter run saves clk, EN, RANGE, bias_en, rst and range_q, and ``magpie.sequence``
+       replays the RTL on them.
+     - the sequence rows of every whole-filter bench at every corner, and
+       ``tests/test_sequence.py``
+   * - range_q flips with RANGE low, so narrow-range runs at ff_hot draw the wide-range current
+       for three cycles at a time inside the measured windows.
+     - high
+     - As above.
+     - the sequence rows
+   * - The noise estimate takes Ci times the output noise as the charge kept, drops everything
+       below 1 kHz and leaves out the c12, c23 and held-VOUT samples (578 uVrms at tt).
+     - medium
+     - The charge across each Ci from .noise of v(vK, sumK), the amplifiers' noise below the
+       band edge through the ladder's noise gains, and every sampling instant.
+     - ``tests/test_noise.py`` (hand kT/C, DC noise gains, one-source figures), and the
+       noise_narrow stretch row
+   * - The wide-range loop gain never rolls off: 8 of 12 wide states never reach -180 degrees by
+       100 MHz, so no gain margin is measured. The nulling device sits near 5/gm6.
+     - high
+     - The nulling device is sized for Rz near (1 + CL/Cc)/gm6 in both ranges, and the pm bench
+       sweeps to 1 GHz.
+     - the ota_gm, ugf_narrow and ugf_wide rows at every corner, and the ota_miller_bypass
+       fault
+   * - OTA offset sigma is about 8 mV, because the weak-inversion 4 um2 mirror load matches the
+       pair's gm with less area.
+     - medium
+     - A longer, larger mirror load in stronger inversion.
+     - the ota_offset_sigma row (ten seeds, sigma) and the offset stretch row
+   * - With EN low the OTA outputs float (VOUT 1.68 V at tt, 0.57 V at ss_cold), the lvt reset
+       switches have no overdrive there, and clkgen keeps running.
+     - medium
+     - Transmission-gate clamps hold every integrator output at VCM, and clkgen stops in
+       phase 1, so that every plate sits at VCM through its phase-1 switch or the reset switch.
+     - the shutdown_current, shutdown_hold and shutdown_parked rows, and clkgen_parked
+   * - A RANGE change ties 72 um2 of wide-leg gates onto the 56 um2 reference gate, which drops
+       from 0.654 to 0.373 V at ss_cold and kicks V1 to V3 by 30 to 42 mV.
+     - medium
+     - The wide legs are switched between their cascodes and bottom devices, with their gates on
+       the reference in both ranges.
+     - the range_ref_dip, range_kick and range_kick_left rows, and the mode bench's rows on
+       recovery
+   * - post.py fits whatever the record holds, and ngspice writes a partial record when a
+       transient aborts.
+     - medium
+     - Every post script takes the deck's stop time and fails on a record that ends short of it,
+       and a tone fit needs a whole tone period.
+     - ``tests/test_measure.py`` with a record cut by ngspice itself (``tests/cases/rc_cut.sp``)
 
 Checked and found sound: the leapfrog signs and LDI phasing, the bottom-plate release order,
 VCM recovery, input-pair headroom at ss_cold, switch leakage at ff_hot, clkgen gap and lead over

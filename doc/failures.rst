@@ -91,10 +91,12 @@ xtrtol = 14 and chgtol = 1e-15, and 4.2 s with xtrtol = 14 and the default chgto
 Whole-filter run time
 ---------------------
 The first whole-filter run took 5 minutes for 288 clock cycles, against the 3 minutes allowed.
-The control logic's 300 kit-cell transistors took 70% of the time. The KLU solver and the
-tolerances above, and records cut to 224 cycles, bring a run to about 4 minutes of an idle core
-and 4.5 to 7.5 minutes under the eight runs at a time of CI. Device bypass made runs about 30%
-faster but is left off (see below). The run time is still over its 3 minutes.
+The control logic's 300 kit-cell transistors took 70% of the time. The KLU solver, trtol = 14
+and records cut to 224 cycles brought a run to about 4 minutes alone and 4.5 to 7.5 minutes
+under the eight runs at a time of CI. Device bypass made runs about 30% faster but is left off
+(see below). With the logic in Icarus and xtrtol = 14 (see the reset note), tone_narrow at tt
+took about 3 minutes with the machine at a load of about 5 on 8 cores. The README gives the run
+times of the CI run.
 
 Singular matrices at ss_cold
 ----------------------------

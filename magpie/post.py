@@ -25,11 +25,15 @@ def tone(args):
     except (measure.MeasureError, OSError) as error:
         return [], [str(error)]
 
-    t_begin = t[0] + args.skip_cycles / args.clock_hz
+    t_start = t[0] if args.from_s is None else args.from_s
+    t_stop = t[-1] if args.to_s is None else args.to_s
+    t_begin = t_start + args.skip_cycles / args.clock_hz
     figures, failures = [], []
+    if not t[0] <= t_start < t_stop <= t[-1]:
+        return [], [f"stretch {t_start:g} to {t_stop:g} s is not inside the record {t[0]:g} to {t[-1]:g} s"]
     fits = None
     try:
-        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
+        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t_stop)
         measure.check_whole_period(len(instants), args.clock_hz, args.tone_hz)
         out_samples = measure.sample(t, out, instants)
         in_samples = measure.sample(t, vin, instants)
@@ -59,7 +63,7 @@ def tone(args):
     if args.power:
         try:
             supply, current = measure.read_columns(args.data, wanted[3:])
-            figures.append(("power_uw", measure.power_uw(t, supply, current, args.clock_hz, t_begin, t[-1])))
+            figures.append(("power_uw", measure.power_uw(t, supply, current, args.clock_hz, t_begin, t_stop)))
         except measure.MeasureError as error:
             failures.append(str(error))
     return figures, failures
@@ -126,6 +130,8 @@ def parser():
     tone_parser.add_argument("--power", action="store_true")
     tone_parser.add_argument("--atten", default=None, metavar="NAME")
     tone_parser.add_argument("--resid-name", default="resid_db", metavar="NAME")
+    tone_parser.add_argument("--from-s", type=float, default=None, help="start of the stretch to fit (record start)")
+    tone_parser.add_argument("--to-s", type=float, default=None, help="end of the stretch to fit (record end)")
     tone_parser.set_defaults(run=tone)
 
     settle_parser = record_parser(commands, "settle", "settling time of a step")

@@ -135,27 +135,52 @@ can break the loop there.
 | Cell | Contents |
 |---|---|
 | ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 10/1), 0.8 pF Miller MIM, triode nulling device biased from an Ib/4 replica, power-down clamps. Tail 2 Ib, second stage 4 Ib |
-| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output switched at their gates for the wide range |
+| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range, switched between their cascode and bottom device so that their gates stay on the reference |
 | sw_n | one nfet_01v8_lvt, W/L = 0.5/0.5. At L = 0.5 um its threshold is 0.71 V at ss_cold with VCM on the source |
 | sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V |
-| clkgen | input buffer, cross-coupled NOR latch, six-stage L = 2.4 um delay chains, early phases from a NAND of the fourth tap and the phase |
+| clkgen | gated input stage, cross-coupled NOR latch, six-stage L = 2.4 um delay chains, early phases from a NAND of the fourth tap and the phase. With en low it parks in phase 1 |
 | aa | four 90 kOhm res_high_po segments into 11 pF of MIM; a transmission gate shorts three of them in the wide range |
-| ctrl | `rtl/ctrl.sv`: EN and RANGE synchronisers, bias enable, 16-cycle reset count. 21 sky130_fd_sc_hd cells |
+| ctrl | `rtl/ctrl.sv`: EN and RANGE synchronisers, bias enable, 16-cycle reset count. 21 sky130_fd_sc_hd cells, simulated in the whole filter as their gate netlist in Icarus (`netlist/ctrl.spice`) between kit-cell buffers |
 
-**Clocking and reset.** EN low clears ctrl, turns the bias off and holds every integrator in
-reset. After EN rises the bias starts with the second synchroniser stage and rst is released
-16 clock cycles later. RANGE takes effect at a clock edge and switches the bias legs and the
-anti-alias resistor together.
+**Clocking and reset.** EN low clears ctrl, turns the bias off, holds every integrator in
+reset and stops clkgen in phase 1. A transmission gate then clamps each integrator output to
+VCM, because the amplifiers' outputs float with the bias off and the lvt reset switches need
+VCM on their source to conduct. Every plate then sits at VCM through its phase-1 switch or the
+reset switch. After EN rises the bias starts with the second synchroniser stage and rst is
+released 16 clock cycles later. RANGE takes effect two clock edges after it changes and switches
+the bias legs and the anti-alias resistor together.
 
 ## Benches
 
-Whole-filter benches (`benches/tone_*`, `edge_*`, `stop`, `startup`, `offset`) include
+Whole-filter benches (`benches/tone_*`, `edge_*`, `startup`, `offset`) include
 `benches/fixture.spice`, which feeds VIN, VCM and CLK through 1 kOhm with 1 ns edges, sinks
-IREF from the supply that is measured, and loads VOUT with 1 pF of MIM. VOUT is sampled once a
-clock, 50 ns before the end of phase 2, and fitted at the known tone by least squares
-(`magpie/post.py`). Each tone bench also prints the rms residual of its fit in dB below
-0.4 V peak, which an oscillation would raise. Power is the mean supply current over whole clock
-periods of the same run.
+IREF from the supply that is measured, and loads VOUT with 1 pF of MIM. The filter, its supply
+and its load sit in `benches/core.spice`, which the benches that drive EN, RANGE or the clock
+their own way (`stop`, `shutdown`, `mode`) include directly. VOUT is sampled once a clock, 50 ns
+before the end of phase 2, and fitted at the known tone by least squares (`magpie/post.py`).
+Each tone bench also prints the rms residual of its fit in dB below 0.4 V peak, which an
+oscillation would raise. A record that ends before the deck's stop time fails, and a fit needs
+at least one whole tone period. Power is the mean supply current over whole clock periods of the
+same run. Under the trapezoidal rule that current rings from step to step between clock edges.
+A tone_narrow run at tt with `.option method=gear`, where the current is flat at 8.6 to 8.9 uA,
+gave 15.94 uW against 15.96 uW, so the decks keep the trapezoidal rule, which runs in half the
+time.
+
+Every whole-filter run also saves clk, EN, RANGE, bias_en, rst and range_q. `magpie/sequence.py`
+replays `rtl/ctrl.sv` on the run's own EN and RANGE levels at its own clock edges and prints
+`sequence_errors`, the number of output changes that are missing, extra or more than 100 ns
+after their cause, and `reset_edges`, the clock edges from bias_en rising to rst falling (16).
+
+`stop` runs both ranges in one transient, because ngspice cannot restart the logic's d_cosim
+after a reset: 128 narrow cycles, EN low while the clock, RANGE and the tone change, then 128
+wide cycles. `shutdown` holds EN low from power-up, raises it with a tone running and drops it
+again, and prints the supply current with EN low (IREF excluded, through an ammeter in its pin),
+the worst distance from VCM of every integrator output, summing node and shared plate, and
+whether the phases are parked. `mode` runs a 4 kHz tone at 0.4 V peak, switches RANGE and the
+clock (through a kit mux) from narrow to wide and back, then drops EN for five cycles.
+`magpie/recovery.py` fits the settled tone at the end of each stretch and prints the clock
+cycles until VOUT stays within 1% of it after each change, and the largest sampled distance from
+it after a RANGE change.
 
 The pm bench freezes the clock in each of four states (phase 1, phase 2, and each of them in
 reset), breaks each integrator's loop at its amplifier's gate and measures the loop gain by
@@ -163,11 +188,21 @@ Middlebrook's double injection (`magpie/stability.py`). Integrators 1 and 3 inte
 and integrator 2 in phase 2; the others hold.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis and its devices
-are silent in transient. `benches/noise.sp` runs .noise on each integrator in its integrate
-state and `magpie/noise.py` takes the whole output noise as charge left on the integrating
-capacitor, adds kT/C of every branch capacitor in its sampling phase, and carries both to VOUT
-through the ladder's difference equations as white sampled sources. Taking all of the output
-noise as charge on Ci overstates the part above the loop's crossover.
+are silent in transient. `benches/noise.sp` freezes the clock in each phase and runs .noise from
+1 Hz to 10 GHz. `magpie/noise.py` counts the noise where the ladder samples it. Each integrator
+keeps the noise across its Ci at the end of its integrate phase, and its plate brings kT/C from
+the other phase. c12 and c23 also take the noise of the integrator output that they sample, and
+VOUT is read while integrator 3 holds. These parts are taken above fs/2 and fold white into the
+band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's noise gain (2.45,
+1.23 and 1.22 at DC for amplifiers 1 to 3). The estimate leaves out:
+
+- the correlation between parts driven by one amplifier,
+- the plate switch shared by c12 or c23 and the rest of its plate,
+- the plates' wire and junction capacitance in kT/C,
+- charge injection, feedthrough and the switches' noise during edges,
+- noise below 1 Hz, which counts as offset,
+- the wide range and mismatch,
+- VCM and supply noise from outside the IP.
 
 ### Run time
 
