@@ -33,11 +33,11 @@ foreach state 1 2 3 4
   reset
   foreach k 1 2 3
     alter vz$k acmag=1
-    ac dec 40 1k 100meg
+    ac dec 40 1k 1g
     wrdata pm_s{$state}_i{$k}_v.dat v(sum$k) v(inn$k)
     alter vz$k acmag=0
     alter iz$k acmag=1
-    ac dec 40 1k 100meg
+    ac dec 40 1k 1g
     wrdata pm_s{$state}_i{$k}_c.dat i(vz$k)
     alter iz$k acmag=0
   end

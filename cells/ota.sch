@@ -7,18 +7,26 @@ E {}
 T {Two-stage Miller OTA, PMOS lvt input pair, bias mirrored from the ibias diode} -700 -640 0 0 0.4 0.4 {}
 T {diode, 1 Ib, W/L 4 keeps vdd - ibias near 0.45 to 0.7 V} -60 -330 0 0 0.2 0.2 {}
 T {tail, 2 units of the diode, 2 Ib} 140 -330 0 0 0.2 0.2 {}
-T {input pair, 10 um2 each for about 1 mV sigma,
-W/L 10 keeps gm/Id high at 1.33 uA} 140 -140 0 0 0.2 0.2 {}
-T {mirror load, L=1, same density as the second stage
+T {input pair, 240 um2 each. The lvt Vth mismatch of about
+11 mV um leaves the pair near 1 mV sigma.
+W/L 10 keeps it in weak inversion for gm/Id} 140 -140 0 0 0.2 0.2 {}
+T {mirror load, 50 um2 at W/L 0.5 in moderate inversion.
+Its gm is well under the pair's, which keeps its share of
+the offset under 1 mV. Same density as the second stage
 so that stage1 rests at Vgs of MN6 with no systematic offset} 140 60 0 0 0.2 0.2 {}
-T {second stage, 4 units of MN4, 4 Ib} 560 60 0 0 0.2 0.2 {}
+T {second stage, 4 Ib at the density of MN4.
+L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
 T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
-T {nulling device in triode. Its gate sits one MNB2 Vgs above
-a replica of the stage1 level, so its resistance scales as 1/gm2
-with bias and temperature (W/L 6 times MNB2 gives about 1.7/gm2)} 740 -140 0 0 0.2 0.2 {}
+T {nulling device in triode. Its gate sits one MNB2 Vgs above a
+replica of the stage1 level, and MNB2 runs at the density of MN6,
+so Rz tracks 1/gm6 in both ranges. W/L 0.8 gives Rz of 3.6 to 4.7/gm6.
+That is above (1 + CL/Cc)/gm6, about 2.8 for integrator 3 with its 1 pF load,
+so the zero sits a little under the second pole and gives the reset loops
+their margin. The lighter loops keep over 12 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
-T {replica branch, Ib/4} 1160 -330 0 0 0.2 0.2 {}
-T {replica of the stage1 level, MN3 density at Ib/4} 1160 60 0 0 0.2 0.2 {}
+T {replica branch, 1 Ib, so that MNB2 needs no
+sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}
+T {replica of the stage1 level, a copy of MN3} 1160 60 0 0 0.2 0.2 {}
 T {power-down clamps} -260 -330 0 0 0.2 0.2 {}
 T {en inverter} -460 60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vinp}
@@ -65,9 +73,9 @@ C {devices/lab_pin.sym} 220 -370 0 0 {name=l6 lab=tail}
 C {devices/lab_pin.sym} 180 -400 0 0 {name=l7 lab=ibias}
 C {devices/lab_pin.sym} 220 -400 0 0 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=MP1
-W=10
-L=1
-nf=2
+W=48
+L=5
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,9 +91,9 @@ C {devices/lab_pin.sym} 220 -170 0 0 {name=l10 lab=diode}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l11 lab=vinn}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP2
-W=10
-L=1
-nf=2
+W=48
+L=5
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -101,8 +109,8 @@ C {devices/lab_pin.sym} 420 -170 0 0 {name=l14 lab=stage1}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l15 lab=vinp}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN3
-W=4
-L=1
+W=5
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -119,8 +127,8 @@ C {devices/lab_pin.sym} 220 30 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l19 lab=diode}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN4
-W=4
-L=1
+W=5
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -137,9 +145,9 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=diode}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN6
-W=16
-L=1
-nf=4
+W=4
+L=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -173,8 +181,8 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l30 lab=vout}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MNZ
-W=1.5
-L=1
+W=1.6
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -194,9 +202,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CC model=cap_mim_m3_1 W=20
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l37 lab=zero}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l38 lab=vout}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPB
-W=2
+W=8
 L=2
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -213,7 +221,7 @@ C {devices/lab_pin.sym} 1180 -400 0 0 {name=l41 lab=ibias}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l42 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MNB2
 W=1
-L=4
+L=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,8 +238,8 @@ C {devices/lab_pin.sym} 1220 -170 0 0 {name=l44 lab=null_ref}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l45 lab=null_gate}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l46 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB1
-W=1
-L=1
+W=5
+L=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -75,7 +75,10 @@ tt, with the same deck and the machine at a load of about 5 on 8 cores, gave:
      - 7 min 19 s
      - 16 edges
 
-The kit-cell flops miscount in both directions at trtol = 7 as well, so the whole-filter decks
+The kit-cell flops miscount in both directions at trtol = 7 as well, which already costs as
+much time as d_cosim did at first. Gear integration and a step limit while the logic switches
+were not tried. Both make a run slower, and d_cosim with the setting below takes less time than
+the kit-cell runs at trtol = 14 and counts right. The whole-filter decks
 now run the synthesised gate netlist of ctrl in Icarus through d_cosim, with the kit's
 functional cell models and 1 ns a gate, between kit-cell buffers as transistors (buf_1 at the
 inputs, buf_2 at the outputs). The gate netlist as kit-cell transistors is still built and
@@ -129,3 +132,100 @@ cycles at a time (tone_narrow at ff_hot, cycles 29 to 31 and 161 to 163, and edg
 ff_hot, cycles 35 to 37, 144 to 146 and 198 to 200), inside the measured windows. The flops now
 run in Icarus (see the reset note above), and the sequence rows fail on any range_q change that
 RANGE did not cause.
+
+Noise estimate took the wrong charge
+------------------------------------
+The estimate took Ci times the output noise of each integrator as the charge it keeps, dropped
+everything below 1 kHz, spread 1 to 3.4 kHz as white noise, and left out the c12, c23 and
+held-VOUT samples, which gave 578 uVrms at tt. The charge kept is Ci times the noise across Ci,
+v(vK, sumK). The estimate now takes that from .noise, carries the amplifiers' noise below the
+band edge through the ladder's noise gains, and counts every sampling instant (see the README).
+It gave 272, 227 and 331 uVrms at tt, ss_cold and ff_hot in a run of the noise bench on the tree
+with the present OTA and bias.
+
+OTA offset of eight times the plan
+----------------------------------
+The kit gives pfet_01v8_lvt a threshold mismatch of 10.9 mV um, so the 10 um2 input pair alone
+was near 4.9 mV sigma, and the 4 um2 mirror load in weak inversion added about 3 mV. The block
+read 6.1 mV sigma and VOUT reached 51.8 mV over ten seeds. The attempts, with the block's sigma
+over 30 seeds at tt and the worst pm_reset and gain margin over the three corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Pair W/L
+     - Load W/L
+     - Nulling W/L
+     - Sigma (mV)
+     - Load / pair share (mV)
+     - pm_reset (deg)
+     - Gain margin (dB)
+   * - before
+     - 10/1
+     - 4/1
+     - 1.5/1
+     - 5.67
+     - 3.32 / 3.65
+     - 85.0
+     - 10.9
+   * - 1
+     - 40/4
+     - 4/8
+     - 2.2/2
+     - 1.47
+     - 0.89 / 0.92
+     - 53.1
+     - 17.4
+   * - 2
+     - 48/5
+     - 4/8
+     - 2.2/2
+     - 1.33
+     - 0.89 / 0.75
+     - 47.3
+     - 16.7
+   * - 3
+     - 48/5
+     - 6/12
+     - 2.2/2
+     - 1.09
+     - 0.58 / 0.75
+     - 41.0, missed
+     - 17.4
+   * - 4, kept
+     - 48/5
+     - 5/10
+     - 1.6/2
+     - 1.18
+     - 0.70 / 0.75
+     - 51.9
+     - 13.1
+
+The larger load adds a mirror pole, which takes phase from the reset loop of integrator 3 with
+its 1 pF load. Attempt 3 with a nulling width of 1.4 um gave 53.1 degrees but 11.3 dB, 1.0 um
+gave 5.5 dB and 1.8 um gave 47.3 degrees. The kept design has the load in moderate inversion,
+the second stage and both replicas at the load's current density, and the replica branch at Ib
+instead of Ib/4, which costs about 1.35 uW narrow and 5.4 uW wide. Over ten seeds at tt the
+block reads 1.26 mV sigma and VOUT 0.17 to 3.55 mV. thd_narrow at ss_cold with the worst of
+those seeds (seed 6) was run once outside CI: 0.0278%, against 0.0251% without mismatch.
+
+Nulling resistor below crossover
+--------------------------------
+The nulling device's gate came from a replica at four times the second stage's current density,
+so Rz gm6 was 2.7 narrow and 3.7 wide at ss_cold, and in the wide range the loop gain flattened
+at -7 to -10 dB from 10 to 30 MHz with the phase turning back, so 8 of 12 states never crossed
+-180 degrees by 100 MHz. The replica now runs at the second stage's density, and the pm bench
+sweeps to 1 GHz. Rz gm6 is 3.6 to 4.7 over the corners, above (1 + CL/Cc) of about 2.8 for
+integrator 3, because that Rz is what keeps pm_reset of integrator 3 over 45 degrees with the
+larger mirror load. Every state now crosses -180 degrees between 17 and 40 MHz, with at least
+12.6 dB of gain margin.
+
+Reference collapse at a RANGE change
+------------------------------------
+Switching the wide-leg gates onto IREF's gate dropped the reference from 0.654 to 0.373 V at
+ss_cold, and V1 to V3 kicked by 42 mV. The legs are now switched between their cascodes and
+bottom devices, with their gates on the reference in both ranges. At ss_cold the reference moves
+23.8 mV instead of 282 mV and the kick is 33.3 mV. Of that kick about 30 mV stays with an ideal
+4x current step in place of the bias cell, because the amplifiers answer the step in their own
+bias. It settles to 0.0004 mV by the first sample.

@@ -1,4 +1,4 @@
-"""Phase margin from Middlebrook's double injection, as written by the pm bench."""
+"""Phase and gain margins and crossover by Middlebrook's double injection, from the pm bench."""
 
 import argparse
 import sys
@@ -71,14 +71,50 @@ def margin(frequency, gain):
     return crossover, 180.0 + phase_at
 
 
-def case_margin(folder, state, integrator):
+def gain_margin(frequency, gain):
+    """Gain margin in dB: the loop gain below one where the phase passes -180 degrees.
+
+    Every crossing of -180 degrees (or -540, ...) in the sweep counts and the worst one is
+    returned, so a crossing with the gain still above one gives a negative margin.
+    """
+    magnitude_db = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    turns = np.floor((phase + 180.0) / 360.0)
+    crossings = np.nonzero(np.diff(turns) != 0)[0]
+    if crossings.size:
+        worst = -np.inf
+        for k in crossings:
+            target = 360.0 * max(turns[k], turns[k + 1]) - 180.0
+            share = (phase[k] - target) / (phase[k] - phase[k + 1])
+            worst = max(worst, magnitude_db[k] + share * (magnitude_db[k + 1] - magnitude_db[k]))
+        return -worst
+    # With no crossing in the sweep, the gain at its end bounds the gain at any later crossing,
+    # but only while the loop is clearly rolling off, so at least 10 dB over the last decade.
+    decade = np.nonzero(frequency <= frequency[-1] / 10)[0]
+    if decade.size == 0:
+        raise ValueError("the sweep is shorter than a decade, so no gain margin can be bounded")
+    if magnitude_db[decade[-1]] - magnitude_db[-1] < 10:
+        raise ValueError("the phase never reaches -180 degrees and the gain is not rolling off "
+                         "at the end of the sweep, so the gain margin is not measured")
+    return -magnitude_db[-1]
+
+
+def case_gain(folder, state, integrator):
+    """Frequency and true loop gain of one state and integrator."""
     stem = Path(folder) / f"pm_s{state}_i{integrator}"
     frequency, (v_return, v_drive) = read_complex(f"{stem}_v.dat",
                                                   [f"v(sum{integrator})", f"v(inn{integrator})"])
     frequency_c, (i_probe,) = read_complex(f"{stem}_c.dat", [f"i(vz{integrator})"])
     if not np.array_equal(frequency, frequency_c):
         raise ValueError(f"{stem}: the two runs have different frequencies")
-    return margin(frequency, loop_gain(v_return, v_drive, i_probe))
+    return frequency, loop_gain(v_return, v_drive, i_probe)
+
+
+def case_margin(folder, state, integrator):
+    """Crossover, phase margin and gain margin of one state and integrator."""
+    frequency, gain = case_gain(folder, state, integrator)
+    crossover, phase_margin = margin(frequency, gain)
+    return crossover, phase_margin, gain_margin(frequency, gain)
 
 
 def main(argv=None):
@@ -88,13 +124,18 @@ def main(argv=None):
     try:
         lines = []
         for state, integrator in INTEGRATE:
-            crossover, phase_margin = case_margin(args.dir, state, integrator)
+            crossover, phase_margin, gain_margin_db = case_margin(args.dir, state, integrator)
             lines.append(f"pm_deg = {phase_margin:.4g}")
             lines.append(f"ugf_khz = {crossover / 1e3:.4g}")
+            lines.append(f"gm_db = {gain_margin_db:.4g}")
         for state, integrator in HOLD:
-            lines.append(f"pm_hold_deg = {case_margin(args.dir, state, integrator)[1]:.4g}")
+            _, phase_margin, gain_margin_db = case_margin(args.dir, state, integrator)
+            lines.append(f"pm_hold_deg = {phase_margin:.4g}")
+            lines.append(f"gm_db = {gain_margin_db:.4g}")
         for state, integrator in RESET:
-            lines.append(f"pm_reset_deg = {case_margin(args.dir, state, integrator)[1]:.4g}")
+            _, phase_margin, gain_margin_db = case_margin(args.dir, state, integrator)
+            lines.append(f"pm_reset_deg = {phase_margin:.4g}")
+            lines.append(f"gm_db = {gain_margin_db:.4g}")
     except (OSError, ValueError) as error:
         print(f"stability: {error}", file=sys.stderr)
         return 1

@@ -97,6 +97,65 @@ def test_no_crossover_is_refused():
         stability.margin(FREQUENCY[:40], true[:40])
 
 
+WIDE = np.logspace(3, 9, 241)
+
+
+def three_pole_loop(frequency, dc_gain, pole):
+    """Three equal poles: the phase passes -180 degrees at sqrt(3) times the pole, where the
+    gain has fallen by exactly 8."""
+    return dc_gain / (1 + 1j * frequency / pole) ** 3
+
+
+def pole_zero_loop(frequency, dc_gain=1000.0, pole1=1e3, pole2=1e6, zero=1e7):
+    """Two poles and a left-half-plane zero: the phase never reaches -180 degrees."""
+    s = 1j * frequency
+    return dc_gain * (1 + s / zero) / ((1 + s / pole1) * (1 + s / pole2))
+
+
+def test_gain_margin_three_equal_poles():
+    # dc gain 2, so 20 log10(8 / 2)
+    gain = three_pole_loop(WIDE, 2.0, 1e5)
+    assert stability.gain_margin(WIDE, gain) == pytest.approx(12.0412, abs=0.05)
+
+
+def test_crossover_three_equal_poles():
+    # |1 + jx|^3 = 2 at x = sqrt(2^(2/3) - 1) = 0.76642, phase margin 180 - 3 atan(x)
+    crossover, phase_margin = stability.margin(WIDE, three_pole_loop(WIDE, 2.0, 1e5))
+    assert crossover / 1e3 == pytest.approx(76.642, rel=0.002)
+    assert phase_margin == pytest.approx(67.59, abs=0.1)
+
+
+def test_gain_margin_negative_when_crossing_above_unity():
+    # dc gain 20: 2.5 left at -180 degrees
+    gain = three_pole_loop(WIDE, 20.0, 1e5)
+    assert stability.gain_margin(WIDE, gain) == pytest.approx(-7.9588, abs=0.05)
+
+
+def test_gain_margin_without_crossing_is_the_gain_at_the_sweep_end():
+    # 1000 * sqrt(1 + 100^2) / (sqrt(1 + 1e6^2) * sqrt(1 + 1000^2)) at 1 GHz
+    gain = pole_zero_loop(WIDE)
+    assert np.all(np.degrees(np.unwrap(np.angle(gain))) > -180)
+    assert stability.gain_margin(WIDE, gain) == pytest.approx(79.9996, abs=0.01)
+
+
+def test_gain_margin_on_a_shelf_is_refused():
+    # the zero sits two decades under the second pole, so the gain is flat at the sweep end
+    frequency = np.logspace(3, 7, 161)
+    gain = pole_zero_loop(frequency, pole2=1e8, zero=1e5)
+    with pytest.raises(ValueError, match="not rolling off"):
+        stability.gain_margin(frequency, gain)
+
+
+def test_gain_margin_matches_fine_grid():
+    _, true = two_pole_loop(FREQUENCY)
+    fine = np.logspace(3, 8, 20001)
+    _, true_fine = two_pole_loop(fine)
+    phase = np.degrees(np.unwrap(np.angle(true_fine)))
+    k = np.nonzero(phase < -180)[0][0]
+    reference = -20 * np.log10(np.abs(true_fine[k]))
+    assert stability.gain_margin(FREQUENCY, true) == pytest.approx(reference, abs=0.1)
+
+
 def bench_folder(folder, pole2=3e6):
     (run_v, run_i), _ = two_pole_loop(FREQUENCY, pole2=pole2)
     for state in (1, 2, 3, 4):
@@ -120,6 +179,7 @@ def test_cli_prints_every_case(tmp_path):
     assert names.count("ugf_khz") == 3
     assert names.count("pm_hold_deg") == 3
     assert names.count("pm_reset_deg") == 6
+    assert names.count("gm_db") == 12
 
 
 def test_cli_missing_file_fails(tmp_path):
