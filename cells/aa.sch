@@ -4,27 +4,27 @@ K {}
 V {}
 S {}
 E {}
-T {Anti-alias pole: four 90 k res_high_po segments into 11 pF of MIM. The pole is 40 kHz narrow and 161 kHz wide, so fs - fedge sees 8 dB or more at ff_hot in both ranges.} -300 -300 0 0 0.3 0.3 {}
+T {Anti-alias pole: four 99 k res_high_po segments into 11 pF of MIM. The pole is 37 kHz narrow and 147 kHz wide, so fs - fedge sees 8 dB or more at every corner and crossing, the least with low R and C at -20 C.} -300 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=vin}
 C {opin.sym} 700 -200 0 0 {name=p2 lab=vout}
 C {ipin.sym} -400 -150 0 0 {name=p3 lab=wide}
 C {ipin.sym} -400 -100 0 0 {name=p4 lab=wideb}
 C {iopin.sym} -400 -50 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 0 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} -200 100 0 0 {name=R1 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} -200 100 0 0 {name=R1 L=98 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} -200 70 0 0 {name=l1 lab=vin}
 C {lab_pin.sym} -200 130 0 0 {name=l2 lab=mid}
 C {lab_pin.sym} -220 100 0 0 {name=l3 lab=vss}
 T {90 k each, 996 ohm/um at 0.35 um} -170 60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R2 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 100 0 0 {name=R2 L=98 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 70 0 0 {name=l4 lab=mid}
 C {lab_pin.sym} 0 130 0 0 {name=l5 lab=n2}
 C {lab_pin.sym} -20 100 0 0 {name=l6 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=R3 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 200 100 0 0 {name=R3 L=98 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 70 0 0 {name=l7 lab=n2}
 C {lab_pin.sym} 200 130 0 0 {name=l8 lab=n3}
 C {lab_pin.sym} 180 100 0 0 {name=l9 lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 400 100 0 0 {name=R4 L=89.4 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 400 100 0 0 {name=R4 L=98 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 70 0 0 {name=l10 lab=n3}
 C {lab_pin.sym} 400 130 0 0 {name=l11 lab=vout}
 C {lab_pin.sym} 380 100 0 0 {name=l12 lab=vss}
