@@ -60,9 +60,11 @@ typical: all
 signoff: all
 	$(SIGNOFF) run signoff/magpie_ladder.toml
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# each block's shortest bench at the crossings of the specification's ranges, outside CI;
+# the table is written even when a row misses, and the target then fails
 crossings: all
-	$(SIGNOFF) run crossings/crossings.toml
+	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
+	$(PYTHON) -m magpie.crossings && exit $$status
 
 clean:
 	rm -rf build

@@ -89,7 +89,46 @@ XSPICE device and logs "Reducing trtol to 1 for xspice 'A' devices", which made 
 as slow as trtol = 7 with transistor flops. ``set xtrtol=14`` keeps the analog blocks' trtol,
 and the charge tolerance goes back to its default, because it was tightened only for the
 transistor flops. 100 us of the shutdown bench took 30 s with trtol forced to 1, 10 s with
-xtrtol = 14 and chgtol = 1e-15, and 4.2 s with xtrtol = 14 and the default chgtol.
+xtrtol = 14 and chgtol = 1e-15, and 4.2 s with xtrtol = 14 and the default chgtol. tone_narrow
+at tt, on the same tree, against tighter settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - chgtol
+     - gain_db
+     - thd_pct
+     - resid_db
+     - power_uw
+   * - 14 (kept)
+     - default
+     - -0.1442
+     - 0.0209
+     - 75.9
+     - 17.188
+   * - 7
+     - default
+     - -0.1409
+     - 0.0210
+     - 75.8
+     - 17.177
+   * - 1
+     - default
+     - -0.1385
+     - 0.0185
+     - 77.1
+     - 17.165
+   * - 1
+     - 1e-15
+     - -0.1400
+     - 0.0741
+     - 65.6
+     - 17.163
+
+Sampled VOUT of the last run differs from the kept one by 0.51 mV rms and 0.96 mV at most,
+slowly along the tone. Why the tighter charge tolerance alone raises THD and the residual was
+not found. Every setting meets thd_narrow and the residual row by a wide margin.
 
 Whole-filter run time
 ---------------------

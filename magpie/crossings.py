@@ -1,0 +1,112 @@
+"""doc/crossings.rst from the values of a `signoff run crossings/crossings.toml`."""
+
+import argparse
+import collections
+import csv
+import pathlib
+import subprocess
+import sys
+import tomllib
+
+INTRO = """\
+Crossings
+=========
+
+The three sign-off corners (tt; ss, 1.71 V, -20 C, high R and C; ff, 1.89 V, 85 C, low R and C)
+do not reach every combination that the specification's ranges allow. Each block's shortest
+bench was therefore run once at the crossings below, with the rows that it carries in sign-off.
+``shutdown`` is the shortest whole-filter run, so it carries the logic and the clock generator
+in place. Every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - R and C
+"""
+
+NOTE = """
+This file is written by ``make crossings``, which runs ``signoff run crossings/crossings.toml``
+and then ``python3 -m magpie.crossings``. The figures above are from that run at revision
+{revision}. Each cell is the worst value at that crossing, over both bias settings where a row
+has them. {verdict}
+"""
+
+
+def rows_and_limits(config):
+    limits = {}
+    for row in config["spec"]:
+        bounds = []
+        if "min" in row:
+            bounds.append(f"at least {row['min']:g}")
+        if "max" in row:
+            bounds.append(f"at most {row['max']:g}")
+        limits[row["name"]] = (" and ".join(bounds), row.get("unit", ""), row.get("min"), row.get("max"))
+    return limits
+
+
+def worst(values, low, high):
+    if high is not None and low is None:
+        return max(values)
+    if low is not None and high is None:
+        return min(values)
+    middle = 0.5 * (low + high)
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def main(argv=None):
+    top = argparse.ArgumentParser(prog="python3 -m magpie.crossings", description=__doc__)
+    top.add_argument("--config", default="crossings/crossings.toml")
+    top.add_argument("--values", default="build/signoff/crossings/spec/values.csv")
+    top.add_argument("--out", default="doc/crossings.rst")
+    args = top.parse_args(argv)
+
+    config = tomllib.loads(pathlib.Path(args.config).read_text())
+    corners = config["corner"]
+    limits = rows_and_limits(config)
+
+    values = collections.defaultdict(list)
+    with open(args.values, newline="") as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0]
+            values[(record["row"], corner)].append(float(record["value"]))
+
+    lines = [INTRO]
+    for corner in corners:
+        rc = corner.get("res", "nominal")
+        lines.append(f"   * - {corner['name']}\n     - {corner['process']}\n     - {corner['vdd']:g}\n"
+                     f"     - {corner['temp']:g}\n     - {rc}\n")
+
+    lines.append("\n.. list-table::\n   :header-rows: 1\n\n   * - Row\n     - Limit\n")
+    lines += [f"     - {corner['name']}\n" for corner in corners]
+
+    missed = []
+    for name, (limit, unit, low, high) in limits.items():
+        lines.append(f"   * - {name}\n     - {limit} {unit}".rstrip() + "\n")
+        for corner in corners:
+            found = values.get((name, corner["name"]))
+            if not found:
+                lines.append("     - not run\n")
+                missed.append(f"{name} at {corner['name']} (not run)")
+                continue
+            value = worst(found, low, high)
+            outside = (low is not None and value < low) or (high is not None and value > high)
+            if outside:
+                missed.append(f"{name} at {corner['name']}")
+            lines.append(f"     - {value:.4g}{', missed' if outside else ''}\n")
+
+    verdict = ("Every row is met at every crossing." if not missed
+               else "Missed: " + ", ".join(missed) + ".")
+    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
+                              text=True).stdout.strip() or "unknown (not a git checkout)"
+    lines.append(NOTE.format(verdict=verdict, revision=revision))
+    pathlib.Path(args.out).write_text("".join(lines))
+    print(f"{args.out}: {len(limits)} rows at {len(corners)} crossings, {len(missed)} missed")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
