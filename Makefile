@@ -40,13 +40,16 @@ build/ctrl/ctrl.v: rtl/ctrl.sv rtl/synth.tcl
 build/ctrl/ctrl.spice: build/ctrl/ctrl.v magpie/gatenet.py
 	$(PYTHON) magpie/gatenet.py $< --library $(CELL_SPICE) --out $@ --cells-out build/ctrl/cells.txt
 
-# the same gate netlist for d_cosim, with the kit's functional models and 1 ns per gate
+# the same gate netlist for d_cosim, with the kit's functional models at a 10 ns tick and 10 ns a
+# gate. The Icarus shim reports every step that the analog solver takes back by more than one
+# tick as an error, and the kit's 1 ps tick turned the few-ns step rejections into such errors.
+# The kit's own timescale lines are dropped so that the tick holds for every module.
 CELL_VERILOG := $(KIT)/libs.ref/sky130_fd_sc_hd/verilog
 
 build/ctrl/ctrl.vvp: build/ctrl/ctrl.v
-	printf '`timescale 1ns/1ps\n' > build/ctrl/timescale.v
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl -o $@ build/ctrl/timescale.v $< \
-		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v
+	printf '`timescale 10ns/10ns\n' > build/ctrl/timescale.v
+	sed '/`timescale/d' $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v > build/ctrl/cells.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl -o $@ build/ctrl/timescale.v $< build/ctrl/cells.v
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -80,7 +80,7 @@ much time as d_cosim did at first. Gear integration and a step limit while the l
 were not tried. Both make a run slower, and d_cosim with the setting below takes less time than
 the kit-cell runs at trtol = 14 and counts right. The whole-filter decks
 now run the synthesised gate netlist of ctrl in Icarus through d_cosim, with the kit's
-functional cell models and 1 ns a gate, between kit-cell buffers as transistors (buf_1 at the
+functional cell models and 10 ns a gate, between kit-cell buffers as transistors (buf_1 at the
 inputs, buf_2 at the outputs). The gate netlist as kit-cell transistors is still built and
 tested on its own (``tests/test_gatenet.py``).
 
@@ -129,6 +129,18 @@ at tt, on the same tree, against tighter settings:
 Sampled VOUT of the last run differs from the kept one by 0.51 mV rms and 0.96 mV at most,
 slowly along the tone. Why the tighter charge tolerance alone raises THD and the residual was
 not found. Every setting meets thd_narrow and the residual row by a wide margin.
+
+Logic run voided by the Icarus shim
+-----------------------------------
+The first CI run with the logic in Icarus lost stop at ff_hot: ngspice rejected a step at the
+bias_en edge (11.72 us) and went back 1.07 ns, after Icarus had already run to the end of that
+step. The shim printed "Error: time reversal (1.172385e-05->1.172278103e-05) in Icarus Shim
+VPI!" twice, and sign-off voids any run with an ngspice error, although the transient ran to its
+end. The shim only reports a step back of more than one Icarus tick, and the inputs never
+change inside such a step, so the gate netlist now runs with a 10 ns tick and 10 ns a gate, with
+the timescale lines of the kit's cell models dropped in the build (they set a 1 ps tick for the
+whole simulation). stop at ff_hot then ran with no such message, and the outputs followed their
+clock edge by 16 to 20 ns, within the 100 ns that the sequence rows allow.
 
 Whole-filter run time
 ---------------------
