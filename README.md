@@ -34,29 +34,29 @@ and is held through phase 2.
 ## Results
 
 Every figure below is from the schematic (the cells netlisted from xschem with junction areas
-and estimated wire loads), run by `signoff run signoff/magpie_ladder.toml` in the CI run of this
-revision. None is from the model or an extracted layout yet. Corners are tt (1.8 V, 27 C),
+and estimated wire loads), run by `signoff run signoff/magpie_ladder.toml` in the CI run of revision
+1fcc190 on a clean clone. None is from the model or an extracted layout yet. Corners are tt (1.8 V, 27 C),
 ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_narrow | -0.5 to 0.5 dB | -0.147 | -0.171 | -0.121 | met, schematic |
-| gain_wide | -0.5 to 0.5 dB | -0.15 | -0.177 | -0.128 | met, schematic |
-| atten_narrow | >= 28 dB | 31.5 | 31.7 | 31.3 | met, schematic |
+| gain_narrow | -0.5 to 0.5 dB | -0.154 | -0.18 | -0.129 | met, schematic |
+| gain_wide | -0.5 to 0.5 dB | -0.157 | -0.19 | -0.132 | met, schematic |
+| atten_narrow | >= 28 dB | 31.5 | 31.8 | 31.3 | met, schematic |
 | atten_wide | >= 28 dB | 31.5 | 31.9 | 31.3 | met, schematic |
 | agree_narrow | <= 1 dB |  |  |  | pending, not built |
 | agree_wide | <= 1 dB |  |  |  | pending, not built |
-| thd_narrow | <= 0.5 % | 0.0236 | 0.0198 | 0.0946 | met, schematic |
-| f3db_narrow | 4.5784 to 4.8616 kHz |  |  |  | pending, not built, worst of 10 seeds |
-| f3db_wide | 18.333 to 19.467 kHz |  |  |  | pending, not built, worst of 10 seeds |
+| thd_narrow | <= 0.5 % | 0.0235 | 0.0522 | 0.024 | met, schematic |
+| f3db_narrow | 4.5784 to 4.8616 kHz |  |  |  | pending, not built |
+| f3db_wide | 18.333 to 19.467 kHz |  |  |  | pending, not built |
 | edge_narrow_tt | -3.6 to -2.4 dB | -3.14 |  |  | met, schematic |
-| edge_wide | -3.6 to -2.4 dB | -3.15 | -3.22 | -3.11 | met, schematic |
-| ota_pm | >= 60 deg | 89.3 | 89.1 | 89.3 | met, schematic |
-| startup | <= 1000 us | 228 | 228 | 244 | met, schematic |
-| power_narrow | <= 24 uW | 16 |  |  | met, schematic |
-| power_wide | <= 80 uW | 56.1 |  |  | met, schematic |
-| noise_narrow | <= 250 uVrms | 578 | 534 | 649 | stretch, missed |
-| offset | <= 20 mV | 51.8 |  |  | stretch, missed, worst of 10 seeds |
+| edge_wide | -3.6 to -2.4 dB | -3.16 | -3.22 | -3.11 | met, schematic |
+| ota_pm | >= 60 deg | 78.2 | 87.2 | 74 | met, schematic |
+| startup | <= 1000 us | 252 | 252 | 252 | met, schematic |
+| power_narrow | <= 24 uW | 17.2 |  |  | met, schematic |
+| power_wide | <= 80 uW | 60.8 |  |  | met, schematic |
+| noise_narrow | <= 250 uVrms | 272 | 227 | 330 | stretch, missed |
+| offset | <= 20 mV | 8.78 |  |  | stretch, met, 10 seeds |
 | logic_bench | <= 0 |  |  |  | pending, not built |
 | logic_reset | <= 0 |  |  |  | pending, not built |
 | flow_setup_slow | >= 0 ns |  |  |  | pending, not built |
@@ -66,33 +66,73 @@ ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R an
 | flow_route | <= 0 |  |  |  | pending, not built |
 | switch_tau_n | <= 20 ns | 8.21 | 12.6 | 6.57 | met, schematic |
 | switch_tau_tg | <= 20 ns | 4.84 | 8.52 | 3.66 | met, schematic |
-| ota_gain | >= 60 dB | 68.7 | 68.4 | 68.8 | met, schematic |
-| ota_swing_gain | >= 55 dB | 67.9 | 67.5 | 68 | met, schematic |
-| ota_slew | >= 0.2 V/us | 0.525 | 0.451 | 0.63 | met, schematic |
-| bias_drift | <= 5 % | 0.0501 | 0.0507 | 0.0537 | met, schematic |
-| pm_hold | >= 45 deg | 89.7 | 89 | 89.9 | met, schematic |
-| pm_reset | >= 45 deg | 86.2 | 85.1 | 86.6 | met, schematic |
-| resid_tone_narrow | >= 40 dB | 74.9 | 76.4 | 62.2 | met, schematic |
-| resid_tone_wide | >= 40 dB | 72.4 | 53 | 73.9 | met, schematic |
-| resid_edge_narrow | >= 40 dB | 73.6 | 67.2 | 53.6 | met, schematic |
-| resid_edge_wide | >= 40 dB | 72.3 | 65 | 74.1 | met, schematic |
-| resid_stop_narrow | >= 40 dB | 67.3 | 67.4 | 66.4 | met, schematic |
-| resid_stop_wide | >= 40 dB | 61.9 | 60.4 | 64.6 | met, schematic |
-| alias_narrow | >= 8 dB | 10.4 | 12 | 8.73 | met, schematic |
-| alias_wide | >= 8 dB | 10.6 | 13 | 8.82 | met, schematic |
-| clkgen_gap | 10 to 40 ns | 15.8 | 19.2 | 13.6 | met, schematic |
-| clkgen_lead | 3 to 10 ns | 5.34 | 6.05 | 4.27 | met, schematic |
+| ota_gain | >= 60 dB | 82 | 81.1 | 82.8 | met, schematic |
+| ota_swing_gain | >= 55 dB | 81 | 79.9 | 81.8 | met, schematic |
+| ota_slew | >= 0.2 V/us | 0.487 | 0.421 | 0.576 | met, schematic |
+| bias_drift | <= 5 % | 0.0519 | 0.0525 | 0.0551 | met, schematic |
+| pm_hold | >= 45 deg | 76.6 | 85.2 | 72.6 | met, schematic |
+| pm_reset | >= 45 deg | 58.8 | 70.1 | 52.7 | met, schematic |
+| ota_gm | >= 10 dB | 13.5 | 12.6 | 12.8 | met, schematic |
+| ugf_narrow | >= 350 kHz | 691 | 641 | 733 | met, schematic |
+| ugf_wide | >= 1500 kHz | 2217 | 2262 | 2218 | met, schematic |
+| ota_offset_sigma | <= 1.5 mV | 1.26 |  |  | met, schematic, 10 seeds |
+| resid_tone_narrow | >= 40 dB | 74.8 | 68.2 | 74.7 | met, schematic |
+| resid_tone_wide | >= 40 dB | 67.9 | 52.8 | 69 | met, schematic |
+| resid_edge_narrow | >= 40 dB | 72.1 | 68.7 | 72.5 | met, schematic |
+| resid_edge_wide | >= 40 dB | 71.6 | 65.9 | 72.5 | met, schematic |
+| resid_stop_narrow | >= 40 dB | 66.7 | 67.8 | 65.5 | met, schematic |
+| resid_stop_wide | >= 40 dB | 66.1 | 65.7 | 64.1 | met, schematic |
+| alias_narrow | >= 8 dB | 11.1 | 12.7 | 9.42 | met, schematic |
+| alias_wide | >= 8 dB | 11.3 | 13.6 | 9.51 | met, schematic |
+| clkgen_gap | 10 to 40 ns | 15.9 | 19.2 | 13.5 | met, schematic |
+| clkgen_lead | 3 to 10 ns | 5.34 | 5.98 | 4.28 | met, schematic |
 | clkgen_width | >= 47.5 % | 49.2 | 49 | 49.3 | met, schematic |
+| clkgen_parked | >= 1 | 1 | 1 | 1 | met, schematic |
+| range_ref_dip | <= 50 mV | 11.4 | 7.7 | 16 | met, schematic |
+| range_kick | <= 50 mV | 31 | 22.1 | 43.4 | met, schematic |
+| range_kick_left | <= 0.1 mV | 0.0136 | 0.0276 | 0.026 | met, schematic |
+| sequence_tone_narrow | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_tone_wide | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_edge_narrow | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_edge_wide | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_stop | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_startup | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_shutdown | <= 0 | 0 | 0 | 0 | met, schematic |
+| sequence_offset | <= 0 | 0 |  |  | met, schematic, 10 seeds |
+| shutdown_current | <= 1 uA | 0.00312 | 0.000809 | 0.382 | met, schematic |
+| shutdown_hold | <= 1 mV | 0.000569 | 0.00142 | 0.113 | met, schematic |
+| shutdown_parked | >= 1 | 1 | 1 | 1 | met, schematic |
+| mode_recover | <= 80 cycles | 57 |  |  | met, schematic |
+| mode_enable | <= 100 cycles | 78 |  |  | met, schematic |
+| mode_step | <= 800 mV | 581 |  |  | met, schematic |
+| sequence_mode | <= 0 | 0 |  |  | met, schematic |
 
 Rows from gain_narrow to flow_route are the specification's, locked in
 `signoff/magpie_ladder.limits.toml`. The rows below them are the project's own: switch time
-constants, amplifier gain and slew, bias compliance, loop margins in hold and reset, the fit
-residuals, the anti-alias attenuation at the first alias band and the clock generator's timing.
+constants, amplifier gain, slew, margins, crossover and offset, bias compliance, the fit
+residuals, the anti-alias attenuation at the first alias band, the clock generator's timing and
+parking, the reference and integrator kicks at a RANGE step, the control logic's sequence in
+every whole-filter run, the shutdown current and hold, and recovery from mode changes.
 A figure is the worst over the runs at that corner (both range settings where a row has them).
-The two stretch rows gate nothing and are both missed. The noise figure is an estimate (see
-Benches), dominated by the amplifiers' mirror loads and second stages. The offset is the worst of
-ten fixed mismatch seeds at tt in the wide range. Rows marked pending belong to parts that are not
-built yet: the model, and the logic's bench, reset test and flow.
+The noise figure is an estimate (see Benches) and misses its stretch row, dominated by the
+charge that each integrator keeps across its Ci. The offset is the worst of ten fixed mismatch
+seeds at tt in the wide range, and ota_offset_sigma the standard deviation of the OTA's input
+offset over ten seeds. The mode rows run at tt in CI. The mode bench was run once at ss_cold
+outside CI, on the design of revision fc61776 (`signoff sim signoff/magpie_ladder.toml mode
+--corner ss_cold`): 56 cycles to recover from a RANGE change, 79 cycles after EN, 582 mV of
+largest distance from the settled tone, and no sequence error. Rows marked pending belong to
+parts that are not built yet: the model, and the logic's bench, reset test and flow.
+
+A RANGE change under a 0.4 V tone at 4 kHz drives VOUT to 467 mV from VCM at tt (468 mV at
+ss_cold) for a few cycles, past the 0.45 V swing, because the tone's settled phase and amplitude
+differ between the ranges and the ladder rings into its new state. No row holds
+that excursion. Applications that change RANGE with a signal present should keep it under
+about 0.38 V peak (scaled from that run, not simulated), or change RANGE with EN low. When EN rises, VOUT also leaves VCM by up to
+350 mV for about one cycle while the bias starts (shutdown at ff_hot), inside the reset count.
+
+Each block's shortest bench was also run at the crossings of the specification's ranges
+(`make crossings`, outside CI). doc/crossings.rst holds the figures, and every row is met at
+every crossing after two repairs there (see doc/failures.rst).
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. This revision
 ends SIGNOFF OPEN: everything that fails is on `signoff/pending`, which also lists each part of
@@ -100,18 +140,20 @@ the specification that is not built yet.
 
 ## Getting started
 
-The project needs the tools of its machine: ngspice 45, xschem, Yosys with read_slang, Python 3
-with numpy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
+The project needs the tools of its machine: ngspice 45 with its d_cosim code models, Icarus
+Verilog, xschem, Yosys with read_slang, Python 3 with numpy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
 row. `.ci/run` installs pytest and runs the whole check.
 
 | Command | What it does |
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, about 22 minutes on 8 cores |
+| `make signoff` | the whole sign-off over all corners, about 10 minutes on 8 cores |
+| `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 
 `make` alone netlists the cells into `build/cells`, writes the capacitor arrays from the ladder
-synthesis into `build/ladder`, and synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`.
+synthesis into `build/ladder`, and synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`, both as
+a transistor netlist and as a compiled Icarus simulation for d_cosim.
 While designing, one bench at one corner is run with
 `signoff sim signoff/magpie_ladder.toml BENCH --corner tt`.
 
@@ -134,7 +176,7 @@ can break the loop there.
 
 | Cell | Contents |
 |---|---|
-| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 10/1), 0.8 pF Miller MIM, triode nulling device biased from an Ib/4 replica, power-down clamps. Tail 2 Ib, second stage 4 Ib |
+| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 48/5), nfet_01v8 mirror load 5/10 in moderate inversion, 0.8 pF Miller MIM, triode nulling device biased from a replica at the second stage's current density, power-down clamps. Tail 2 Ib, second stage 4 Ib |
 | bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range, switched between their cascode and bottom device so that their gates stay on the reference |
 | sw_n | one nfet_01v8_lvt, W/L = 0.5/0.5. At L = 0.5 um its threshold is 0.71 V at ss_cold with VCM on the source |
 | sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V |
@@ -163,7 +205,7 @@ oscillation would raise. A record that ends before the deck's stop time fails, a
 at least one whole tone period. Power is the mean supply current over whole clock periods of the
 same run. Under the trapezoidal rule that current rings from step to step between clock edges.
 A tone_narrow run at tt with `.option method=gear`, where the current is flat at 8.6 to 8.9 uA,
-gave 15.94 uW against 15.96 uW, so the decks keep the trapezoidal rule, which runs in half the
+gave 15.94 uW against 15.96 uW (on the design before the OTA was resized), so the decks keep the trapezoidal rule, which runs in half the
 time.
 
 Every whole-filter run also saves clk, EN, RANGE, bias_en, rst and range_q. `magpie/sequence.py`
@@ -206,30 +248,31 @@ band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's nois
 
 ### Run time
 
-Each run below is one ngspice process on one core, timed in the CI run of this revision, where
-sign-off ran eight of them at a time on the machine's 8 cores. A whole-filter record is
-224 clock cycles (stop has two records of 128 and startup one of 154). Every whole-filter run is
-over the 3 minutes of one core that were set for it: alone such a run takes about 4 minutes, and
-under the eight-way load of CI 4.5 to 7.5 minutes. The control logic's 300 kit-cell transistors
-take about 70% of that time. The whole sign-off took 22 minutes of wall time.
+Each run below is one ngspice process on one core, timed from its deck and log files in the CI
+run of revision 1fcc190, where sign-off ran eight of them at a time on the machine's 8 cores
+and nothing else ran on the machine. A whole-filter record is 224 clock cycles (stop has two of
+128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). Every whole-filter
+run but stop is within the 3 minutes of one core set for it. stop takes up to 4 minutes because
+its narrow stretch runs at the wide range's 125 ns step limit. The whole CI run took 10 minutes
+of wall time.
 
 | Bench | Runs | Seconds a run, least to most |
 |---|---|---|
-| stop | 3 | 431 to 441 |
-| edge_wide | 3 | 373 to 424 |
-| tone_narrow | 3 | 374 to 408 |
-| edge_narrow | 3 | 357 to 394 |
-| tone_wide | 3 | 368 to 381 |
-| startup | 3 | 274 to 303 |
-| offset | 10 | 189 to 214 |
-| clkgen | 3 | 27 to 28 |
-| ota_step | 3 | 5 to 6 |
-| pm | 6 | 4 to 5 |
-| noise | 3 | 1 to 2 |
-| bias_dc | 6 | 1 to 1 |
-| ota_ac | 6 | 1 to 1 |
-| alias | 3 | 0 to 0 |
-| switch_ron | 3 | 0 to 0 |
+| stop | 3 | 171 to 235 |
+| edge_narrow | 3 | 104 to 163 |
+| tone_narrow | 3 | 103 to 162 |
+| mode | 1 | 158 |
+| tone_wide | 3 | 92 to 149 |
+| edge_wide | 3 | 103 to 148 |
+| startup | 3 | 72 to 121 |
+| offset | 10 | 46 to 100 |
+| clkgen | 3 | 42 to 54 |
+| shutdown | 3 | 21 to 23 |
+| pm | 6 | 7 to 8 |
+| ota_step | 3 | 8 |
+| range_step | 3 | 4 to 6 |
+| noise | 3 | 4 to 5 |
+| ota_ac, bias_dc, alias, ota_offset, switch_ron | 3 to 10 each | 1 or less |
 
 ## Folders
 
@@ -241,5 +284,6 @@ take about 70% of that time. The whole sign-off took 22 minutes of wall time.
 | magpie | ladder synthesis, measurement, stability and noise code, gate netlist writer |
 | benches | ngspice testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
-| tests | unit tests, with the inputs they use in tests/cases |
+| tests | unit tests, with the inputs they use in tests/cases and the planted faults in tests/faults |
+| crossings | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
 | doc | design review and failure notes |
