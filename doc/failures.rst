@@ -285,11 +285,11 @@ Repairs at the crossings
 ------------------------
 The first run of ``make crossings`` missed two rows. alias_narrow read 7.83 dB against 8 dB with
 ss devices and low R and C at -20 C, where the anti-alias pole sits highest. The four resistors
-went from L = 89.4 to 98 um, which gives 9.42 dB at ff_hot and 9.0 dB or more at every crossing
-and moves the passband by about 0.01 dB. range_kick read 57.7 mV at tt and 85 C against 50 mV,
+went from L = 89.4 to 98 um, which gives 9.42 dB at ff_hot and 8.50 dB at that crossing, the
+least of them, and moves the passband by about 0.01 dB. range_kick read 57.7 mV at tt and 85 C against 50 mV,
 and the sign-off corners read 49.5 mV at tt and 54.9 mV at ff_hot once the OTA had been resized,
 against 33 mV with the old OTA. The wide-leg switches now take RANGE through 400 k and 1 pF. A
 1.2 us time constant brought the kick to 16 mV at tt but left 0.81 mV at the first sample, and
 0.5 us left 0.09 mV at ss_cold, too close to the 0.1 mV row. At 0.4 us the kick is 22 to 43 mV
-and 0.014 to 0.028 mV is left at the first sample at the sign-off corners and at two crossings.
-The second crossings run met every row.
+at the sign-off corners and 24 to 38 mV at the crossings, with at most 0.028 mV left at the
+first sample. The second crossings run met every row.
