@@ -63,7 +63,7 @@ or a check is lost. No limit was eased to close a finding.
      - medium
      - Crossovers of at least 350 kHz narrow and 1.5 MHz wide, and phases of at least 47.5% of
        the period.
-     - the ugf_khz figures of the pm bench, and the clkgen_width row
+     - the ugf_narrow and ugf_wide rows of the pm bench, and the clkgen_width row
    * - The DC gains from the three OTA offsets to VOUT (about 2.5, 1.2 and 2.2) were left out,
        so 2 mV sigma per OTA gives 7 mV sigma at the output and one seed set in four exceeds
        20 mV.
