@@ -13,9 +13,9 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl test typical signoff crossings clean
+.PHONY: all cells ladder ctrl layout test typical signoff crossings clean
 
-all: cells ladder ctrl
+all: cells ladder ctrl layout
 
 cells: $(CELL_NETLISTS)
 
@@ -50,6 +50,26 @@ build/ctrl/ctrl.vvp: build/ctrl/ctrl.v
 	printf '`timescale 10ns/10ns\n' > build/ctrl/timescale.v
 	sed '/`timescale/d' $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v > build/ctrl/cells.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s ctrl -o $@ build/ctrl/timescale.v $< build/ctrl/cells.v
+
+# integrator 1: the drawn slice, and its schematic with every subcircuit for LVS
+MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
+SLICE_PARTS := build/cells/ota.spice build/cells/sw_n.spice build/cells/sw_tg.spice
+
+layout: build/layout/integ1.gds build/integ1/integ1.spice
+
+build/layout/integ1.gds: layout/integ1.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+		|| { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 build/layout/magic.log; exit 1; }
+
+build/integ1/integ1.spice: netlist/integ1.spice build/ladder/arrays.spice $(SLICE_PARTS)
+	@mkdir -p build/integ1
+	{ echo '* integrator 1 with its subcircuits, made by make layout from the netlists below'; \
+	  cat $(SLICE_PARTS); \
+	  awk '/^\.subckt carr_(cin|ct1|c21|ci1) /,/^\.ends/' build/ladder/arrays.spice; \
+	  cat $<; } > $@
 
 test: all
 	$(PYTHON) -m pytest -q tests

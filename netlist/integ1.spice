@@ -31,11 +31,4 @@ xc21 plate f21_bot carr_c21
 xf21_sig f21_bot v2 p1 p1b vdd vss sw_tg
 xf21_cm f21_bot vcm p2 vss sw_n
 
-* estimated wire loads
-cw_sum sum vss 8f
-cw_plate plate vss 12f
-cw_in in_bot vss 4f
-cw_t1 t1_bot vss 4f
-cw_f21 f21_bot vss 4f
-cw_out v1 vss 15f
 .ends integ1
