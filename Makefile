@@ -13,7 +13,7 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl layout test typical signoff crossings clean
+.PHONY: all cells ladder ctrl layout wirecap layout-png test typical signoff crossings clean
 
 all: cells ladder ctrl layout
 
@@ -70,6 +70,19 @@ build/integ1/integ1.spice: netlist/integ1.spice build/ladder/arrays.spice $(SLIC
 	  cat $(SLICE_PARTS); \
 	  awk '/^\.subckt carr_(cin|ct1|c21|ci1) /,/^\.ends/' build/ladder/arrays.spice; \
 	  cat $<; } > $@
+
+# wiring capacitance of integrator 1's nets in the extraction, against the wire loads that the
+# schematic netlist carried before the slice was drawn
+wirecap: layout
+	$(SIGNOFF) extract signoff/integ1.toml integ1
+	$(PYTHON) -m magpie.wirecap build/extracted/integ1.spice --net sum=8 --net plate=12 --net v1=15 \
+		--net in_bot=4 --net t1_bot=4 --net f21_bot=4
+
+# the layout plot of the datasheet, written with KLayout's Python module
+PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
+
+layout-png: build/layout/integ1.gds
+	$(PYTHON_KLAYOUT) layout/integ1_png.py $< layout/integ1.png --width 480
 
 test: all
 	$(PYTHON) -m pytest -q tests

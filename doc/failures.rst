@@ -293,3 +293,43 @@ against 33 mV with the old OTA. The wide-leg switches now take RANGE through 400
 0.5 us left 0.09 mV at ss_cold, too close to the 0.1 mV row. At 0.4 us the kick is 22 to 43 mV
 at the sign-off corners and 24 to 38 mV at the crossings, with at most 0.028 mV left at the
 first sample. The second crossings run met every row.
+
+Pins of the drawn slice found at the cell's centre
+--------------------------------------------------
+The first integrator 1 layout shorted every port to every other in LVS, while DRC was clean.
+The top level finds each subcell's pin with Magic's ``findlabel``, which only moves a box that
+it starts from, so every lookup returned the centre of the subcell's box and every drop landed
+on the same spot. The lookup now starts from an empty box and stops the script when a pin is
+not found. The capacitor array was also placed by its origin, which is the centre of Cin's
+unit, while ``getcell`` places a cell by its lower left corner. It is now placed by that corner.
+
+Coupling into the summing node of the drawn slice
+-------------------------------------------------
+The slice's first charge transfer after reset, Cin/(Ci1 + Ct1), read 0.64 % low at tt and
+0.72 % low at ff_hot on the extracted netlist, against 0.005 % on the schematic and 0.5 % in its
+row. Three causes were found in the extraction. The OTA's vinn trunk ran beside its vout trunk
+for about 25 um, which put 2.0 fF across Ci1. Magic gives every MIM a top-plate fringe of about
+0.19 fF per um of perimeter on top of the kit model's own perimeter term, and Cin's unit, which
+sits among Ci1's units, lost part of that fringe to their plates: 5.0 % of Cin against 5.3 % of
+Ct1 and Ci1. And 1.2 fF lies between the plate node and V1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - First transfer, tt / ss_cold / ff_hot
+   * - 1
+     - vout trunk moved two places from vinn (inn to V1 down to 0.67 fF)
+     - -0.508 / -0.446 / -0.579 %
+   * - 2
+     - every bottom plate widened round its MIM by 1.0, 0.6 or 0.35 um
+     - -0.65, -0.54 and -0.50 % at tt, computed from the extracted capacitances, not simulated
+   * - 3
+     - only Cin's pieces widened by 0.6 um, where all three fringes come out at 5.3 %
+     - -0.185 / -0.162 / -0.209 %
+
+Attempt 2 added fringe under Ci1's summing-node straps as well, so Ci1 grew faster than Cin.
+Attempt 3 was kept, and the settled gain Cin/Ct1 reads +0.03 % at every corner. Moving the
+vout trunk also put the OTA's vout pin on the switch row's vss drop, which LVS reported as V1
+shorted to the substrate. The switch row moved 1.5 um east.

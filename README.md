@@ -141,8 +141,9 @@ the specification that is not built yet.
 ## Getting started
 
 The project needs the tools of its machine: ngspice 45 with its d_cosim code models, Icarus
-Verilog, xschem, Yosys with read_slang, Python 3 with numpy, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every
-row. `.ci/run` installs pytest and runs the whole check.
+Verilog, xschem, Yosys with read_slang, Magic, Python 3 with numpy, the SKY130 PDK under
+`$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row (it runs KLayout and Netgen
+for the drawn slice). `.ci/run` installs pytest and runs the whole check.
 
 | Command | What it does |
 |---|---|
@@ -150,10 +151,13 @@ row. `.ci/run` installs pytest and runs the whole check.
 | `make test` | builds every view and runs the unit tests |
 | `make signoff` | the whole sign-off over all corners, about 10 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
+| `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
+| `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
+| `make layout-png` | writes `layout/integ1.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
 
 `make` alone netlists the cells into `build/cells`, writes the capacitor arrays from the ladder
-synthesis into `build/ladder`, and synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`, both as
-a transistor netlist and as a compiled Icarus simulation for d_cosim.
+synthesis into `build/ladder`, synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`, both as
+a transistor netlist and as a compiled Icarus simulation for d_cosim, and draws integrator 1.
 While designing, one bench at one corner is run with
 `signoff sim signoff/magpie_ladder.toml BENCH --corner tt`.
 
@@ -191,6 +195,56 @@ VCM on their source to conduct. Every plate then sits at VCM through its phase-1
 reset switch. After EN rises the bias starts with the second synchroniser stage and rst is
 released 16 clock cycles later. RANGE takes effect two clock edges after it changes and switches
 the bias legs and the anti-alias resistor together.
+
+**Layout.** Integrator 1, the slice with the most capacitors, is drawn in Magic by
+`layout/integ1.tcl` from the kit's own device procedures, and its extracted netlist replaces
+`netlist/integ1.spice` in every bench of `signoff/magpie_ladder.toml`. The slice is 108 by
+143 um (15,473 um2) and is stacked from south to north as follows.
+
+| Part | Contents |
+|---|---|
+| OTA | input pair as two rows of eight 6/5 fingers, ABBA over BAAB, with a dummy finger at both ends of each row; mirror load MN3 MN4 MN4 MN3 with end dummies; bias row above the pair with the tail next to it; Miller MIM and the small devices in a band below. A p+ ring to vss surrounds it, and the n-well is tapped to vdd |
+| channel | one met3 track a net, from the pins west to the slice's edge, where each port is labelled |
+| switch row | the ten switches in one row, the pfets of the transmission gates in one n-well, local wiring so that each net leaves on one pin |
+| channel | bottom-plate tracks next to the switch row, the plate and sum tracks 2 um above them |
+| capacitor array | a 3 x 3 core with Cin's unit in the centre and Ci1's seven units round it (their centroid 1.48 um north of Cin's), the fractions in the outer columns with Ct1 and C21 facing each other, and a ring of 24 dummy units with both plates on vss |
+
+The plot is `layout/integ1.png`, written by `make layout-png`. `signoff/integ1.toml` (kind
+analog, with the project's own limits) judges the slice alone: zero DRC errors in the kit's
+KLayout deck and in Magic, an LVS match, and two rows from `benches/slice.sp`, which runs two
+extracted slices from a DC input of VCM +- 0.15 V, so that switch charge and offset cancel in
+their difference. The first transfer after reset gives Cin/(Ci1 + Ct1), and the settled output
+gives Cin/Ct1. Each is held within 0.5 % of the synthesis. The planted fault
+`tests/faults/ci1_unit_floating.patch` leaves two of Ci1's units with their top plates
+unstrapped, and LVS fails on it.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| slice_transfer | <= 0.5 % | 0.185 | 0.162 | 0.209 |
+| slice_settled | <= 0.5 % | 0.027 | 0.029 | 0.036 |
+
+Both transfers read low on the extracted netlist by the figures above, while the schematic
+reads 0.005 % and 0.024 %. The extraction (`make wirecap`) gives the wiring capacitance below,
+against the wire loads that the schematic netlist carried before the slice was drawn. Magic
+adds to every MIM a top-plate fringe of about 0.19 fF per um of perimeter, on top of the kit
+model's own perimeter term. That fringe is 5.3 % of each of Cin, Ct1 and Ci1 (Cin's bottom
+plate is widened by 0.6 um to make it so, see doc/failures.rst), so it moves the ratios by less
+than 0.05 %. The remaining -0.2 % of the first transfer comes from 1.2 fF between the plate
+node and V1 and 0.7 fF between the amplifier's gate and V1, both in parallel with Ci1.
+
+| Net | Estimated (fF) | Extracted (fF) | To vss (fF) | Across its own MIMs (fF) | To other nets (fF) |
+|---|---|---|---|---|---|
+| sum | 8 | 69.3 | 17.4 | 47.8 | 4.1 |
+| plate | 12 | 47.3 | 14.4 | 27.8 | 5.1 |
+| v1 | 15 | 173.7 | 47.7 | 86.2 | 39.7 |
+| in_bot | 4 | 38.8 | 17.3 | 11.5 | 9.9 |
+| t1_bot | 4 | 25.7 | 8.5 | 8.4 | 8.9 |
+| f21_bot | 4 | 22.1 | 7.8 | 7.9 | 6.4 |
+
+The summing node also carries 50.8 fF on the amplifier's gate (port inn), mostly the input
+pair's gate wiring over the n-well (24.6 fF to vdd). The extra capacitance at the summing node
+and at V1 lowers the feedback factor and loads the OTA, and its effect on the whole filter is
+in the results above.
 
 ## Benches
 
@@ -281,6 +335,7 @@ of wall time.
 | cells | xschem leaf cells |
 | netlist | SPICE integrators and the top level |
 | rtl | ctrl and its Yosys script |
+| layout | the Magic script of integrator 1, its plot and the plot's generator |
 | magpie | ladder synthesis, measurement, stability and noise code, gate netlist writer |
 | benches | ngspice testbenches |
 | signoff | sign-off configuration, the locked limits and the pending list |
