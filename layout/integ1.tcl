@@ -1,28 +1,28 @@
 # Integrator 1 drawn from the kit's device procedures: OTA, switch row and capacitor array,
 # placed and wired. make layout runs it in build/layout and gets integ1.gds.
 
-# OTA of integrator 1 (cell integ1_ota)
-
-# Paint helpers, all in microns
-proc ota_paint {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+# Rectangle of one layer, corners in any order (um)
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
     paint $layer
 }
+
+# OTA of integrator 1 (cell integ1_ota)
 
 # Via1 with metal1 stretched both ways, so the 0.085 um end rule holds on
 # 0.23 um stripes and gate straps alike
 proc ota_via1 {x y} {
-    ota_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    ota_paint metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    ota_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
 proc ota_bus {y x1 x2} {
-    ota_paint metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
 proc ota_drop {x y1 y2} {
-    ota_paint metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
+    rect metal1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] $y2
 }
 
 # Drop from a stripe end to a met2 track, with the via on the track
@@ -93,44 +93,44 @@ proc draw_ota {} {
     # Substrate ring tied to vss
     foreach {x1 y1 x2 y2} [list 0 0 $width 0.6 0 [expr {$height - 0.6}] $width $height \
             0 0 0.6 $height [expr {$width - 0.6}] 0 $width $height] {
-        ota_paint psd $x1 $y1 $x2 $y2
-        ota_paint li $x1 $y1 $x2 $y2
-        ota_paint metal1 $x1 $y1 $x2 $y2
+        rect psd $x1 $y1 $x2 $y2
+        rect li $x1 $y1 $x2 $y2
+        rect metal1 $x1 $y1 $x2 $y2
     }
     foreach {x1 y1 x2 y2} [list 0.215 0.215 [expr {$width - 0.215}] 0.385 \
             0.215 [expr {$height - 0.385}] [expr {$width - 0.215}] [expr {$height - 0.215}] \
             0.215 0.215 0.385 [expr {$height - 0.215}] \
             [expr {$width - 0.385}] 0.215 [expr {$width - 0.215}] [expr {$height - 0.215}]] {
-        ota_paint psc $x1 $y1 $x2 $y2
-        ota_paint mcon $x1 $y1 $x2 $y2
+        rect psc $x1 $y1 $x2 $y2
+        rect mcon $x1 $y1 $x2 $y2
     }
 
     # N-well for every PMOS, tapped under the vdd trunk
     set well_low [expr {$mirror_y + 2.4}]
     set well_high [expr {$bias_y + 7.0}]
-    ota_paint nwell 1.0 $well_low 69.0 $well_high
+    rect nwell 1.0 $well_low 69.0 $well_high
     set x $trunk(vdd)
-    ota_paint nsd [expr {$x - 0.35}] [expr {$well_low + 0.4}] [expr {$x + 0.35}] [expr {$well_high - 0.4}]
-    ota_paint nsc [expr {$x - 0.085}] [expr {$well_low + 0.6}] [expr {$x + 0.085}] [expr {$well_high - 0.6}]
-    ota_paint li [expr {$x - 0.165}] [expr {$well_low + 0.55}] [expr {$x + 0.165}] [expr {$well_high - 0.55}]
-    ota_paint mcon [expr {$x - 0.085}] [expr {$well_low + 0.7}] [expr {$x + 0.085}] [expr {$well_high - 0.7}]
+    rect nsd [expr {$x - 0.35}] [expr {$well_low + 0.4}] [expr {$x + 0.35}] [expr {$well_high - 0.4}]
+    rect nsc [expr {$x - 0.085}] [expr {$well_low + 0.6}] [expr {$x + 0.085}] [expr {$well_high - 0.6}]
+    rect li [expr {$x - 0.165}] [expr {$well_low + 0.55}] [expr {$x + 0.165}] [expr {$well_high - 0.55}]
+    rect mcon [expr {$x - 0.085}] [expr {$well_low + 0.7}] [expr {$x + 0.085}] [expr {$well_high - 0.7}]
     set low(vdd) [expr {$well_low + 0.4}]
 
     # Latch-up taps, an n-tap line between the pair rows and a p-tap line under the mirror
     set y [expr {($pair_low + $pair_high) / 2.0}]
-    ota_paint nsd 12.3 [expr {$y - 0.25}] 68.0 [expr {$y + 0.25}]
-    ota_paint nsc 12.6 [expr {$y - 0.085}] 67.7 [expr {$y + 0.085}]
-    ota_paint li 12.45 [expr {$y - 0.2}] 67.85 [expr {$y + 0.2}]
-    ota_paint mcon 12.6 [expr {$y - 0.085}] 67.7 [expr {$y + 0.085}]
-    ota_paint metal1 12.45 [expr {$y - 0.16}] 67.85 [expr {$y + 0.16}]
+    rect nsd 12.3 [expr {$y - 0.25}] 68.0 [expr {$y + 0.25}]
+    rect nsc 12.6 [expr {$y - 0.085}] 67.7 [expr {$y + 0.085}]
+    rect li 12.45 [expr {$y - 0.2}] 67.85 [expr {$y + 0.2}]
+    rect mcon 12.6 [expr {$y - 0.085}] 67.7 [expr {$y + 0.085}]
+    rect metal1 12.45 [expr {$y - 0.16}] 67.85 [expr {$y + 0.16}]
     ota_via1 13.0 $y
     ota_track vdd $y 13.0
     set y [expr {$mirror_y - 2.75}]
-    ota_paint psd 12.3 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
-    ota_paint psc 12.6 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
-    ota_paint li 12.45 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
-    ota_paint mcon 12.6 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
-    ota_paint metal1 12.45 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
+    rect psd 12.3 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
+    rect psc 12.6 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
+    rect li 12.45 [expr {$y - 0.2}] $width [expr {$y + 0.2}]
+    rect mcon 12.6 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
+    rect metal1 12.45 [expr {$y - 0.16}] $width [expr {$y + 0.16}]
 
     # Input pair, two rows of eight 6/5 fingers
     # Rows are ABBA over BAAB in pairs of fingers that share a drain, which
@@ -145,7 +145,7 @@ proc draw_ota {} {
         foreach side {west east} {
             set x [set dummy_$side]
             ota_place pair_dummy_${row}_$side sky130_fd_pr__pfet_01v8_lvt $x $y w 6 l 5 nf 1 guard 0
-            ota_paint metal1 [expr {$x - 2.76}] [expr {$y + 2.9}] [expr {$x + 2.76}] [expr {$y + 3.435}]
+            rect metal1 [expr {$x - 2.76}] [expr {$y + 2.9}] [expr {$x + 2.76}] [expr {$y + 3.435}]
             ota_via1 [expr {$x - 2.645}] [expr {$y + 1.8}]
         }
         ota_track vdd [expr {$y + 1.8}] [expr {$dummy_east - 2.645}]
@@ -189,7 +189,7 @@ proc draw_ota {} {
     ota_place bias_row sky130_fd_pr__pfet_01v8_lvt $bias_x $bias_y w 4 l 2 nf 16 guard 0
     set first [ota_stripe $bias_x 2 16 0]
     set last [ota_stripe $bias_x 2 16 16]
-    ota_paint metal1 [expr {$first + 0.165}] [expr {$bias_y + 2.205}] [expr {$last - 0.165}] [expr {$bias_y + 2.435}]
+    rect metal1 [expr {$first + 0.165}] [expr {$bias_y + 2.205}] [expr {$last - 0.165}] [expr {$bias_y + 2.435}]
     for {set k 0} {$k <= 16} {incr k 2} {
         ota_via1 [ota_stripe $bias_x 2 16 $k] [expr {$bias_y + 1.35}]
     }
@@ -201,7 +201,7 @@ proc draw_ota {} {
             MP7 {ota_via1 $x [expr {$bias_y - 0.45}]; set vout_x $x}
             MPT {ota_via1 $x [expr {$bias_y + 0.45}]; set tail_x $x}
             MPB {ota_via1 $x [expr {$bias_y - 1.35}]; set null_x $x}
-            MPD {ota_paint metal1 [expr {$x - 0.115}] [expr {$bias_y + 1.9}] [expr {$x + 0.115}] [expr {$bias_y + 2.3}]}
+            MPD {rect metal1 [expr {$x - 0.115}] [expr {$bias_y + 1.9}] [expr {$x + 0.115}] [expr {$bias_y + 2.3}]}
         }
         incr k 2
     }
@@ -232,9 +232,9 @@ proc draw_ota {} {
     ota_place mirror sky130_fd_pr__nfet_01v8 $mirror_x $mirror_y w 2.5 l 10 nf 4 guard 0
     set s0 [ota_stripe $mirror_x 10 4 0]
     set s4 [ota_stripe $mirror_x 10 4 4]
-    ota_paint metal1 [expr {$s0 - 0.115}] [expr {$mirror_y + 1.41}] [expr {$s4 + 0.115}] [expr {$mirror_y + 1.64}]
+    rect metal1 [expr {$s0 - 0.115}] [expr {$mirror_y + 1.41}] [expr {$s4 + 0.115}] [expr {$mirror_y + 1.64}]
     foreach x [list $s0 $s4] {
-        ota_paint metal1 [expr {$x - 0.115}] [expr {$mirror_y + 1.15}] [expr {$x + 0.115}] [expr {$mirror_y + 1.5}]
+        rect metal1 [expr {$x - 0.115}] [expr {$mirror_y + 1.15}] [expr {$x + 0.115}] [expr {$mirror_y + 1.5}]
         ota_via1 $x $mirror_y
     }
     ota_via1 [ota_stripe $mirror_x 10 4 1] [expr {$mirror_y + 0.8}]
@@ -242,7 +242,7 @@ proc draw_ota {} {
     ota_via1 [ota_stripe $mirror_x 10 4 2] [expr {$mirror_y - 0.8}]
     foreach {side x} {west 17.79 east 71.02} {
         ota_place mirror_dummy_$side sky130_fd_pr__nfet_01v8 $x $mirror_y w 2.5 l 10 nf 1 guard 0
-        ota_paint metal1 [expr {$x - 5.26}] [expr {$mirror_y + 1.15}] [expr {$x + 5.26}] [expr {$mirror_y + 1.64}]
+        rect metal1 [expr {$x - 5.26}] [expr {$mirror_y + 1.15}] [expr {$x + 5.26}] [expr {$mirror_y + 1.64}]
         ota_via1 [expr {$x - 5.145}] [expr {$mirror_y + 0.8}]
     }
     ota_bus [expr {$mirror_y + 0.8}] [expr {17.79 - 5.445}] [expr {$width - 0.1}]
@@ -282,7 +282,7 @@ proc draw_ota {} {
         }
         if {$left eq $gate} {
             set stripe [expr {$x - $half}]
-            ota_paint metal1 [expr {$stripe - 0.115}] [expr {$top - 0.1}] [expr {$stripe + 0.3}] [expr {$top + 0.39}]
+            rect metal1 [expr {$stripe - 0.115}] [expr {$top - 0.1}] [expr {$stripe + 0.3}] [expr {$top + 0.39}]
         }
         if {[info exists above($gate)]} {
             ota_tap $x [expr {$top + 0.275}] $above($gate)
@@ -295,7 +295,7 @@ proc draw_ota {} {
     set drain [expr {33.5 - 5.145}]
     ota_drop $source 4.1 [expr {$band_row + 0.1}]
     ota_drop $drain 4.1 [expr {$band_row + 0.1}]
-    ota_paint metal1 [expr {$source - 0.13}] 4.1 [expr {$drain + 0.13}] 4.4
+    rect metal1 [expr {$source - 0.13}] 4.1 [expr {$drain + 0.13}] 4.4
 
     foreach net {vout stage1 en_n} {
         ota_track $net $below($net) $reach(below,$net)
@@ -309,14 +309,14 @@ proc draw_ota {} {
     set cap_y 12.2
     ota_place XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 20 l 20
     set zero_x [expr {$cap_x - 13.0}]
-    ota_paint metal4 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$cap_x - 10.3}] [expr {$cap_y + 0.6}]
-    ota_paint metal3 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$zero_x + 0.6}] [expr {$cap_y + 0.6}]
-    ota_paint via3 [expr {$zero_x - 0.16}] [expr {$cap_y - 0.16}] [expr {$zero_x + 0.16}] [expr {$cap_y + 0.16}]
-    ota_paint via2 [expr {$zero_x - 0.16}] [expr {$cap_y - 0.16}] [expr {$zero_x + 0.16}] [expr {$cap_y + 0.16}]
-    ota_paint metal2 [expr {$zero_x - 0.25}] 2.0 [expr {$zero_x + 0.25}] [expr {$cap_y + 0.4}]
+    rect metal4 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$cap_x - 10.3}] [expr {$cap_y + 0.6}]
+    rect metal3 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$zero_x + 0.6}] [expr {$cap_y + 0.6}]
+    rect via3 [expr {$zero_x - 0.16}] [expr {$cap_y - 0.16}] [expr {$zero_x + 0.16}] [expr {$cap_y + 0.16}]
+    rect via2 [expr {$zero_x - 0.16}] [expr {$cap_y - 0.16}] [expr {$zero_x + 0.16}] [expr {$cap_y + 0.16}]
+    rect metal2 [expr {$zero_x - 0.25}] 2.0 [expr {$zero_x + 0.25}] [expr {$cap_y + 0.4}]
     ota_bus $below(zero) [expr {$reach(below,zero) - 0.3}] [expr {$zero_x + 0.25}]
-    ota_paint metal3 [expr {$cap_x - 0.5}] 1.1 [expr {$cap_x + 0.5}] 2.2
-    ota_paint via2 [expr {$cap_x - 0.16}] 1.24 [expr {$cap_x + 0.16}] 1.56
+    rect metal3 [expr {$cap_x - 0.5}] 1.1 [expr {$cap_x + 0.5}] 2.2
+    rect via2 [expr {$cap_x - 0.16}] 1.24 [expr {$cap_x + 0.16}] 1.56
     ota_bus $below(vout) $reach(below,vout) [expr {$cap_x + 0.4}]
 
     # Trunks, and the ports on the north edge
@@ -325,18 +325,18 @@ proc draw_ota {} {
     }
     foreach net $nets {
         set x $trunk($net)
-        ota_paint metal1 [expr {$x - 0.18}] [expr {$low($net) - 0.25}] [expr {$x + 0.18}] [expr {$high($net) + 0.25}]
+        rect metal1 [expr {$x - 0.18}] [expr {$low($net) - 0.25}] [expr {$x + 0.18}] [expr {$high($net) + 0.25}]
     }
     set pins {}
     foreach net {vdd ibias en vinp vinn vout} {
         set x $trunk($net)
         ota_via1 $x $pin_via
-        ota_paint metal2 [expr {$x - 0.3}] [expr {$pin_via - 0.2}] [expr {$x + 0.3}] $height
+        rect metal2 [expr {$x - 0.3}] [expr {$pin_via - 0.2}] [expr {$x + 0.3}] $height
         lappend pins $net $x
     }
     set x [expr {$width - 2.0}]
     ota_via1 $x [expr {$height - 0.3}]
-    ota_paint metal2 [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
+    rect metal2 [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
     lappend pins vss $x
 
     set index 1
@@ -370,11 +370,6 @@ namespace eval integ1_sw {
 
     variable length
     variable gate_y
-}
-
-proc integ1_sw::rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
-    paint $layer
 }
 
 proc integ1_sw::column {i} {
@@ -645,12 +640,6 @@ proc caps_half {size} {
     return [expr {ceil($size / 0.01 - 1e-6) * 0.005}]
 }
 
-proc caps_rect {layer x1 y1 x2 y2} {
-    box values [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um \
-        [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
 # Place one device by the centre of its MIM layer. A flipped device has its
 # bottom-plate contact column on the west side.
 proc caps_place {name w l xc yc flip} {
@@ -675,7 +664,7 @@ proc caps_place {name w l xc yc flip} {
     # the extracted fringe was 5.0 % of Cin against 5.3 % of Ct1 and Ci1. At 0.6 um all three
     # come out at 5.3 %.
     if {[string match cin_* $name]} {
-        caps_rect m3 [expr {$xc - $hw - 0.6}] [expr {$yc - $hl - 0.6}] [expr {$xc + $hw + 0.6}] [expr {$yc + $hl + 0.6}]
+        rect m3 [expr {$xc - $hw - 0.6}] [expr {$yc - $hl - 0.6}] [expr {$xc + $hw + 0.6}] [expr {$yc + $hl + 0.6}]
     }
 }
 
@@ -683,15 +672,15 @@ proc caps_place {name w l xc yc flip} {
 proc caps_dummy {name xc yc flip} {
     caps_place $name 6.945 6.945 $xc $yc $flip
     if {$flip} {
-        caps_rect m4 [expr {$xc - 4.875}] [expr {$yc - 1}] [expr {$xc - 3.0}] [expr {$yc + 1}]
+        rect m4 [expr {$xc - 4.875}] [expr {$yc - 1}] [expr {$xc - 3.0}] [expr {$yc + 1}]
     } else {
-        caps_rect m4 [expr {$xc + 3.0}] [expr {$yc - 1}] [expr {$xc + 4.875}] [expr {$yc + 1}]
+        rect m4 [expr {$xc + 3.0}] [expr {$yc - 1}] [expr {$xc + 4.875}] [expr {$yc + 1}]
     }
 }
 
 # Contact of 0.4 um inside a 0.6 um wire
 proc caps_via {type xc yc} {
-    caps_rect $type [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
+    rect $type [expr {$xc - 0.2}] [expr {$yc - 0.2}] [expr {$xc + 0.2}] [expr {$yc + 0.2}]
 }
 
 proc draw_caps {} {
@@ -753,11 +742,11 @@ proc draw_caps {} {
     set ys [expr {-2 * $py}]
     for {set k 0} {$k < 8} {incr k} {
         set j [expr {$k + 1}]
-        caps_rect m3 [expr {$x($k) + 3.6}] [expr {$yn - 1}] [expr {$x($j) - 3.6}] [expr {$yn + 1}]
+        rect m3 [expr {$x($k) + 3.6}] [expr {$yn - 1}] [expr {$x($j) - 3.6}] [expr {$yn + 1}]
     }
     foreach k {0 8} {
         for {set row -2} {$row < 2} {incr row} {
-            caps_rect m3 [expr {$x($k) - 1}] [expr {$row * $py + 3.6}] \
+            rect m3 [expr {$x($k) - 1}] [expr {$row * $py + 3.6}] \
                 [expr {$x($k) + 1}] [expr {($row + 1) * $py - 3.6}]
         }
     }
@@ -767,23 +756,23 @@ proc draw_caps {} {
     # open because the ring is closed through the north row.
     foreach k {0 1 3 6} {
         set j [expr {$k + 1}]
-        caps_rect m4 [expr {$x($k) + 3.0}] [expr {$ys - 1}] [expr {$x($j) - 3.0}] [expr {$ys + 1}]
+        rect m4 [expr {$x($k) + 3.0}] [expr {$ys - 1}] [expr {$x($j) - 3.0}] [expr {$ys + 1}]
     }
     foreach k {2 5 7} {
         set j [expr {$k + 1}]
-        caps_rect m3 [expr {$x($k) + 3.6}] [expr {$ys - 1}] [expr {$x($j) - 3.6}] [expr {$ys + 1}]
+        rect m3 [expr {$x($k) + 3.6}] [expr {$ys - 1}] [expr {$x($j) - 3.6}] [expr {$ys + 1}]
     }
-    caps_rect m3 [expr {$x(4) - 1}] [expr {-$py - 3.6}] [expr {$x(4) + 1}] [expr {$ys + 3.6}]
+    rect m3 [expr {$x(4) - 1}] [expr {-$py - 3.6}] [expr {$x(4) + 1}] [expr {$ys + 3.6}]
 
     # Ci1 bottom plates (v1)
     foreach k {3 5} {
-        caps_rect m3 [expr {$x($k) - 1}] [expr {-$py + 3.6}] [expr {$x($k) + 1}] -3.6
-        caps_rect m3 [expr {$x($k) - 1}] 3.6 [expr {$x($k) + 1}] [expr {$py - 3.6}]
+        rect m3 [expr {$x($k) - 1}] [expr {-$py + 3.6}] [expr {$x($k) + 1}] -3.6
+        rect m3 [expr {$x($k) - 1}] 3.6 [expr {$x($k) + 1}] [expr {$py - 3.6}]
     }
     set row1_top [expr {$py + $hu + 0.2}]
-    caps_rect m3 [expr {$x(3) - 3.675}] [expr {$row1_top - 0.125}] \
+    rect m3 [expr {$x(3) - 3.675}] [expr {$row1_top - 0.125}] \
         [expr {$x(7) + 1}] [expr {$row1_top + 0.6}]
-    caps_rect m3 [expr {$x(7) - 1}] [expr {[caps_half 20.225] + 0.1}] [expr {$x(7) + 1}] $row1_top
+    rect m3 [expr {$x(7) - 1}] [expr {[caps_half 20.225] + 0.1}] [expr {$x(7) + 1}] $row1_top
 
     # Ci1 top plates (sum)
     # Trunks run outside the core on metal4 and meet a bar north of it,
@@ -791,26 +780,26 @@ proc draw_caps {} {
     set bar_sum [expr {$row1_top + 1.375}]
     foreach row {-1 0 1} {
         set yc [expr {$row * $py}]
-        caps_rect m4 [expr {$x(3) - 4.875}] [expr {$yc - 1}] [expr {$x(3) - 3.0}] [expr {$yc + 1}]
-        caps_rect m4 [expr {$x(5) + 3.0}] [expr {$yc - 1}] [expr {$x(5) + 4.875}] [expr {$yc + 1}]
+        rect m4 [expr {$x(3) - 4.875}] [expr {$yc - 1}] [expr {$x(3) - 3.0}] [expr {$yc + 1}]
+        rect m4 [expr {$x(5) + 3.0}] [expr {$yc - 1}] [expr {$x(5) + 4.875}] [expr {$yc + 1}]
     }
-    caps_rect m4 [expr {$x(3) - 4.875}] [expr {-$py - 1}] [expr {$x(3) - 4.275}] [expr {$bar_sum + 0.6}]
-    caps_rect m4 [expr {$x(5) + 4.275}] [expr {-$py - 1}] [expr {$x(5) + 4.875}] [expr {$bar_sum + 0.6}]
-    caps_rect m4 [expr {$x(3) - 4.875}] $bar_sum [expr {$x(7) + 7.1}] [expr {$bar_sum + 0.6}]
-    caps_rect m4 [expr {$x(4) - 0.5}] [expr {$py + 3.0}] [expr {$x(4) + 0.5}] [expr {$bar_sum + 0.6}]
-    caps_rect m4 [expr {$x(7) + 1.6}] -1 [expr {$x(7) + 7.1}] 1
+    rect m4 [expr {$x(3) - 4.875}] [expr {-$py - 1}] [expr {$x(3) - 4.275}] [expr {$bar_sum + 0.6}]
+    rect m4 [expr {$x(5) + 4.275}] [expr {-$py - 1}] [expr {$x(5) + 4.875}] [expr {$bar_sum + 0.6}]
+    rect m4 [expr {$x(3) - 4.875}] $bar_sum [expr {$x(7) + 7.1}] [expr {$bar_sum + 0.6}]
+    rect m4 [expr {$x(4) - 0.5}] [expr {$py + 3.0}] [expr {$x(4) + 0.5}] [expr {$bar_sum + 0.6}]
+    rect m4 [expr {$x(7) + 1.6}] -1 [expr {$x(7) + 7.1}] 1
 
     # Plate node
     # Cin's centre unit drops south into the row gap and east into the
     # trunk beside the core dummy. A bar under the core picks up Ct1, C21
     # and Cin's fraction.
     set bar_plate [expr {-$py - $hu - 0.2 - 1.8}]
-    caps_rect m4 [expr {$x(4) + 1.5}] -3.0 [expr {$x(4) + 2.1}] -5.475
-    caps_rect m4 [expr {$x(4) + 1.5}] -5.475 [expr {$x(4) + 5.6}] -4.875
+    rect m4 [expr {$x(4) + 1.5}] -3.0 [expr {$x(4) + 2.1}] -5.475
+    rect m4 [expr {$x(4) + 1.5}] -5.475 [expr {$x(4) + 5.6}] -4.875
     foreach k {1 2 6} {
-        caps_rect m4 [expr {$x($k) - 0.3}] -4.8 [expr {$x($k) + 0.3}] $bar_plate
+        rect m4 [expr {$x($k) - 0.3}] -4.8 [expr {$x($k) + 0.3}] $bar_plate
     }
-    caps_rect m4 [expr {$x(1) - 0.3}] [expr {$bar_plate - 0.6}] [expr {$x(6) + 0.3}] $bar_plate
+    rect m4 [expr {$x(1) - 0.3}] [expr {$bar_plate - 0.6}] [expr {$x(6) + 0.3}] $bar_plate
 
     # Pin row
     # Every net comes down to a metal2 pin on the south edge. Metal3 in this
@@ -826,10 +815,10 @@ proc draw_caps {} {
     # Cin's centre unit runs down west of the core dummy and meets Cin's
     # fraction on metal2 under the ring, because Ct1's wire is in the way
     # on metal3. The other bottom plates go straight down to their pins.
-    caps_rect m3 [expr {$x(4) - 6.4}] -4.275 [expr {$x(4) - 2.4}] -3.6
-    caps_rect m3 [expr {$x(4) - 6.4}] -4.275 [expr {$x(4) - 5.8}] [expr {$y_link - 0.3}]
+    rect m3 [expr {$x(4) - 6.4}] -4.275 [expr {$x(4) - 2.4}] -3.6
+    rect m3 [expr {$x(4) - 6.4}] -4.275 [expr {$x(4) - 5.8}] [expr {$y_link - 0.3}]
     caps_via via2 [expr {$x(4) - 6.1}] $y_link
-    caps_rect m2 [expr {$x(1) - 5.9}] [expr {$y_link - 0.3}] [expr {$x(4) - 5.8}] [expr {$y_link + 0.3}]
+    rect m2 [expr {$x(1) - 5.9}] [expr {$y_link - 0.3}] [expr {$x(4) - 5.8}] [expr {$y_link + 0.3}]
 
     set descents [list \
         [list in_bot [expr {$x(1) - 5.6}] [expr {$x(1) - 4.0}] 10.405] \
@@ -840,22 +829,22 @@ proc draw_caps {} {
         lassign $descent net xd xstrap length
         set y1 [expr {-[caps_half $length] - 0.2}]
         set y2 [expr {$y1 + 0.8}]
-        caps_rect m3 [expr {$xd - 0.3}] $y1 $xstrap $y2
-        caps_rect m3 [expr {$xd - 0.3}] $y2 [expr {$xd + 0.3}] [expr {$y_via2 - 0.3}]
+        rect m3 [expr {$xd - 0.3}] $y1 $xstrap $y2
+        rect m3 [expr {$xd - 0.3}] $y2 [expr {$xd + 0.3}] [expr {$y_via2 - 0.3}]
         caps_via via2 $xd $y_via2
         lappend pins [list $net $xd]
     }
     caps_via via2 [expr {$x(1) - 5.6}] $y_link
-    caps_rect m3 [expr {$x(8) - 0.3}] $ring_bottom [expr {$x(8) + 0.3}] [expr {$y_via2 - 0.3}]
+    rect m3 [expr {$x(8) - 0.3}] $ring_bottom [expr {$x(8) + 0.3}] [expr {$y_via2 - 0.3}]
     caps_via via2 $x(8) $y_via2
     lappend pins [list vss $x(8)]
 
     # Top plates by via stacks
-    caps_rect m4 [expr {$x(4) + 5.0}] -4.875 [expr {$x(4) + 5.6}] [expr {$y_via3 - 0.3}]
-    caps_rect m4 [expr {$x(7) + 6.5}] $bar_sum [expr {$x(7) + 7.1}] [expr {$y_via3 - 0.3}]
+    rect m4 [expr {$x(4) + 5.0}] -4.875 [expr {$x(4) + 5.6}] [expr {$y_via3 - 0.3}]
+    rect m4 [expr {$x(7) + 6.5}] $bar_sum [expr {$x(7) + 7.1}] [expr {$y_via3 - 0.3}]
     foreach {net xd} [list plate [expr {$x(4) + 5.3}] sum [expr {$x(7) + 6.8}]] {
         caps_via via3 $xd $y_via3
-        caps_rect m3 [expr {$xd - 0.3}] [expr {$y_via3 + 0.3}] [expr {$xd + 0.3}] [expr {$y_via2 - 0.3}]
+        rect m3 [expr {$xd - 0.3}] [expr {$y_via3 + 0.3}] [expr {$xd + 0.3}] [expr {$y_via2 - 0.3}]
         caps_via via2 $xd $y_via2
         lappend pins [list $net $xd]
     }
@@ -874,21 +863,15 @@ proc draw_caps {} {
 
 # top level: OTA south, switch row in the middle, capacitor array north
 
-# Paint helpers (um)
-proc top_rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}]um [expr {min($y1, $y2)}]um [expr {max($x1, $x2)}]um [expr {max($y1, $y2)}]um
-    paint $layer
-}
-
 # Via2 and via3 with 0.5 um square pads on both metals. Magic's contact area holds the cut and
 # its enclosure, so it is drawn 0.28 um (via2) or 0.32 um (via3) square.
 proc top_via {cut x y} {
     set lower [dict get {via2 m2 via3 m3} $cut]
     set upper [dict get {via2 m3 via3 m4} $cut]
     set half [dict get {via2 0.14 via3 0.16} $cut]
-    top_rect $lower [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    top_rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    top_rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect $lower [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect $upper [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 # Centre x of a subcell's pin, in the subcell's own coordinates
@@ -921,9 +904,9 @@ proc top_place {cell instance x y} {
 
 # Met2 from a pin's edge to a met3 track, then the track along x
 proc top_drop {x y_pin y_track x_to width} {
-    top_rect m2 [expr {$x - 0.25}] $y_pin [expr {$x + 0.25}] $y_track
+    rect m2 [expr {$x - 0.25}] $y_pin [expr {$x + 0.25}] $y_track
     top_via via2 $x $y_track
-    top_rect m3 $x [expr {$y_track - $width / 2.0}] $x_to [expr {$y_track + $width / 2.0}]
+    rect m3 $x [expr {$y_track - $width / 2.0}] $x_to [expr {$y_track + $width / 2.0}]
 }
 
 proc draw_integ1 {} {
@@ -961,7 +944,7 @@ proc draw_integ1 {} {
         top_drop $ota_pin($pin) $ota_height $track($net) 0 0.4
     }
     top_drop $ota_pin(vout) $ota_height $track(v1) $riser 0.4
-    top_rect m3 0 [expr {$track(v1) - 0.2}] $riser [expr {$track(v1) + 0.2}]
+    rect m3 0 [expr {$track(v1) - 0.2}] $riser [expr {$track(v1) + 0.2}]
 
     # switch pins down
     foreach net [array names sw_pin] {
@@ -997,7 +980,7 @@ proc draw_integ1 {} {
     }
 
     # in_bot's two pins nearly line up, so one met2 strip joins them
-    top_rect m2 [expr {min($caps_pin(in_bot), $sw_up(in_bot)) - 0.25}] $sw_top \
+    rect m2 [expr {min($caps_pin(in_bot), $sw_up(in_bot)) - 0.25}] $sw_top \
         [expr {max($caps_pin(in_bot), $sw_up(in_bot)) + 0.25}] $caps_bottom
 
     foreach net {t1_bot f21_bot v1 plate sum} {
@@ -1006,7 +989,7 @@ proc draw_integ1 {} {
     }
 
     # v1 rises on met4 over the switch row
-    top_rect m4 [expr {$riser - 0.25}] $track(v1) [expr {$riser + 0.25}] $up(v1)
+    rect m4 [expr {$riser - 0.25}] $track(v1) [expr {$riser + 0.25}] $up(v1)
     top_via via3 $riser $up(v1)
 
     # the dummies' vss drops east of the switch row to the lower vss track

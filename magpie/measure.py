@@ -68,6 +68,14 @@ def check_end(t, end_s, tolerance=1e-6):
         raise MeasureError(f"record ends at {last:g} s and {shortfall} the run's end at {end_s:g} s")
 
 
+def edges(t, v, threshold):
+    """Times and new levels of every crossing of the threshold, from linear interpolation."""
+    level = v > threshold
+    index = np.nonzero(level[1:] != level[:-1])[0]
+    times = t[index] + (threshold - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return list(zip(times, level[index + 1].astype(int)))
+
+
 def sample(t, v, times):
     t = np.asarray(t, dtype=float)
     times = np.atleast_1d(np.asarray(times, dtype=float))

@@ -12,14 +12,6 @@ INPUTS = ["v(clk)", "v(en)", "v(range)"]
 OUTPUTS = {"bias_en": "v(xdut.bias_en)", "rst": "v(xdut.rst)", "range_q": "v(xdut.range_q)"}
 
 
-def edges(t, v, threshold):
-    """Times and new levels of every crossing of the threshold, from linear interpolation."""
-    level = v > threshold
-    index = np.nonzero(level[1:] != level[:-1])[0]
-    times = t[index] + (threshold - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
-    return list(zip(times, level[index + 1].astype(int)))
-
-
 def level_at(changes, start, time):
     value = start
     for when, new in changes:
@@ -111,9 +103,9 @@ def check(path, end_s, window_s, guard_s):
     signals = dict(zip([*INPUTS, *OUTPUTS], columns[1:]))
     threshold = 0.5 * float(np.max(signals["v(clk)"]))
 
-    clock_rises = [when for when, new in edges(t, signals["v(clk)"], threshold) if new]
-    en_changes = edges(t, signals["v(en)"], threshold)
-    range_changes = edges(t, signals["v(range)"], threshold)
+    clock_rises = [when for when, new in measure.edges(t, signals["v(clk)"], threshold) if new]
+    en_changes = measure.edges(t, signals["v(en)"], threshold)
+    range_changes = measure.edges(t, signals["v(range)"], threshold)
     en_start = int(signals["v(en)"][0] > threshold)
     range_start = int(signals["v(range)"][0] > threshold)
 
@@ -124,7 +116,7 @@ def check(path, end_s, window_s, guard_s):
         start = int(signals[name][0] > threshold)
         if start != (name == "rst"):
             errors.append(f"{name} starts at {start}")
-        seen[name] = edges(t, signals[name], threshold)
+        seen[name] = measure.edges(t, signals[name], threshold)
         errors += [f"{name}: {text}" for text in match(wanted[name], seen[name], window_s)]
 
     count = reset_edges(clock_rises,

@@ -10,9 +10,7 @@ from magpie import measure
 
 
 def falling_edges(t, v, level):
-    above = v > level
-    index = np.nonzero(above[:-1] & ~above[1:])[0]
-    return t[index] + (t[index + 1] - t[index]) * (v[index] - level) / (v[index] - v[index + 1])
+    return np.array([when for when, new in measure.edges(t, v, level) if not new])
 
 
 def transfers(t, v1a, v1b, p2, rst, vdd, dv, before_s):
