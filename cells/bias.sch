@@ -533,14 +533,14 @@ C {devices/lab_pin.sym} 1620 -130 0 0 {name=lsw3d lab=cas3}
 C {devices/lab_pin.sym} 1620 -70 0 0 {name=lsw3s lab=wide3}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=lsw3g lab=range_slow}
 C {devices/lab_pin.sym} 1620 -100 0 0 {name=lsw3b lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -100 0 0 {name=RSLOW L=400 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2000 -100 0 0 {name=RSLOW L=450 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2000 -130 0 0 {name=lslow1 lab=range}
 C {devices/lab_pin.sym} 2000 -70 0 0 {name=lslow2 lab=range_slow}
 C {devices/lab_pin.sym} 1980 -100 0 0 {name=lslow3 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2100 -100 0 0 {name=CSLOW model=cap_mim_m3_1 W=22.21 L=22.21 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 2100 -130 0 0 {name=lslow4 lab=range_slow}
 C {devices/lab_pin.sym} 2100 -70 0 0 {name=lslow5 lab=vss}
-T {RSLOW and CSLOW (400 k, 1 pF) turn the wide legs on and off over about 0.4 us. A 4x bias
+T {RSLOW and CSLOW (450 k, 1 pF) turn the wide legs on and off over about 0.45 us. A 4x bias
 step in a few ns kicked the held integrator outputs by 55 mV at ff_hot, and the amplifiers
 answer a slower step with less. By the first sample after the step the held outputs are
-within 0.03 mV of their settled level.} 1960 20 0 0 0.2 0.2 {}
+within 0.06 mV of their settled level.} 1960 20 0 0 0.2 0.2 {}

@@ -333,3 +333,14 @@ Attempt 2 added fringe under Ci1's summing-node straps as well, so Ci1 grew fast
 Attempt 3 was kept, and the settled gain Cin/Ct1 reads +0.03 % at every corner. Moving the
 vout trunk also put the OTA's vout pin on the switch row's vss drop, which LVS reported as V1
 shorted to the substrate. The switch row moved 1.5 um east.
+
+RANGE kick on the extracted slice
+---------------------------------
+With the extracted slice in place, range_kick read 50.2 mV at ff_hot against its 50 mV row,
+where the schematic read 43.3 mV. The kick is V1's, and dropping the extracted wiring
+capacitors one group at a time put it on the OTA's first-stage output (stage1): its 35 fF of
+wiring (the drain tracks of both pair rows, the mirror and the west trunk) adds about 0.22 mV
+of kick per fF, whatever the far side of the capacitor is. The amplifiers answer the 4x bias
+step by recharging stage1, so the kick grows with that node's capacitance and with the speed of
+the step. RSLOW went from 400 k to 450 k (0.45 us with its 1 pF), which gives 47.6 mV at ff_hot
+and leaves at most 0.051 mV at the first sample (ss_cold) against the 0.1 mV of range_kick_left.
