@@ -16,7 +16,8 @@ The three sign-off corners (tt; ss, 1.71 V, -20 C, high R and C; ff, 1.89 V, 85 
 do not reach every combination that the specification's ranges allow. Each block's shortest
 bench was therefore run once at the crossings below, with the rows that it carries in sign-off.
 ``shutdown`` is the shortest whole-filter run, so it carries the logic and the clock generator
-in place. Every figure is from the schematic.
+in place. Integrator 1 is its extracted layout in ``pm``, ``range_step`` and ``shutdown``, and
+every other block is its schematic.
 
 .. list-table::
    :header-rows: 1

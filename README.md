@@ -207,7 +207,7 @@ the bias legs and the anti-alias resistor together.
 | channel | one met3 track a net, from the pins west to the slice's edge, where each port is labelled |
 | switch row | the ten switches in one row, the pfets of the transmission gates in one n-well, local wiring so that each net leaves on one pin |
 | channel | bottom-plate tracks next to the switch row, the plate and sum tracks 2 um above them |
-| capacitor array | a 3 x 3 core with Cin's unit in the centre and Ci1's seven units round it (their centroid 1.48 um north of Cin's), the fractions in the outer columns with Ct1 and C21 facing each other, and a ring of 24 dummy units with both plates on vss |
+| capacitor array | a 3 x 3 core with Cin's unit in the centre, Ci1's seven units round it (their centroid 1.48 um north of Cin's) and a dummy in the ninth place, the fractions in the outer columns with Ct1 and C21 facing each other, and a ring of 24 dummy units. Every dummy has both plates on vss |
 
 The plot is `layout/integ1.png`, written by `make layout-png`. `signoff/integ1.toml` (kind
 analog, with the project's own limits) judges the slice alone: zero DRC errors in the kit's
