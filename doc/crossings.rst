@@ -5,7 +5,8 @@ The three sign-off corners (tt; ss, 1.71 V, -20 C, high R and C; ff, 1.89 V, 85 
 do not reach every combination that the specification's ranges allow. Each block's shortest
 bench was therefore run once at the crossings below, with the rows that it carries in sign-off.
 ``shutdown`` is the shortest whole-filter run, so it carries the logic and the clock generator
-in place. Every figure is from the schematic.
+in place. Integrator 1 is its extracted layout in ``pm``, ``range_step`` and ``shutdown``, and
+every other block is its schematic.
 
 .. list-table::
    :header-rows: 1
@@ -137,31 +138,31 @@ in place. Every figure is from the schematic.
      - 60.19
    * - ota_gm
      - at least 10 dB
-     - 12.82
-     - 12.07
-     - 14.09
-     - 14.11
-     - 12.7
-     - 13.04
-     - 12.49
+     - 15.46
+     - 14.51
+     - 16.61
+     - 16.76
+     - 15.18
+     - 15.53
+     - 14.97
    * - ugf_narrow
      - at least 350 kHz
-     - 691
-     - 670.5
-     - 780.6
-     - 739.1
-     - 652
-     - 745.6
-     - 627.6
+     - 634.2
+     - 627.3
+     - 731.5
+     - 685.7
+     - 605
+     - 680.7
+     - 590.4
    * - ugf_wide
      - at least 1500 kHz
-     - 2406
-     - 2048
-     - 2478
-     - 2440
-     - 2051
-     - 2561
-     - 1925
+     - 2198
+     - 1908
+     - 2308
+     - 2257
+     - 1900
+     - 2329
+     - 1802
    * - bias_drift
      - at most 5 %
      - 0.05252
@@ -173,31 +174,31 @@ in place. Every figure is from the schematic.
      - 0.05514
    * - range_ref_dip
      - at most 50 mV
-     - 8.934
-     - 13.37
-     - 10.45
-     - 9.851
-     - 13.6
-     - 10.65
-     - 12.61
+     - 8.357
+     - 12.46
+     - 9.887
+     - 9.279
+     - 12.8
+     - 9.892
+     - 11.66
    * - range_kick
      - at most 50 mV
-     - 24.39
-     - 35.39
-     - 25.68
-     - 25.22
-     - 37.77
-     - 29.38
-     - 34.22
+     - 25.86
+     - 36.29
+     - 27.32
+     - 27.4
+     - 40.45
+     - 33.25
+     - 33.25
    * - range_kick_left
      - at most 0.1 mV
-     - 0.01167
-     - 0.01894
-     - 0.01089
-     - 0.01021
-     - 0.01779
-     - 0.01301
-     - 0.01312
+     - 0.01557
+     - 0.01851
+     - 0.01065
+     - 0.01003
+     - 0.01735
+     - 0.01275
+     - 0.01278
    * - clkgen_gap
      - at least 10 and at most 40 ns
      - 19.21
@@ -263,21 +264,21 @@ in place. Every figure is from the schematic.
      - 0
    * - shutdown_current
      - at most 1 uA
-     - 0.0008094
-     - 0.2944
-     - 0.00244
-     - 0.000942
-     - 0.05439
-     - 0.0008094
-     - 0.3816
+     - 0.0008633
+     - 0.2951
+     - 0.002502
+     - 0.0009991
+     - 0.05444
+     - 0.0008634
+     - 0.3823
    * - shutdown_hold
      - at most 1 mV
-     - 0.001277
+     - 0.0006058
      - 0.1347
-     - 6.388e-05
-     - 0.0003728
-     - 0.02505
-     - 0.001119
+     - 0.0001368
+     - 0.000337
+     - 0.0292
+     - 0.000606
      - 0.113
    * - shutdown_parked
      - at least 1
@@ -291,5 +292,5 @@ in place. Every figure is from the schematic.
 
 This file is written by ``make crossings``, which runs ``signoff run crossings/crossings.toml``
 and then ``python3 -m magpie.crossings``. The figures above are from that run at revision
-0e95ec1. Each cell is the worst value at that crossing, over both bias settings where a row
+a660b05. Each cell is the worst value at that crossing, over both bias settings where a row
 has them. Every row is met at every crossing.
