@@ -94,6 +94,7 @@ typical: all
 	$(SIGNOFF) sim signoff/magpie_ladder.toml stop --corner tt
 
 signoff: all
+	$(SIGNOFF) run signoff/integ1.toml
 	$(SIGNOFF) run signoff/magpie_ladder.toml
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI;

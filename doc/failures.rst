@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and the fix. Figures are from schematic-level runs at the
-corner named.
+corner named, except where a note says that they come from the extracted slice.
 
 Standard transmission gate at mid-rail
 --------------------------------------

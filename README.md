@@ -33,30 +33,33 @@ and is held through phase 2.
 
 ## Results
 
-Every figure below is from the schematic (the cells netlisted from xschem with junction areas
-and estimated wire loads), run by `signoff run signoff/magpie_ladder.toml` in the CI run of revision
-1fcc190 on a clean clone. None is from the model or an extracted layout yet. Corners are tt (1.8 V, 27 C),
-ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
+Every figure below comes from the CI run of revision 0f45c97 on a clean clone
+(`signoff run signoff/magpie_ladder.toml`). Rows marked "extracted slice" come from benches in
+which integrator 1 is its extracted layout (with the wiring capacitance that Magic finds) and
+every other block its schematic, the cells netlisted from xschem with junction areas and
+estimated wire loads. Rows marked "schematic" come from block benches that do not contain
+integrator 1. None is from the model yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_narrow | -0.5 to 0.5 dB | -0.154 | -0.18 | -0.129 | met, schematic |
-| gain_wide | -0.5 to 0.5 dB | -0.157 | -0.19 | -0.132 | met, schematic |
-| atten_narrow | >= 28 dB | 31.5 | 31.8 | 31.3 | met, schematic |
-| atten_wide | >= 28 dB | 31.5 | 31.9 | 31.3 | met, schematic |
+| gain_narrow | -0.5 to 0.5 dB | -0.147 | -0.175 | -0.119 | met, extracted slice |
+| gain_wide | -0.5 to 0.5 dB | -0.149 | -0.185 | -0.121 | met, extracted slice |
+| atten_narrow | >= 28 dB | 31.6 | 31.9 | 31.4 | met, extracted slice |
+| atten_wide | >= 28 dB | 31.6 | 32 | 31.4 | met, extracted slice |
 | agree_narrow | <= 1 dB |  |  |  | pending, not built |
 | agree_wide | <= 1 dB |  |  |  | pending, not built |
-| thd_narrow | <= 0.5 % | 0.0235 | 0.0522 | 0.024 | met, schematic |
+| thd_narrow | <= 0.5 % | 0.0256 | 0.0505 | 0.033 | met, extracted slice |
 | f3db_narrow | 4.5784 to 4.8616 kHz |  |  |  | pending, not built |
 | f3db_wide | 18.333 to 19.467 kHz |  |  |  | pending, not built |
-| edge_narrow_tt | -3.6 to -2.4 dB | -3.14 |  |  | met, schematic |
-| edge_wide | -3.6 to -2.4 dB | -3.16 | -3.22 | -3.11 | met, schematic |
-| ota_pm | >= 60 deg | 78.2 | 87.2 | 74 | met, schematic |
-| startup | <= 1000 us | 252 | 252 | 252 | met, schematic |
-| power_narrow | <= 24 uW | 17.2 |  |  | met, schematic |
-| power_wide | <= 80 uW | 60.8 |  |  | met, schematic |
-| noise_narrow | <= 250 uVrms | 272 | 227 | 330 | stretch, missed |
-| offset | <= 20 mV | 8.78 |  |  | stretch, met, 10 seeds |
+| edge_narrow_tt | -3.6 to -2.4 dB | -3.17 |  |  | met, extracted slice |
+| edge_wide | -3.6 to -2.4 dB | -3.19 | -3.26 | -3.14 | met, extracted slice |
+| ota_pm | >= 60 deg | 78.2 | 87.2 | 74 | met, extracted slice |
+| startup | <= 1000 us | 252 | 252 | 252 | met, extracted slice |
+| power_narrow | <= 24 uW | 17.2 |  |  | met, extracted slice |
+| power_wide | <= 80 uW | 61 |  |  | met, extracted slice |
+| noise_narrow | <= 250 uVrms | 267 | 223 | 324 | stretch, missed |
+| offset | <= 20 mV | 6.61 |  |  | stretch, met, 10 seeds |
 | logic_bench | <= 0 |  |  |  | pending, not built |
 | logic_reset | <= 0 |  |  |  | pending, not built |
 | flow_setup_slow | >= 0 ns |  |  |  | pending, not built |
@@ -70,42 +73,42 @@ ss_cold (ss, 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R an
 | ota_swing_gain | >= 55 dB | 81 | 79.9 | 81.8 | met, schematic |
 | ota_slew | >= 0.2 V/us | 0.487 | 0.421 | 0.576 | met, schematic |
 | bias_drift | <= 5 % | 0.0519 | 0.0525 | 0.0551 | met, schematic |
-| pm_hold | >= 45 deg | 76.6 | 85.2 | 72.6 | met, schematic |
-| pm_reset | >= 45 deg | 58.8 | 70.1 | 52.7 | met, schematic |
-| ota_gm | >= 10 dB | 13.5 | 12.6 | 12.8 | met, schematic |
-| ugf_narrow | >= 350 kHz | 691 | 641 | 733 | met, schematic |
-| ugf_wide | >= 1500 kHz | 2217 | 2262 | 2218 | met, schematic |
+| pm_hold | >= 45 deg | 76.6 | 85.2 | 72.6 | met, extracted slice |
+| pm_reset | >= 45 deg | 58.8 | 70.1 | 52.7 | met, extracted slice |
+| ota_gm | >= 10 dB | 16.1 | 15.4 | 15 | met, extracted slice |
+| ugf_narrow | >= 350 kHz | 642 | 591 | 681 | met, extracted slice |
+| ugf_wide | >= 1500 kHz | 2053 | 2074 | 2054 | met, extracted slice |
 | ota_offset_sigma | <= 1.5 mV | 1.26 |  |  | met, schematic, 10 seeds |
-| resid_tone_narrow | >= 40 dB | 74.8 | 68.2 | 74.7 | met, schematic |
-| resid_tone_wide | >= 40 dB | 67.9 | 52.8 | 69 | met, schematic |
-| resid_edge_narrow | >= 40 dB | 72.1 | 68.7 | 72.5 | met, schematic |
-| resid_edge_wide | >= 40 dB | 71.6 | 65.9 | 72.5 | met, schematic |
-| resid_stop_narrow | >= 40 dB | 66.7 | 67.8 | 65.5 | met, schematic |
-| resid_stop_wide | >= 40 dB | 66.1 | 65.7 | 64.1 | met, schematic |
+| resid_tone_narrow | >= 40 dB | 74.5 | 68.9 | 72.6 | met, extracted slice |
+| resid_tone_wide | >= 40 dB | 71.4 | 52.8 | 73.4 | met, extracted slice |
+| resid_edge_narrow | >= 40 dB | 72.2 | 69.4 | 72 | met, extracted slice |
+| resid_edge_wide | >= 40 dB | 71.9 | 65.9 | 71.8 | met, extracted slice |
+| resid_stop_narrow | >= 40 dB | 66.6 | 67.8 | 65.3 | met, extracted slice |
+| resid_stop_wide | >= 40 dB | 64.8 | 64.8 | 64.4 | met, extracted slice |
 | alias_narrow | >= 8 dB | 11.1 | 12.7 | 9.42 | met, schematic |
 | alias_wide | >= 8 dB | 11.3 | 13.6 | 9.51 | met, schematic |
 | clkgen_gap | 10 to 40 ns | 15.9 | 19.2 | 13.5 | met, schematic |
 | clkgen_lead | 3 to 10 ns | 5.34 | 5.98 | 4.28 | met, schematic |
 | clkgen_width | >= 47.5 % | 49.2 | 49 | 49.3 | met, schematic |
 | clkgen_parked | >= 1 | 1 | 1 | 1 | met, schematic |
-| range_ref_dip | <= 50 mV | 11.4 | 7.7 | 16 | met, schematic |
-| range_kick | <= 50 mV | 31 | 22.1 | 43.4 | met, schematic |
-| range_kick_left | <= 0.1 mV | 0.0136 | 0.0276 | 0.026 | met, schematic |
-| sequence_tone_narrow | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_tone_wide | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_edge_narrow | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_edge_wide | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_stop | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_startup | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_shutdown | <= 0 | 0 | 0 | 0 | met, schematic |
-| sequence_offset | <= 0 | 0 |  |  | met, schematic, 10 seeds |
-| shutdown_current | <= 1 uA | 0.00312 | 0.000809 | 0.382 | met, schematic |
-| shutdown_hold | <= 1 mV | 0.000569 | 0.00142 | 0.113 | met, schematic |
-| shutdown_parked | >= 1 | 1 | 1 | 1 | met, schematic |
-| mode_recover | <= 80 cycles | 57 |  |  | met, schematic |
-| mode_enable | <= 100 cycles | 78 |  |  | met, schematic |
-| mode_step | <= 800 mV | 581 |  |  | met, schematic |
-| sequence_mode | <= 0 | 0 |  |  | met, schematic |
+| range_ref_dip | <= 50 mV | 10.8 | 7.06 | 15.4 | met, extracted slice |
+| range_kick | <= 50 mV | 33.5 | 21.4 | 47.6 | met, extracted slice |
+| range_kick_left | <= 0.1 mV | 0.0133 | 0.0515 | 0.0254 | met, extracted slice |
+| sequence_tone_narrow | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_tone_wide | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_edge_narrow | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_edge_wide | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_stop | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_startup | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_shutdown | <= 0 | 0 | 0 | 0 | met, extracted slice |
+| sequence_offset | <= 0 | 0 |  |  | met, extracted slice, 10 seeds |
+| shutdown_current | <= 1 uA | 0.00318 | 0.000863 | 0.382 | met, extracted slice |
+| shutdown_hold | <= 1 mV | 0.00065 | 0.000658 | 0.113 | met, extracted slice |
+| shutdown_parked | >= 1 | 1 | 1 | 1 | met, extracted slice |
+| mode_recover | <= 80 cycles | 57 |  |  | met, extracted slice |
+| mode_enable | <= 100 cycles | 78 |  |  | met, extracted slice |
+| mode_step | <= 800 mV | 582 |  |  | met, extracted slice |
+| sequence_mode | <= 0 | 0 |  |  | met, extracted slice |
 
 Rows from gain_narrow to flow_route are the specification's, locked in
 `signoff/magpie_ladder.limits.toml`. The rows below them are the project's own: switch time
@@ -123,8 +126,8 @@ outside CI, on the design of revision fc61776 (`signoff sim signoff/magpie_ladde
 largest distance from the settled tone, and no sequence error. Rows marked pending belong to
 parts that are not built yet: the model, and the logic's bench, reset test and flow.
 
-A RANGE change under a 0.4 V tone at 4 kHz drives VOUT to 467 mV from VCM at tt (468 mV at
-ss_cold) for a few cycles, past the 0.45 V swing, because the tone's settled phase and amplitude
+A RANGE change under a 0.4 V tone at 4 kHz drives VOUT to 468 mV from VCM at tt (and to
+468 mV at ss_cold in the schematic run of revision fc61776) for a few cycles, past the 0.45 V swing, because the tone's settled phase and amplitude
 differ between the ranges and the ladder rings into its new state. No row holds
 that excursion. Applications that change RANGE with a signal present should keep it under
 about 0.38 V peak (scaled from that run, not simulated), or change RANGE with EN low. When EN rises, VOUT also leaves VCM by up to
@@ -149,7 +152,7 @@ for the drawn slice). `.ci/run` installs pytest and runs the whole check.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, about 10 minutes on 8 cores |
+| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 17 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
@@ -223,8 +226,9 @@ unstrapped, and LVS fails on it.
 | slice_transfer | <= 0.5 % | 0.185 | 0.162 | 0.209 |
 | slice_settled | <= 0.5 % | 0.027 | 0.029 | 0.036 |
 
-Both transfers read low on the extracted netlist by the figures above, while the schematic
-reads 0.005 % and 0.024 %. The extraction (`make wirecap`) gives the wiring capacitance below,
+The figures are from the CI run of revision 0f45c97, on the extracted netlist. The first
+transfer reads low and the settled gain high by them, while the schematic reads 0.005 % and
+0.024 % (`signoff sim signoff/integ1.toml slice --corner tt --schematic`). The extraction (`make wirecap`) gives the wiring capacitance below,
 against the wire loads that the schematic netlist carried before the slice was drawn. Magic
 adds to every MIM a top-plate fringe of about 0.19 fF per um of perimeter, on top of the kit
 model's own perimeter term. That fringe is 5.3 % of each of Cin, Ct1 and Ci1 (Cin's bottom
@@ -242,9 +246,30 @@ node and V1 and 0.7 fF between the amplifier's gate and V1, both in parallel wit
 | f21_bot | 4 | 22.1 | 7.8 | 7.9 | 6.4 |
 
 The summing node also carries 50.8 fF on the amplifier's gate (port inn), mostly the input
-pair's gate wiring over the n-well (24.6 fF to vdd). The extra capacitance at the summing node
-and at V1 lowers the feedback factor and loads the OTA, and its effect on the whole filter is
-in the results above.
+pair's gate wiring over the n-well (24.6 fF to vdd), and the OTA's first-stage output carries
+35 fF of wiring. Against the schematic-only CI run of revision 1fcc190, the extracted slice
+moved the whole filter's figures as follows (revision 0f45c97, same corners).
+
+| Row, corner | Schematic, 1fcc190 | Extracted slice, 0f45c97 |
+|---|---|---|
+| gain_narrow, tt | -0.154 dB | -0.147 dB |
+| atten_narrow, tt | 31.5 dB | 31.6 dB |
+| edge_wide, ss_cold | -3.22 dB | -3.26 dB |
+| thd_narrow, ff_hot | 0.024 % | 0.033 % |
+| ugf_narrow, ss_cold | 641 kHz | 591 kHz |
+| ugf_wide, tt | 2217 kHz | 2053 kHz |
+| ota_gm, ff_hot | 12.8 dB | 15.0 dB |
+| noise_narrow, ff_hot | 330 uVrms | 324 uVrms |
+| offset, worst of ten seeds | 8.78 mV | 6.61 mV |
+| range_kick, ff_hot | 43.4 mV | 50.2 mV with RSLOW at 400 k (revision 9c97a16), 47.6 mV at 450 k |
+
+In the pm bench at tt, integrator 1 is now the slowest loop (642 kHz narrow, against 735 kHz
+for integrators 2 and 3), because the extra capacitance on its summing node lowers the
+feedback factor. The offset is over the same ten seeds, but the drawn pair and mirror are
+separate fingers with their own mismatch draws. The RANGE rows and the mode rows also changed
+with RSLOW (see doc/failures.rst). The fit residuals moved by up to 3.5 dB and are all at
+least 52.8 dB against their 40 dB rows. Every other row moved by less than 0.1 dB, 0.2 uW,
+0.001 mV or 0.0001 uA.
 
 ## Benches
 
@@ -303,30 +328,34 @@ band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's nois
 ### Run time
 
 Each run below is one ngspice process on one core, timed from its deck and log files in the CI
-run of revision 1fcc190, where sign-off ran eight of them at a time on the machine's 8 cores
+run of revision 0f45c97, where sign-off ran eight of them at a time on the machine's 8 cores
 and nothing else ran on the machine. A whole-filter record is 224 clock cycles (stop has two of
-128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). Every whole-filter
-run but stop is within the 3 minutes of one core set for it. stop takes up to 4 minutes because
-its narrow stretch runs at the wide range's 125 ns step limit. The whole CI run took 10 minutes
-of wall time.
+128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). The extracted
+slice brings 64 transistors and 38 MIMs where the schematic had 29 and 13 (the OTA's fingers are
+separate devices, and the dummies are simulated too) and 224 wiring capacitors, and it made the
+whole-filter runs 20 to 90 % longer than in the schematic-only run of revision 1fcc190. stop,
+mode, tone_narrow and edge_wide are now over the 3 minutes of one core set for a whole-filter
+run. stop is the longest because its narrow stretch runs at the wide range's 125 ns step limit.
+The whole CI run took 17 minutes of wall time, of which about 3.5 minutes are the slice's own
+configuration (`signoff/integ1.toml`).
 
 | Bench | Runs | Seconds a run, least to most |
 |---|---|---|
-| stop | 3 | 171 to 235 |
-| edge_narrow | 3 | 104 to 163 |
-| tone_narrow | 3 | 103 to 162 |
-| mode | 1 | 158 |
-| tone_wide | 3 | 92 to 149 |
-| edge_wide | 3 | 103 to 148 |
-| startup | 3 | 72 to 121 |
-| offset | 10 | 46 to 100 |
-| clkgen | 3 | 42 to 54 |
-| shutdown | 3 | 21 to 23 |
-| pm | 6 | 7 to 8 |
-| ota_step | 3 | 8 |
-| range_step | 3 | 4 to 6 |
-| noise | 3 | 4 to 5 |
-| ota_ac, bias_dc, alias, ota_offset, switch_ron | 3 to 10 each | 1 or less |
+| stop | 3 | 222 to 288 |
+| mode | 1 | 269 |
+| tone_narrow | 3 | 193 to 207 |
+| edge_wide | 3 | 153 to 183 |
+| tone_wide | 3 | 171 to 178 |
+| edge_narrow | 3 | 153 to 171 |
+| slice | 3 | 163 to 172 |
+| startup | 3 | 101 to 113 |
+| offset | 10 | 66 to 90 |
+| clkgen | 3 | 32 to 50 |
+| shutdown | 3 | 25 to 32 |
+| pm | 6 | 10 to 14 |
+| range_step | 3 | 6 to 10 |
+| ota_step, noise | 3 each | 4 to 6 |
+| ota_ac, bias_dc, alias, ota_offset, switch_ron | 3 to 10 each | 2 or less |
 
 ## Folders
 
