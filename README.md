@@ -228,7 +228,7 @@ unstrapped, and LVS fails on it.
 
 The figures are from the CI run of revision 0f45c97, on the extracted netlist. The first
 transfer reads low and the settled gain high by them, while the schematic reads 0.005 % and
-0.024 % (`signoff sim signoff/integ1.toml slice --corner tt --schematic`). The extraction (`make wirecap`) gives the wiring capacitance below,
+0.024 % (`signoff sim signoff/integ1.toml slice --corner tt --schematic`). The extraction (`make wirecap`, run at revision a38fbb6) gives the wiring capacitance below,
 against the wire loads that the schematic netlist carried before the slice was drawn. Magic
 adds to every MIM a top-plate fringe of about 0.19 fF per um of perimeter, on top of the kit
 model's own perimeter term. That fringe is 5.3 % of each of Cin, Ct1 and Ci1 (Cin's bottom
