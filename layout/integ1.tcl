@@ -874,6 +874,16 @@ proc top_via {cut x y} {
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# Bounding box of a subcell, in its own coordinates
+proc top_bounds {cell} {
+    load $cell
+    select top cell
+    set bounds [box values]
+    select clear
+    load integ1
+    return $bounds
+}
+
 # Centre x of a subcell's pin, in the subcell's own coordinates
 proc top_pin_x {cell name} {
     load $cell
@@ -916,7 +926,7 @@ proc draw_integ1 {} {
 
     # Lower channel: each net on its own met3 track, from its pins west to the slice's edge, where
     # its port is labelled. OTA pins rise to the tracks and switch pins drop to them.
-    set ota_height 56.0
+    set ota_height [lindex [top_bounds integ1_ota] 3]
     set pitch 0.8
     set lower_tracks {vss vdd ibias inn en vcm v1 p2 vin p2e p1e rst enb p1 v2 p1b p2b}
     set y [expr {$ota_height + 1.2}]
@@ -936,8 +946,10 @@ proc draw_integ1 {} {
     foreach net {vss p2 vin p2e vcm p1e rst enb p1 v2 p1b en p2b vdd} {
         set sw_pin($net) [expr {$sw_x + [top_pin_x integ1_sw $net]}]
     }
-    set sw_v1 [expr {$sw_x + [top_pin_x integ1_sw v1]}]
-    set riser [expr {$sw_v1 + 1.0}]
+    foreach net {in_bot t1_bot plate sum v1 f21_bot} {
+        set sw_up($net) [expr {$sw_x + [top_pin_x integ1_sw $net]}]
+    }
+    set riser [expr {$sw_up(v1) + 1.0}]
 
     # OTA pins up; vinp is VCM, vinn the port inn, vout the output v1
     foreach {pin net} {vdd vdd ibias ibias en en vinp vcm vinn inn vss vss} {
@@ -955,7 +967,7 @@ proc draw_integ1 {} {
 
     # Upper channel. The bottom-plate tracks run next to the switch row and the plate and sum
     # tracks 2 um above them, so that no bottom plate runs alongside the virtual-ground nets.
-    set sw_top [expr {$sw_y + 10.4}]
+    set sw_top [expr {$sw_y + [lindex [top_bounds integ1_sw] 3]}]
     set y [expr {$sw_top + 1.0}]
     foreach net {t1_bot f21_bot v1} {
         set up($net) $y
@@ -969,14 +981,11 @@ proc draw_integ1 {} {
     set caps_bottom [expr {$y + 0.8}]
 
     # getcell places a cell by its lower left corner, and the array's origin is the centre of
-    # Cin's unit, 53.935 um in from its west edge
+    # Cin's unit
     top_place integ1_caps capacitors 0 $caps_bottom
-    set caps_x 53.935
+    set caps_x [expr {-[lindex [top_bounds integ1_caps] 0]}]
     foreach net {in_bot t1_bot plate f21_bot v1 sum vss} {
         set caps_pin($net) [expr {$caps_x + [top_pin_x integ1_caps $net]}]
-    }
-    foreach net {in_bot t1_bot plate sum v1 f21_bot} {
-        set sw_up($net) [expr {$sw_x + [top_pin_x integ1_sw $net]}]
     }
 
     # in_bot's two pins nearly line up, so one met2 strip joins them
