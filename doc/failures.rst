@@ -301,7 +301,8 @@ The top level finds each subcell's pin with Magic's ``findlabel``, which only mo
 it starts from, so every lookup returned the centre of the subcell's box and every drop landed
 on the same spot. The lookup now starts from an empty box and stops the script when a pin is
 not found. The capacitor array was also placed by its origin, which is the centre of Cin's
-unit, while ``getcell`` places a cell by its lower left corner. It is now placed by that corner.
+unit, while ``getcell`` places a cell by its lower left corner. It is now placed by that corner,
+and LVS matches (``signoff run signoff/integ1.toml`` in the CI run of revision 3af2efa).
 
 Coupling into the summing node of the drawn slice
 -------------------------------------------------
@@ -330,9 +331,10 @@ Ct1 and Ci1. And 1.2 fF lies between the plate node and V1.
      - -0.185 / -0.162 / -0.209 %
 
 Attempt 2 added fringe under Ci1's summing-node straps as well, so Ci1 grew faster than Cin.
-Attempt 3 was kept, and the settled gain Cin/Ct1 reads +0.03 % at every corner. Moving the
+Attempt 3 was kept, and the settled gain Cin/Ct1 reads +0.03 % at every corner. The figures
+of attempt 3 are those of the CI run of revision 3af2efa. Moving the
 vout trunk also put the OTA's vout pin on the switch row's vss drop, which LVS reported as V1
-shorted to the substrate. The switch row moved 1.5 um east.
+shorted to the substrate. The switch row moved 1.5 um east, and LVS matched again.
 
 RANGE kick on the extracted slice
 ---------------------------------
@@ -343,4 +345,6 @@ wiring (the drain tracks of both pair rows, the mirror and the west trunk) adds 
 of kick per fF, whatever the far side of the capacitor is. The amplifiers answer the 4x bias
 step by recharging stage1, so the kick grows with that node's capacitance and with the speed of
 the step. RSLOW went from 400 k to 450 k (0.45 us with its 1 pF), which gives 47.6 mV at ff_hot
-and leaves at most 0.051 mV at the first sample (ss_cold) against the 0.1 mV of range_kick_left.
+and leaves at most 0.051 mV at the first sample (ss_cold) against the 0.1 mV of range_kick_left,
+in the CI run of revision 3af2efa. ``make crossings`` met both rows at every crossing after the
+change.

@@ -33,8 +33,9 @@ and is held through phase 2.
 
 ## Results
 
-Every figure below comes from the CI run of revision 0f45c97 on a clean clone
-(`signoff run signoff/magpie_ladder.toml`). Rows marked "extracted slice" come from benches in
+Every figure below comes from the CI run of revision 3af2efa on a clean clone beside the
+project (`signoff run signoff/magpie_ladder.toml`). The CI run of revision 0f45c97, whose
+circuits and layout are the same, gave the same figures. Rows marked "extracted slice" come from benches in
 which integrator 1 is its extracted layout (with the wiring capacitance that Magic finds) and
 every other block its schematic, the cells netlisted from xschem with junction areas and
 estimated wire loads. Rows marked "schematic" come from block benches that do not contain
@@ -152,7 +153,7 @@ for the drawn slice). `.ci/run` installs pytest and runs the whole check.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 17 minutes on 8 cores |
+| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 15 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
@@ -226,7 +227,7 @@ unstrapped, and LVS fails on it.
 | slice_transfer | <= 0.5 % | 0.185 | 0.162 | 0.209 |
 | slice_settled | <= 0.5 % | 0.027 | 0.029 | 0.036 |
 
-The figures are from the CI run of revision 0f45c97, on the extracted netlist. The first
+The figures are from the CI run of revision 3af2efa, on the extracted netlist. The first
 transfer reads low and the settled gain high by them, while the schematic reads 0.005 % and
 0.024 % (`signoff sim signoff/integ1.toml slice --corner tt --schematic`). The extraction (`make wirecap`, run at revision a38fbb6) gives the wiring capacitance below,
 against the wire loads that the schematic netlist carried before the slice was drawn. Magic
@@ -248,9 +249,9 @@ node and V1 and 0.7 fF between the amplifier's gate and V1, both in parallel wit
 The summing node also carries 50.8 fF on the amplifier's gate (port inn), mostly the input
 pair's gate wiring over the n-well (24.6 fF to vdd), and the OTA's first-stage output carries
 35 fF of wiring. Against the schematic-only CI run of revision 1fcc190, the extracted slice
-moved the whole filter's figures as follows (revision 0f45c97, same corners).
+moved the whole filter's figures as follows (revision 3af2efa, same corners).
 
-| Row, corner | Schematic, 1fcc190 | Extracted slice, 0f45c97 |
+| Row, corner | Schematic, 1fcc190 | Extracted slice, 3af2efa |
 |---|---|---|
 | gain_narrow, tt | -0.154 dB | -0.147 dB |
 | atten_narrow, tt | 31.5 dB | 31.6 dB |
@@ -328,34 +329,35 @@ band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's nois
 ### Run time
 
 Each run below is one ngspice process on one core, timed from its deck and log files in the CI
-run of revision 0f45c97, where sign-off ran eight of them at a time on the machine's 8 cores
+run of revision 3af2efa, where sign-off ran eight of them at a time on the machine's 8 cores
 and nothing else ran on the machine. A whole-filter record is 224 clock cycles (stop has two of
 128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). The extracted
 slice brings 64 transistors and 38 MIMs where the schematic had 29 and 13 (the OTA's fingers are
 separate devices, and the dummies are simulated too) and 224 wiring capacitors, and it made the
-whole-filter runs 20 to 90 % longer than in the schematic-only run of revision 1fcc190. stop,
-mode, tone_narrow and edge_wide are now over the 3 minutes of one core set for a whole-filter
-run. stop is the longest because its narrow stretch runs at the wide range's 125 ns step limit.
-The whole CI run took 17 minutes of wall time, of which about 3.5 minutes are the slice's own
-configuration (`signoff/integ1.toml`).
+whole-filter runs 20 to 90 % longer than in the schematic-only run of revision 1fcc190. Every
+whole-filter run but startup and offset can now pass the 3 minutes of one core set for it, and
+the same runs differ by up to a third from one CI run to the next (mode took 269 s and stop up
+to 288 s in the run of 0f45c97). stop is the longest because its narrow stretch runs at the
+wide range's 125 ns step limit. The whole CI run took 15 minutes of wall time, of which about
+2.5 minutes are the slice's own configuration (`signoff/integ1.toml`).
 
 | Bench | Runs | Seconds a run, least to most |
 |---|---|---|
-| stop | 3 | 222 to 288 |
-| mode | 1 | 269 |
-| tone_narrow | 3 | 193 to 207 |
-| edge_wide | 3 | 153 to 183 |
-| tone_wide | 3 | 171 to 178 |
-| edge_narrow | 3 | 153 to 171 |
-| slice | 3 | 163 to 172 |
-| startup | 3 | 101 to 113 |
-| offset | 10 | 66 to 90 |
-| clkgen | 3 | 32 to 50 |
-| shutdown | 3 | 25 to 32 |
-| pm | 6 | 10 to 14 |
-| range_step | 3 | 6 to 10 |
-| ota_step, noise | 3 each | 4 to 6 |
-| ota_ac, bias_dc, alias, ota_offset, switch_ron | 3 to 10 each | 2 or less |
+| stop | 3 | 223 to 269 |
+| tone_wide | 3 | 156 to 200 |
+| mode | 1 | 197 |
+| edge_wide | 3 | 175 to 188 |
+| edge_narrow | 3 | 130 to 188 |
+| tone_narrow | 3 | 166 to 187 |
+| startup | 3 | 93 to 155 |
+| slice | 3 | 122 to 127 |
+| offset | 10 | 68 to 90 |
+| clkgen | 3 | 31 to 38 |
+| shutdown | 3 | 27 to 30 |
+| pm | 6 | 8 to 14 |
+| range_step | 3 | 6 to 11 |
+| ota_step, noise | 3 each | 4 to 7 |
+| ota_ac, bias_dc, alias, ota_offset, switch_ron | 3 to 10 each | 1 or less |
 
 ## Folders
 
