@@ -13,7 +13,7 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl layout wirecap layout-png test typical signoff crossings clean
+.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow test typical signoff crossings clean
 
 all: cells ladder ctrl layout
 
@@ -83,6 +83,23 @@ PYTHON_KLAYOUT ?= $(or $(PYTHON_EXE),python3)
 
 layout-png: build/layout/integ1.gds
 	$(PYTHON_KLAYOUT) layout/integ1_png.py $< layout/integ1.png --width 480
+
+# the ladder model at its nominal parameters, with the tone driver
+build/model/ladder_model: model/ladder.sv model/driver.cpp
+	@mkdir -p build/model
+	verilator --cc model/ladder.sv --exe model/driver.cpp --build -j 1 --Mdir build/model -o ladder_model \
+		-Wall -Wno-DECLFILENAME > build/model/build.log 2>&1 || { tail -20 build/model/build.log; exit 1; }
+
+model: build/model/ladder_model
+
+# the control logic's reset test and self-checking bench
+logic: build/ctrl/ctrl.v
+	bash benches/reset.sh
+	bash benches/logic.sh
+
+# ctrl through the stock OpenROAD flow, with its slack at the slow and fast corners
+flow:
+	bash flow/run.sh
 
 test: all
 	$(PYTHON) -m pytest -q tests

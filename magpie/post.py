@@ -132,6 +132,7 @@ def parser():
     tone_parser.add_argument("--resid-name", default="resid_db", metavar="NAME")
     tone_parser.add_argument("--from-s", type=float, default=None, help="start of the stretch to fit (record start)")
     tone_parser.add_argument("--to-s", type=float, default=None, help="end of the stretch to fit (record end)")
+    tone_parser.add_argument("--record", default=None, metavar="FILE", help="also append the figures to FILE")
     tone_parser.set_defaults(run=tone)
 
     settle_parser = record_parser(commands, "settle", "settling time of a step")
@@ -154,11 +155,16 @@ def main(argv=None):
         print("magpie.post: --skip-cycles must not be negative", file=sys.stderr)
         return 1
     figures, failures = args.run(args)
+    lines = []
     for name, value in figures:
         if math.isfinite(value):
-            print(f"{name} = {value:g}")
+            lines.append(f"{name} = {value:g}")
         else:
             failures.append(f"{name} is {value}")
+    print("\n".join(lines) if lines else "", end="\n" if lines else "")
+    if getattr(args, "record", None) and lines:
+        with open(args.record, "a") as handle:
+            handle.write("\n".join(lines) + "\n")
     for failure in failures:
         print(f"magpie.post: {failure}", file=sys.stderr)
     return 1 if failures else 0
