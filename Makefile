@@ -13,7 +13,7 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow test typical signoff crossings clean
+.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow records plots test typical signoff crossings clean
 
 all: cells ladder ctrl layout
 
@@ -100,6 +100,32 @@ logic: build/ctrl/ctrl.v
 # ctrl through the stock OpenROAD flow, with its slack at the slow and fast corners
 flow:
 	bash flow/run.sh
+
+# long records on the nominal tt model, into build/records/; doc/records.rst holds their results
+RECORDS_MODEL := build/signoff/records/spec/model/tt
+RECORDS_NOISE := build/signoff/records_noise/spec/noise/tt
+RECORDS_INPUTS := --params $(RECORDS_MODEL)/model_params.json --noise-dir $(RECORDS_NOISE) --temp-c 27
+
+records: all
+	$(SIGNOFF) sim signoff/magpie_ladder.toml model --corner tt --samples 0 --out build/signoff/records
+	$(SIGNOFF) sim signoff/magpie_ladder.toml noise --corner tt --out build/signoff/records_noise
+	$(PYTHON) -m magpie.records sweep --params $(RECORDS_MODEL)/model_params.json
+	$(PYTHON) -m magpie.records spectrum $(RECORDS_INPUTS)
+	$(PYTHON) -m magpie.records noise $(RECORDS_INPUTS) --seeds 1 2 3 4
+
+# the datasheet's plots, with the pinned matplotlib in a venv of their own; RUN and RECORDS_RUN
+# name the runs that VALUES and build/records come from, and are printed on every plot
+VALUES ?= build/signoff/magpie_ladder/spec/values.csv
+
+build/venv-plots/bin/python: doc/requirements-plots.txt
+	$(PYTHON) -m venv build/venv-plots
+	build/venv-plots/bin/pip install -q -r $<
+	touch $@
+
+plots: build/venv-plots/bin/python
+	@test -n "$(RUN)" -a -n "$(RECORDS_RUN)" || { echo 'give RUN="..." and RECORDS_RUN="..."'; exit 1; }
+	build/venv-plots/bin/python doc/plots.py --values $(VALUES) --records build/records --out doc \
+		--run "$(RUN)" --records-run "$(RECORDS_RUN)"
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,6 @@
 model block run: DC gain of each integrator's amplifier, narrow and wide range
 
-* Each amplifier is biased by a bench current sink and closed at DC through 1 TOhm from its output to
+* Each amplifier is biased by the bias block and closed at DC through 1 TOhm from its output to
 * its inverting input, which a 1 F capacitor ties to the test source above 1 uHz, so at 0.1 Hz
 * the output reads the open-loop gain at the operating point that the loop sets.
 .include header.spice
@@ -12,13 +12,9 @@ vcm vcm 0 {vdd/2}
 ven en 0 {vdd}
 venb enb 0 0
 vrst rst 0 0
-
-* Bias is bench gear, the bias block's nominal 0.333 uA narrow and four times that wide. The
-* block's L = 4 um mirror devices sit at the edge of a model bin where some mismatch draws make
-* pclm negative, which stops ngspice.
-ib1 ib1 0 0.333u
-ib2 ib2 0 0.333u
-ib3 ib3 0 0.333u
+vrange range 0 0
+iref vdd iref 1u
+xbias iref en range ib1 ib2 ib3 vdd 0 bias
 
 * every switch open, summing nodes held near VCM for the operating point
 vp1 p1 0 0
@@ -47,15 +43,15 @@ cfb3 inn3 test 1
 .control
 set num_threads=1
 op
+let supply = v(vdd)
+set hi = "$&supply"
 ac lin 1 0.1 0.1
 let gain1_narrow = abs(v(v1))/abs(v(inn1))
 let gain2_narrow = abs(v(v2))/abs(v(inn2))
 let gain3_narrow = abs(v(v3))/abs(v(inn3))
 print gain1_narrow gain2_narrow gain3_narrow
 
-alter @ib1[dc] = 1.333u
-alter @ib2[dc] = 1.333u
-alter @ib3[dc] = 1.333u
+alter @vrange[dc] = $hi
 ac lin 1 0.1 0.1
 let gain1_wide = abs(v(v1))/abs(v(inn1))
 let gain2_wide = abs(v(v2))/abs(v(inn2))

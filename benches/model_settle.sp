@@ -4,7 +4,7 @@ model block run: settling of one step of each integrator, narrow then wide range
 * the other, so that charge injection and offsets drop out of their difference. Each output
 * carries the branch that samples it while it integrates, and each set of three has its own
 * clock generator, so that the phase lines carry their real load. Bias is bench current sinks
-* at the bias block's nominal currents, as in the gain run.
+* at the bias block's nominal currents, because the block takes the reset count to settle.
 .include header.spice
 .include cells.spice
 .include parts.spice

@@ -348,3 +348,28 @@ the step. RSLOW went from 400 k to 450 k (0.45 us with its 1 pF), which gives 47
 and leaves at most 0.051 mV at the first sample (ss_cold) against the 0.1 mV of range_kick_left,
 in the CI run of revision 3af2efa. ``make crossings`` met both rows at every crossing after the
 change.
+
+Model output held after EN falls
+--------------------------------
+The first ladder model cleared its integrators only at the end of a phase 1. When EN fell, rst
+rose at once, but VOUT stayed off VCM until the next clock edge, and for as long as the clock
+was stopped. The logic bench counted 127 failed checks, then 129 once it also toggled RANGE
+with EN low, each of them "vout with rst high". The reset switches short every Ci whenever rst
+is high, so the model now has rst in its sensitivity list and clears all three integrators on
+it, with or without a clock. The logic bench then counted 0. The f3db and agreement runs hold rst low
+throughout, so the change cannot move them.
+
+Model block runs without the kit's ngspice settings
+----------------------------------------------------
+The first model gain run stopped at tt with "Pclm = -0.0258 is not positive" for XMB3X of the
+bias block. The model's decks ran ngspice without the kit's initialisation, which every
+sign-off deck gets (``ngbehavior=hsa`` for the kit's parameter rules and ``ng_nomodcheck``).
+The bias mirror's three-finger devices (nfet_01v8, L = 4 um, W = 6 um) bin into
+nshort_model.11, where the width, length and area terms take pclm from 0.835 to -0.026 at
+nominal size, so BSIM4's parameter check stops the run at every corner, mismatch or not.
+``magpie/model.py`` now writes the kit's spinit as the run's ``.spiceinit``, as sign-off does,
+and the gain run biases the amplifiers from the bias block again. With the same settings the
+settling figures changed sign (integrator 1 narrow from -0.00036 to +0.00036 at tt sample 1),
+which shows that they are at the resolution of the transient, and f3db_narrow moved from
+4.6760 to 4.6743 kHz. The negative pclm stays in the kit's model of those devices, as in every
+whole-filter run. The mirrors are cascoded, so their own output resistance matters little.

@@ -64,12 +64,23 @@ def prepare(folder, header=None, deck=None):
     (folder / "parts.spice").write_text("".join(f".include {part}\n" for part in parts))
 
 
+def spice_init(folder):
+    """The kit's ngspice settings (hsa parameter rules, no model check), as every sign-off deck runs with."""
+    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+    spinit = kit / "libs.tech/ngspice/spinit"
+    if not spinit.is_file():
+        raise ModelError(f"{spinit} is missing")
+    (pathlib.Path(folder) / ".spiceinit").write_text(spinit.read_text() + "set num_threads=1\n")
+    return {**os.environ, "SPICE_USERINIT_DIR": str(pathlib.Path(folder).resolve())}
+
+
 def run_deck(name, folder):
     folder = pathlib.Path(folder)
     shutil.copyfile(ROOT / "benches" / name, folder / name)
     log = folder / (pathlib.Path(name).stem + ".log")
     with open(log, "w") as handle:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+                              env=spice_init(folder))
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines() if line.lower().startswith("error")]
     if done.returncode != 0 or errors:

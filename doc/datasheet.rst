@@ -1,0 +1,449 @@
+magpie-ladder datasheet
+=======================
+
+magpie-ladder is a third-order, 0.1 dB ripple Chebyshev lowpass for one I or Q path of a
+narrowband receiver baseband, on SKY130 at 1.8 V. It is a switched-capacitor leapfrog of three
+integrators with LDI clocking, so its response is set by capacitor ratios and the clock. The ripple
+edge is the clock divided by 37.65. In the narrow range the filter runs from a 128 kHz clock and
+the ripple edge is 3.4 kHz. In the wide range it runs from 512 kHz, the edge is 13.6 kHz and the
+amplifiers get four times the bias. A passive RC pole in front of the ladder limits aliasing.
+
+::
+
+     RANGE  EN      CLK
+       |    |        |
+     +-v----v-+  +---v----+
+     |  ctrl  |->| clkgen |--> two non-overlapping phases
+     +--+---+-+  +--------+
+        |   |
+        |   +------------------> bias enable, integrator reset
+   IREF +--> bias ==> x1 or x4 --> OTAs
+        |
+   VIN ----> RC pole --> integ1 --> integ2 --> integ3 ----> VOUT
+                           ^           |  ^        |
+                           +-----------+  +--------+
+   VCM ----> switch returns and OTA inputs (2 pF inside)
+
+Integrator 1 is the drawn slice. Integrators 2 and 3, the bias, the clock generator and the
+anti-alias pole are xschem schematics, and ctrl is synthesised to sky130_fd_sc_hd cells.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 48 30
+
+   * - Pin
+     - Direction
+     - Function
+     - Level
+   * - vin
+     - analog in
+     - signal input, single-ended about VCM
+     - VCM +- 0.4 V peak at full scale
+   * - vout
+     - analog out
+     - output of integrator 3, held through phase 2
+     - VCM +- 0.4 V peak, 1 pF load
+   * - vcm
+     - analog in
+     - common-mode reference for every switch return and OTA input
+     - VDD/2
+   * - iref
+     - analog in
+     - bias reference current, flowing into the pin
+     - 1 uA
+   * - clk
+     - digital in
+     - sampling clock, 50% duty
+     - 0 / VDD
+   * - range
+     - digital in
+     - 0 selects the narrow range, 1 the wide range. Sampled on clk
+     - 0 / VDD
+   * - en
+     - digital in
+     - 1 runs the filter, 0 shuts it down
+     - 0 / VDD
+   * - vdd
+     - supply
+     - one supply for the analog blocks and the logic
+     - 1.71 to 1.89 V
+   * - vss
+     - ground
+     -
+     - 0 V
+
+Operating conditions
+--------------------
+
+The whole-filter testbenches run under these conditions. The clock, EN and RANGE are driven
+through 1 kOhm with 1 ns edges, as are VIN and VCM.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 24
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply voltage (VDD)
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock, narrow range (RANGE = 0)
+     -
+     - 128
+     -
+     - kHz
+   * - Clock, wide range (RANGE = 1)
+     -
+     - 512
+     -
+     - kHz
+   * - Reference current into IREF
+     -
+     - 1
+     -
+     - uA
+   * - VCM, from a source of 1 kOhm
+     -
+     - VDD/2
+     -
+     - V
+   * - Load capacitance on VOUT
+     -
+     - 1
+     -
+     - pF
+   * - Source impedance at VIN
+     -
+     - 1
+     -
+     - kOhm
+
+Electrical characteristics
+--------------------------
+
+Typ is the tt corner (1.8 V, 27 C). Min and max are the least and greatest of tt, ss_cold (ss,
+1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C), so a max can come from
+either end. Limits are the specification's, except those of the alias and shutdown rows, which are
+the project's own. The view says what was simulated. "Extracted slice" means integrator 1 as
+its extracted layout and every other block as its schematic, with junction areas and estimated
+wire loads. "Schematic" is a block testbench without integrator 1. "Model" is the real-number
+model of the ladder under Verilator, with its parameters from block simulations at the same corner
+and seed.
+
+Unless a row says otherwise, its figures come from the CI run of revision 3af2efa.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 8 8 8 8 10 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - View
+   * - Passband gain
+     - narrow, 1 kHz
+     - -0.175
+     - -0.147
+     - -0.119
+     - dB
+     - +-0.5
+     - extracted slice
+   * - Passband gain
+     - wide, 4.08 kHz
+     - -0.185
+     - -0.149
+     - -0.121
+     - dB
+     - +-0.5
+     - extracted slice
+   * - Gain at 1.389 fedge
+     - narrow, 4.72 kHz
+     - -3.22
+     - -3.17
+     - -3.12
+     - dB
+     - -3.6 to -2.4 (tt)
+     - extracted slice
+   * - Gain at 1.389 fedge
+     - wide, 18.89 kHz
+     - -3.26
+     - -3.19
+     - -3.14
+     - dB
+     - -3.6 to -2.4
+     - extracted slice
+   * - -3 dB frequency
+     - narrow, 10 mismatch samples
+     - 4.669
+     -
+     - 4.678
+     - kHz
+     - 4.5784 to 4.8616
+     - model, tt only (see below)
+   * - -3 dB frequency
+     - wide, 10 mismatch samples
+     - 18.67
+     -
+     - 18.71
+     - kHz
+     - 18.333 to 19.467
+     - model, tt only (see below)
+   * - Attenuation at 4 fedge
+     - narrow, 13.6 kHz
+     - 31.37
+     - 31.58
+     - 31.86
+     - dB
+     - >= 28
+     - extracted slice
+   * - Attenuation at 4 fedge
+     - wide, 54.4 kHz
+     - 31.35
+     - 31.58
+     - 32.00
+     - dB
+     - >= 28
+     - extracted slice
+   * - Model against transistors at 4 fedge
+     - both ranges
+     -
+     -
+     -
+     - dB
+     - <= 1
+     - model and extracted slice, not run yet
+   * - Attenuation of the RC pole at fs - fedge
+     - narrow, 124.6 kHz
+     - 9.42
+     - 11.13
+     - 12.70
+     - dB
+     - >= 8
+     - schematic
+   * - Attenuation of the RC pole at fs - fedge
+     - wide, 498.4 kHz
+     - 9.51
+     - 11.33
+     - 13.63
+     - dB
+     - >= 8
+     - schematic
+   * - THD
+     - narrow, 1 kHz, 0.4 V peak out
+     - 0.026
+     - 0.026
+     - 0.051
+     - %
+     - <= 0.5
+     - extracted slice
+   * - Output noise to 3.4 kHz
+     - narrow, estimate from .noise
+     - 223
+     - 267
+     - 324
+     - uVrms
+     - <= 250 (stretch, missed)
+     - extracted slice
+   * - Output offset
+     - wide, zero input, worst of 10 seeds
+     -
+     - 6.61
+     -
+     - mV
+     - <= 20 (stretch)
+     - extracted slice, tt only
+   * - Supply power, IREF included
+     - narrow, 1 kHz tone
+     - 15.46
+     - 17.22
+     - 19.75
+     - uW
+     - <= 24 (tt)
+     - extracted slice
+   * - Supply power, IREF included
+     - wide, 4.08 kHz tone
+     - 54.90
+     - 61.00
+     - 67.07
+     - uW
+     - <= 80 (tt)
+     - extracted slice
+   * - Shutdown current, IREF excluded
+     - EN low, clock running
+     - 0.0009
+     - 0.0032
+     - 0.38
+     - uA
+     - <= 1
+     - extracted slice
+   * - Start-up time
+     - EN rising to within 25 mV, 0.2 V input step, narrow
+     - 252
+     - 252
+     - 252
+     - us
+     - <= 1000
+     - extracted slice
+   * - OTA phase margin, integrate phase
+     - worst loop, both ranges
+     - 74.0
+     - 78.2
+     - 87.2
+     - deg
+     - >= 60
+     - extracted slice
+
+The gains at 4.72 kHz at ss_cold and ff_hot come from the edge_narrow testbench of the same run,
+whose binding row holds only tt. The supply power at ss_cold and ff_hot comes from the tone
+testbenches of the same run, whose rows hold only tt. Gains are the least-squares fit of VOUT,
+sampled once a clock at the end of phase 2, at the known tone. Power is the mean supply current
+over whole clock periods times VDD.
+
+The -3 dB frequencies are from one run of the model testbench at tt with 10 mismatch samples, on
+the working tree after revision a2d5ade. They will be replaced by the next CI run, which also
+covers ss_cold and ff_hot and gives the first figures for the agreement between the model and
+the transistors.
+
+The noise figure is an estimate, because ngspice has no periodic noise analysis. The .noise run
+of each clock phase is folded where the ladder samples it, and it misses the 250 uVrms stretch
+row at tt and ff_hot.
+
+Typical curves
+--------------
+
+.. figure:: response.png
+   :width: 640
+
+   Frequency response in both ranges. The lines are the model's sweeps at tt and the markers the
+   transistor runs at every corner (passband tones, 1.389 fedge and 4 fedge). The
+   grey band is the +-0.5 dB passband limit.
+
+.. figure:: spectrum_1k.png
+   :width: 640
+
+   VOUT spectrum with a 1 kHz tone at 0.4 V peak in the narrow range, from the model at tt. The
+   model adds the noise estimate of the noise testbench to each integrator as a random charge
+   once a clock. It has no distortion, so the harmonics of the transistors (THD 0.026% at tt,
+   about -72 dBc) do not show. The dashed line is the ripple edge.
+
+.. figure:: supply_current.png
+   :width: 640
+
+   Supply current at every corner, the supply power of the tone testbenches divided by the
+   corner's VDD. It includes the 1 uA of IREF.
+
+Every plot names its source and its run at the bottom. The plots are written by ``doc/plots.py``
+from the values of a CI run and from the model's records in ``build/records``. The model curves
+shown here come from records made at tt on the tree after revision a2d5ade.
+
+Application notes
+-----------------
+
+Clock and range
+~~~~~~~~~~~~~~~
+
+The ripple edge follows the clock, so the clock must be changed together with RANGE. RANGE is
+synchronised by two flip-flops and takes effect two clock edges after it changes. It then switches
+the bias legs and the anti-alias resistor together. In the mode testbench the clock is switched
+by a kit mux 50 ns after a falling edge common to both clocks, and RANGE changes at the same time.
+The table gives the cycles of the new clock until VOUT stays within 1% of its settled tone (4 kHz
+at 0.4 V peak).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Change
+     - tt
+     - ss_cold
+     - Limit
+   * - RANGE narrow to wide
+     - 53
+     -
+     -
+   * - RANGE wide to narrow
+     - 57
+     -
+     -
+   * - Worst RANGE change (mode_recover)
+     - 57
+     - 56
+     - <= 80 cycles
+   * - EN low for five cycles, then high (mode_enable)
+     - 78
+     - 79
+     - <= 100 cycles
+
+The tt figures are from the CI run of revision 3af2efa with the extracted slice. The ss_cold
+figures are from one run outside CI on the schematic design of revision fc61776.
+
+A RANGE change under a 4 kHz tone at 0.4 V peak drives VOUT to about 468 mV from VCM for a few cycles,
+beyond the 0.45 V swing, because the ladder rings into its new state. With a signal present,
+keep it below about 0.38 V peak when changing RANGE (scaled from that run, not simulated), or
+change RANGE with EN low.
+
+Enable and shutdown
+~~~~~~~~~~~~~~~~~~~
+
+EN low clears ctrl at once without a clock. The bias turns off, every integrator is held in reset
+with its output clamped to VCM, and the clock generator stops in phase 1. With EN low the outputs
+stay within 0.12 mV of VCM and the supply draws at most 0.38 uA (ff_hot), not counting IREF.
+The bias generator of the SoC should turn IREF off with EN to save its 1 uA.
+
+EN is synchronised by two flip-flops, so the bias starts at the second clock edge after EN rises.
+The integrators are released from reset 16 clock cycles later, once the bias has settled, so the
+clock must run for the filter to start. While the bias starts, VOUT leaves VCM for less than 1 us,
+by up to 0.45 V (tone_wide testbench at ss_cold, CI run of 3af2efa), well inside the reset count.
+From EN rising to VOUT settled within 25 mV after a 0.2 V input step takes 252 us in the narrow
+range at every corner.
+
+VCM
+~~~
+
+VCM must be held at VDD/2 by a reference with an output impedance of 1 kOhm or less, which is
+what the testbenches use. The IP decouples it with two cap_mim_m3_1 of 22.21 um square (about
+1 pF each), which supply the charge that the plates draw at each clock edge. Larger source
+impedances were not simulated.
+
+Input source impedance
+~~~~~~~~~~~~~~~~~~~~~~
+
+The anti-alias pole is a res_high_po resistor into 11 pF of MIM. At tt the resistor is about
+393 kOhm in the narrow range and 101 kOhm in the wide range, which puts the pole at about 37 kHz
+and 142 kHz. The source impedance adds to this resistor. The first integrator's input branch
+(Cin = 0.225 pF) draws an average conductance of fs Cin, about 29 nS in the narrow range and
+115 nS in the wide range, so the passband gain drops by about (R + Rs) fs Cin. With the 1 kOhm
+of the testbench this is 1.1% (0.1 dB) in both ranges and is part of the passband gain above.
+Each further 10 kOhm of source impedance adds about 0.03% in the narrow range and 0.12% in the
+wide range, and lowers the pole by 2.5% and 10%. These are calculated from the tt values, not
+simulated.
+
+Layout
+------
+
+.. figure:: ../layout/integ1.png
+   :width: 320
+
+   Integrator 1 as drawn in Magic, 108 by 143 um. The OTA is at the bottom, the switch row above
+   it and the common-centroid capacitor array at the top, with routing channels between them and
+   a ring of dummy units around the array.
+
+Integrators 2 and 3 and the other blocks are not drawn. The slice passes DRC in the KLayout deck of the PDK and in
+Magic, and its LVS matches, in the CI run of revision 3af2efa.
