@@ -22,7 +22,7 @@ or a check is lost. No limit was eased to close a finding.
        perimeter-to-area ratio. The synthesis rejects a realised set more than 0.5% off
        1.389 fedge or 0.05 dB off the prototype at 0.3 fedge.
      - ``tests/test_synth.py`` (realised -3 dB point, gain at 0.3 fedge), the edge_narrow_tt and
-       edge_wide rows, and the f3db rows once the model exists
+       edge_wide rows, and the f3db rows (model, ten seeds at every corner)
    * - Scaling V1 and V2 down by 1.45 while keeping a 2x input branch gives +3.2 dB of passband
        gain; not scaling them drives V1 and V2 to 0.58 V peak near the edge.
      - high
@@ -52,7 +52,8 @@ or a check is lost. No limit was eased to close a finding.
      - medium
      - The model applies the pole and its loading at its input, with R and C taken from an AC run
        of the aa block at the run's corner.
-     - agree_narrow and agree_wide, once the model exists
+     - agree_narrow and agree_wide at every corner, and ``test_anti_alias_pole_takes_its_share``
+       in ``tests/test_model.py``
    * - A fixed 200 kHz pole gives only 1.4 dB at 124.6 kHz, the first alias of the narrow range.
      - medium
      - The resistor is switched with RANGE, four times higher in the narrow range, so both ranges

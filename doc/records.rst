@@ -3,8 +3,8 @@ Model records
 
 These records run the ladder's real-number model (``model/ladder.sv`` under Verilator) for far
 longer than the model bench does. Every record uses the nominal tt parameters of one model bench
-run, with no mismatch. That run and the records were made on uncommitted work on 8f168bd
-(``magpie/records.py`` itself, with the model and its code as committed) with
+run, with no mismatch. That run and the records were made by ``make records`` on the tree that
+revision 0e9610e commits, which runs first
 
 .. code-block:: sh
 

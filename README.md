@@ -39,7 +39,9 @@ circuits and layout are the same, gave the same figures. Rows marked "extracted 
 which integrator 1 is its extracted layout (with the wiring capacitance that Magic finds) and
 every other block its schematic, the cells netlisted from xschem with junction areas and
 estimated wire loads. Rows marked "schematic" come from block benches that do not contain
-integrator 1. None is from the model yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+integrator 1. Rows marked "model" come from the real-number model of the ladder, whose
+parameters come from block runs at the same corner and seed (integrator 1's capacitors from
+its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
@@ -124,15 +126,20 @@ seeds at tt in the wide range, and ota_offset_sigma the standard deviation of th
 offset over ten seeds. The mode rows run at tt in CI. The mode bench was run once at ss_cold
 outside CI, on the design of revision fc61776 (`signoff sim signoff/magpie_ladder.toml mode
 --corner ss_cold`): 56 cycles to recover from a RANGE change, 79 cycles after EN, 582 mV of
-largest distance from the settled tone, and no sequence error. Rows marked pending belong to
-parts that are not built yet: the model, and the logic's bench, reset test and flow.
+largest distance from the settled tone, and no sequence error.
+
+The f3db rows are the model's, over ten fixed mismatch seeds at every corner. The agreement
+rows compare the stop bench's own transistor attenuation at 4 fedge with the model's, built from
+block runs that the stop bench makes in its own folder after its transient. The logic rows come
+from the Verilator bench and the Icarus reset test, and the flow rows from the routed ctrl
+(see Benches).
 
 A RANGE change under a 0.4 V tone at 4 kHz drives VOUT to 468 mV from VCM at tt (and to
 468 mV at ss_cold in the schematic run of revision fc61776) for a few cycles, past the 0.45 V swing, because the tone's settled phase and amplitude
 differ between the ranges and the ladder rings into its new state. No row holds
 that excursion. Applications that change RANGE with a signal present should keep it under
-about 0.38 V peak (scaled from that run, not simulated), or change RANGE with EN low. When EN rises, VOUT also leaves VCM by up to
-350 mV for about one cycle while the bias starts (shutdown at ff_hot), inside the reset count.
+about 0.38 V peak (scaled from that run, not simulated), or change RANGE with EN low. When EN rises, VOUT also leaves VCM for less than 1 us while the bias
+starts, by up to 0.45 V (tone_wide at ss_cold), inside the reset count.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI). doc/crossings.rst holds the figures, and every row is met at
@@ -145,9 +152,11 @@ the specification that is not built yet.
 ## Getting started
 
 The project needs the tools of its machine: ngspice 45 with its d_cosim code models, Icarus
-Verilog, xschem, Yosys with read_slang, Magic, Python 3 with numpy, the SKY130 PDK under
+Verilog, Verilator 5 with a C++ compiler, xschem, Yosys with read_slang, Magic, OpenROAD and
+OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, the SKY130 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row (it runs KLayout and Netgen
-for the drawn slice). `.ci/run` installs pytest and runs the whole check.
+for the drawn slice). `.ci/run` installs pytest and runs the whole check. Only SIGNOFF PASS,
+the last line of a `signoff run`, is signed off.
 
 | Command | What it does |
 |---|---|
@@ -158,6 +167,11 @@ for the drawn slice). `.ci/run` installs pytest and runs the whole check.
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
 | `make layout-png` | writes `layout/integ1.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
+| `make model` | builds the ladder model at its nominal parameters with its tone driver, `build/model/ladder_model` |
+| `make logic` | the control logic's reset test in Icarus and its self-checking bench under Verilator |
+| `make flow` | ctrl through the stock OpenROAD flow, with its slack at the slow and fast corners |
+| `make records` | the model's long records at tt into `build/records`, recorded in doc/records.rst |
+| `make plots` | the datasheet's PNG curves with `doc/plots.py`, from a sign-off run's values.csv and `build/records`, with matplotlib 3.11.2 (pinned in `doc/requirements-plots.txt`) in `build/venv-plots`, because matplotlib is not on the machine. CI does not run it |
 
 `make` alone netlists the cells into `build/cells`, writes the capacitor arrays from the ladder
 synthesis into `build/ladder`, synthesises `rtl/ctrl.sv` to kit cells in `build/ctrl`, both as
@@ -199,6 +213,28 @@ VCM on their source to conduct. Every plate then sits at VCM through its phase-1
 reset switch. After EN rises the bias starts with the second synchroniser stage and rst is
 released 16 clock cycles later. RANGE takes effect two clock edges after it changes and switches
 the bias legs and the anti-alias resistor together.
+
+**Model.** `model/ladder.sv` is the ladder as difference equations in real numbers, one update
+a phase. At the end of each integrate phase the charge on the summing node is balanced with the
+node at -V/A, which gives each integrator its leak and gain error from the amplifier's DC gain
+A, and the step is then shortened by the measured unsettled fraction. The anti-alias RC is
+solved exactly between input events, with Cin sharing its charge at the start of each phase 2
+and loading the pole through phase 2, so the R fs Cin droop is in the model. Integrator 1 sees
+V2 held from the last phase 2, integrator 2 samples V1 and V3 as they stand at the end of
+phase 1, and rst clears all three at once. Every capacitor, each amplifier's gain and unsettled
+fraction at both ranges, the two resistances and the pole's capacitance are parameters, and
+three white charge sources (seeded) can be switched on for noise records. `model/driver.cpp`
+runs one tone and writes VOUT at the end of every phase 2.
+
+`magpie/model.py` fills the parameters from four block runs at the run's corner and seed, each
+a plain deck in `benches/`: `model_caps.sp` reads the charge that each branch moves into its
+summing node (held at VCM by an ammeter) with the switches set for that branch, `model_gain.sp`
+the open-loop DC gain of each amplifier biased by the bias block in both ranges,
+`model_settle.sp` one step of each integrator from VCM +- 0.3 V into the branch that samples it,
+and `model_aa.sp` the pole's R and C at 10 kHz. The model is then built by Verilator with those
+parameters (about 15 s) and f3db found by bisection on fitted tones. With infinite gain and no
+pole the model follows the synthesis's z-domain response within 0.002 dB
+(`tests/test_model.py`).
 
 **Layout.** Integrator 1, the slice with the most capacitors, is drawn in Magic by
 `layout/integ1.tcl` from the kit's own device procedures, and its extracted netlist replaces
@@ -272,6 +308,14 @@ with RSLOW (see doc/failures.rst). The fit residuals moved by up to 3.5 dB and a
 least 52.8 dB against their 40 dB rows. Every other row moved by less than 0.1 dB, 0.2 uW,
 0.001 mV or 0.0001 uA.
 
+**Control logic.** `flow/run.sh` runs `rtl/ctrl.sv` through the stock OpenROAD-flow-scripts
+on sky130hd (`flow/ctrl.mk`, `flow/ctrl.sdc`), from Yosys read_slang to detailed route on a
+40 um core, repairing at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+corners. It then times the routed layout with OpenSTA, one corner at a time, with the flow's
+extracted parasitics and a 5 % derate against the 512 kHz clock, and counts the detailed-route
+violations. EN and RANGE are false paths, because both pass two-flop synchronisers. The flow's
+own `make lvs` fails as installed, so it is not run.
+
 ## Benches
 
 Whole-filter benches (`benches/tone_*`, `edge_*`, `startup`, `offset`) include
@@ -326,6 +370,36 @@ band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's nois
 - the wide range and mismatch,
 - VCM and supply noise from outside the IP.
 
+The model gives a second estimate (doc/records.rst). Seeded white charge at each summing node,
+sized from the same .noise spectra and kT/C, gives 263 uVrms at tt over four seeds, against
+260 uVrms for the same parts of the .noise estimate. The model leaves out the held VOUT's noise
+and the anti-alias resistor, and it treats the amplifiers' slow noise as white. The noise_narrow
+row therefore uses the .noise estimate, which counts every part and is the estimate that the
+specification names. The two agree within 1 %, which checks the folding and the ladder charge
+gains that the .noise estimate relies on.
+
+The model bench (`python3 -m magpie.model figures`, a command bench) runs the four block decks
+and the model in its own folder and prints f3db_narrow_khz and f3db_wide_khz. The stop bench's
+post step records its two attenuations, makes the same block runs in its own folder with its
+own corner and seed (the header of its deck and its cells), and prints agree_narrow_db and
+agree_wide_db, the absolute difference between the model's attenuation at 4 fedge and its own.
+The planted fault `tests/faults/c23_whole_units.patch` wires integrator 3's C23 as two whole
+units instead of its 2.22-unit array, which moves the model's narrow corner to 4.42 kHz at tt
+(the row fails below 4.578 kHz).
+
+The control logic has two benches of its own. The reset test (`benches/reset.sh`) starts ctrl in
+Icarus with every register and EN unknown, takes EN low with the clock running and then starts
+the filter, once on the RTL and once on the gate netlist of `make ctrl`. It counts the outputs
+still unknown with EN low and 20 edges after EN rises. The logic bench (`benches/logic.sh`)
+builds `rtl/ctrl.sv` and the ladder model under Verilator. It checks that bias_en rises two
+edges after EN, rst falls on the 16th edge after bias_en, range_q follows RANGE two edges later,
+and every output clears at once when EN falls, even with the clock stopped. It also checks that
+VOUT is exactly VCM while rst is high and moves within 8 edges of the release. It runs
+start-ups at 128 and 512 kHz, EN dropped after each edge of the count, RANGE changed at four
+places in every cycle of the count, and EN low with the clock stopped. The planted fault
+`tests/faults/ctrl_count_short.patch` releases rst one edge early, and the logic bench counts
+381 failed checks on it.
+
 ### Run time
 
 Each run below is one ngspice process on one core, timed from its deck and log files in the CI
@@ -367,9 +441,11 @@ wide range's 125 ns step limit. The whole CI run took 15 minutes of wall time, o
 | netlist | SPICE integrators and the top level |
 | rtl | ctrl and its Yosys script |
 | layout | the Magic script of integrator 1, its plot and the plot's generator |
-| magpie | ladder synthesis, measurement, stability and noise code, gate netlist writer |
-| benches | ngspice testbenches |
+| magpie | ladder synthesis, measurement, stability and noise code, the model's block runs and records, gate netlist writer |
+| benches | ngspice testbenches, and the logic's Icarus and Verilator benches |
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with the inputs they use in tests/cases and the planted faults in tests/faults |
 | crossings | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
-| doc | design review and failure notes |
+| model | the ladder's real-number model and its tone driver |
+| flow | the OpenROAD flow script of ctrl, its design configuration and SDC |
+| doc | datasheet, its plots and their script, model records, crossings, design review and failure notes |
