@@ -15,7 +15,7 @@ CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 .PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow records plots test typical signoff crossings clean
 
-all: cells ladder ctrl layout
+all: cells ladder ctrl layout model
 
 cells: $(CELL_NETLISTS)
 

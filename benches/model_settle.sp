@@ -14,7 +14,7 @@ model block run: settling of one step of each integrator, narrow then wide range
 .param period={1/fclk}
 .param dv=0.3
 .param ib={0.333u*(1 + 3*range)}
-.param rst_fall={1.25*period}
+.param rst_fall={0.25*period}
 
 * supply, VCM with its source resistance and decoupling
 vdd vdd 0 {vdd}
@@ -70,12 +70,12 @@ set wr_vecnames
 save v(v1a) v(v1b) v(v2a) v(v2b) v(v3a) v(v3b) v(p1a) v(p2a) v(rst) v(vdd)
 
 * reset falls a quarter into phase 2; the record ends after every integrator's first step and hold
-tran 2n 25.390625u 0 10n
+tran 2n 17.578125u 0 40n
 wrdata settle_narrow.dat v(v1a) v(v1b) v(v2a) v(v2b) v(v3a) v(v3b) v(p1a) v(p2a) v(rst) v(vdd)
 
 alterparam range=1
 reset
-tran 1n 6.34765625u 0 5n
+tran 1n 4.39453125u 0 10n
 wrdata settle_wide.dat v(v1a) v(v1b) v(v2a) v(v2b) v(v3a) v(v3b) v(p1a) v(p2a) v(rst) v(vdd)
 .endc
 

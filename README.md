@@ -232,7 +232,8 @@ summing node (held at VCM by an ammeter) with the switches set for that branch, 
 the open-loop DC gain of each amplifier biased by the bias block in both ranges,
 `model_settle.sp` one step of each integrator from VCM +- 0.3 V into the branch that samples it,
 and `model_aa.sp` the pole's R and C at 10 kHz. The model is then built by Verilator with those
-parameters (about 15 s) and f3db found by bisection on fitted tones. With infinite gain and no
+parameters (about 5 s, because the Verilator runtime objects of `make model` are reused) and f3db
+found by bisection on fitted tones. With infinite gain and no
 pole the model follows the synthesis's z-domain response within 0.002 dB
 (`tests/test_model.py`).
 
