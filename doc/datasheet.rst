@@ -143,7 +143,8 @@ wire loads. "Schematic" is a block testbench without integrator 1. "Model" is th
 model of the ladder under Verilator, with its parameters from block simulations at the same corner
 and seed.
 
-Unless a row says otherwise, its figures come from the CI run of revision 3af2efa.
+Every figure comes from the CI run of revision 09c5198. The transistor figures are the same as
+in the CI run of revision 3af2efa, whose circuits and layout are the same.
 
 .. list-table::
    :header-rows: 1
@@ -190,21 +191,21 @@ Unless a row says otherwise, its figures come from the CI run of revision 3af2ef
      - -3.6 to -2.4
      - extracted slice
    * - -3 dB frequency
-     - narrow, 10 mismatch samples
-     - 4.669
-     -
-     - 4.678
+     - narrow, 10 mismatch samples a corner
+     - 4.657
+     - 4.674
+     - 4.695
      - kHz
      - 4.5784 to 4.8616
-     - model, tt only (see below)
+     - model
    * - -3 dB frequency
-     - wide, 10 mismatch samples
-     - 18.67
-     -
-     - 18.71
+     - wide, 10 mismatch samples a corner
+     - 18.58
+     - 18.69
+     - 18.78
      - kHz
      - 18.333 to 19.467
-     - model, tt only (see below)
+     - model
    * - Attenuation at 4 fedge
      - narrow, 13.6 kHz
      - 31.37
@@ -222,13 +223,21 @@ Unless a row says otherwise, its figures come from the CI run of revision 3af2ef
      - >= 28
      - extracted slice
    * - Model against transistors at 4 fedge
-     - both ranges
-     -
-     -
-     -
+     - narrow, 13.6 kHz
+     - 0.002
+     - 0.002
+     - 0.014
      - dB
      - <= 1
-     - model and extracted slice, not run yet
+     - model and extracted slice
+   * - Model against transistors at 4 fedge
+     - wide, 54.4 kHz
+     - 0.030
+     - 0.032
+     - 0.032
+     - dB
+     - <= 1
+     - model and extracted slice
    * - Attenuation of the RC pole at fs - fedge
      - narrow, 124.6 kHz
      - 9.42
@@ -316,10 +325,12 @@ testbenches of the same run, whose rows hold only tt. Gains are the least-square
 sampled once a clock at the end of phase 2, at the known tone. Power is the mean supply current
 over whole clock periods times VDD.
 
-The -3 dB frequencies are from one run of the model testbench at tt with 10 mismatch samples, on
-the working tree after revision a2d5ade. They will be replaced by the next CI run, which also
-covers ss_cold and ff_hot and gives the first figures for the agreement between the model and
-the transistors.
+The typical -3 dB frequency is the middle of the ten tt samples (4.669 to 4.678 kHz narrow,
+18.67 to 18.71 kHz wide), and min and max are over all thirty. The corner sits about 1 % below
+the ladder's own 4.72 kHz, mostly from the anti-alias pole and the R fs Cin droop, which the
+model carries. Without the pole the same model parameters (tt, sample 1) give 4.714 kHz. The agreement is the absolute difference between the model's attenuation and the
+stop testbench's at the same corner, with the model's parameters from block runs that the stop
+testbench makes in its own folder.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The .noise run
 of each clock phase is folded where the ladder samples it, and it misses the 250 uVrms stretch
@@ -351,7 +362,8 @@ Typical curves
 
 Every plot names its source and its run at the bottom. The plots are written by ``doc/plots.py``
 from the values of a CI run and from the model's records in ``build/records``. The model curves
-shown here come from records made at tt on the tree after revision a2d5ade.
+shown here come from ``make records`` at tt at revision 0e9610e (doc/records.rst), and the
+transistor points and currents from the CI run of revision 09c5198 (``make plots``).
 
 Application notes
 -----------------
@@ -391,7 +403,8 @@ at 0.4 V peak).
      - 79
      - <= 100 cycles
 
-The tt figures are from the CI run of revision 3af2efa with the extracted slice. The ss_cold
+The tt figures are from the CI runs of revisions 3af2efa and 09c5198 (the same in both) with the
+extracted slice. The ss_cold
 figures are from one run outside CI on the schematic design of revision fc61776.
 
 A RANGE change under a 4 kHz tone at 0.4 V peak drives VOUT to about 468 mV from VCM for a few cycles,
@@ -446,4 +459,4 @@ Layout
    a ring of dummy units around the array.
 
 Integrators 2 and 3 and the other blocks are not drawn. The slice passes DRC in the KLayout deck of the PDK and in
-Magic, and its LVS matches, in the CI run of revision 3af2efa.
+Magic, and its LVS matches, in the CI runs of revisions 3af2efa and 09c5198.

@@ -33,9 +33,9 @@ and is held through phase 2.
 
 ## Results
 
-Every figure below comes from the CI run of revision 3af2efa on a clean clone beside the
-project (`signoff run signoff/magpie_ladder.toml`). The CI run of revision 0f45c97, whose
-circuits and layout are the same, gave the same figures. Rows marked "extracted slice" come from benches in
+Every figure below comes from the CI run of revision 09c5198 on a clean clone beside the
+project (`signoff run signoff/magpie_ladder.toml`). The CI runs of revisions 3af2efa and
+0f45c97, whose circuits and layout are the same, gave the same transistor figures. Rows marked "extracted slice" come from benches in
 which integrator 1 is its extracted layout (with the wiring capacitance that Magic finds) and
 every other block its schematic, the cells netlisted from xschem with junction areas and
 estimated wire loads. Rows marked "schematic" come from block benches that do not contain
@@ -50,11 +50,11 @@ its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 | gain_wide | -0.5 to 0.5 dB | -0.149 | -0.185 | -0.121 | met, extracted slice |
 | atten_narrow | >= 28 dB | 31.6 | 31.9 | 31.4 | met, extracted slice |
 | atten_wide | >= 28 dB | 31.6 | 32 | 31.4 | met, extracted slice |
-| agree_narrow | <= 1 dB |  |  |  | pending, not built |
-| agree_wide | <= 1 dB |  |  |  | pending, not built |
+| agree_narrow | <= 1 dB | 0.00159 | 0.0144 | 0.0049 | met, model against extracted slice |
+| agree_wide | <= 1 dB | 0.0323 | 0.0311 | 0.0305 | met, model against extracted slice |
 | thd_narrow | <= 0.5 % | 0.0256 | 0.0505 | 0.033 | met, extracted slice |
-| f3db_narrow | 4.5784 to 4.8616 kHz |  |  |  | pending, not built |
-| f3db_wide | 18.333 to 19.467 kHz |  |  |  | pending, not built |
+| f3db_narrow | 4.5784 to 4.8616 kHz | 4.669 | 4.657 | 4.679 | met, model, 10 seeds |
+| f3db_wide | 18.333 to 19.467 kHz | 18.67 | 18.58 | 18.72 | met, model, 10 seeds |
 | edge_narrow_tt | -3.6 to -2.4 dB | -3.17 |  |  | met, extracted slice |
 | edge_wide | -3.6 to -2.4 dB | -3.19 | -3.26 | -3.14 | met, extracted slice |
 | ota_pm | >= 60 deg | 78.2 | 87.2 | 74 | met, extracted slice |
@@ -63,13 +63,13 @@ its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 | power_wide | <= 80 uW | 61 |  |  | met, extracted slice |
 | noise_narrow | <= 250 uVrms | 267 | 223 | 324 | stretch, missed |
 | offset | <= 20 mV | 6.61 |  |  | stretch, met, 10 seeds |
-| logic_bench | <= 0 |  |  |  | pending, not built |
-| logic_reset | <= 0 |  |  |  | pending, not built |
-| flow_setup_slow | >= 0 ns |  |  |  | pending, not built |
-| flow_hold_slow | >= 0 ns |  |  |  | pending, not built |
-| flow_setup_fast | >= 0 ns |  |  |  | pending, not built |
-| flow_hold_fast | >= 0 ns |  |  |  | pending, not built |
-| flow_route | <= 0 |  |  |  | pending, not built |
+| logic_bench | <= 0 | 0 |  |  | met, RTL and model |
+| logic_reset | <= 0 | 0 |  |  | met, RTL and gate netlist |
+| flow_setup_slow | >= 0 ns | 1560 |  |  | met, routed ctrl |
+| flow_hold_slow | >= 0 ns | 0.577 |  |  | met, routed ctrl |
+| flow_setup_fast | >= 0 ns | 1562 |  |  | met, routed ctrl |
+| flow_hold_fast | >= 0 ns | 0.107 |  |  | met, routed ctrl |
+| flow_route | <= 0 | 0 |  |  | met, routed ctrl |
 | switch_tau_n | <= 20 ns | 8.21 | 12.6 | 6.57 | met, schematic |
 | switch_tau_tg | <= 20 ns | 4.84 | 8.52 | 3.66 | met, schematic |
 | ota_gain | >= 60 dB | 82 | 81.1 | 82.8 | met, schematic |
@@ -145,9 +145,11 @@ Each block's shortest bench was also run at the crossings of the specification's
 (`make crossings`, outside CI). doc/crossings.rst holds the figures, and every row is met at
 every crossing after two repairs there (see doc/failures.rst).
 
-The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. This revision
-ends SIGNOFF OPEN: everything that fails is on `signoff/pending`, which also lists each part of
-the specification that is not built yet.
+The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
+revision 09c5198 both configurations end SIGNOFF PASS, with the three planted faults of
+`signoff/magpie_ladder.toml` and the layout fault of `signoff/integ1.toml` each caught. The
+noise stretch row is missed and printed, and gates nothing. `signoff/pending` holds one row of
+the project's own, the run time of the whole-filter benches (see Run time).
 
 ## Getting started
 
@@ -264,7 +266,8 @@ unstrapped, and LVS fails on it.
 | slice_transfer | <= 0.5 % | 0.185 | 0.162 | 0.209 |
 | slice_settled | <= 0.5 % | 0.027 | 0.029 | 0.036 |
 
-The figures are from the CI run of revision 3af2efa, on the extracted netlist. The first
+The figures are from the CI runs of revisions 3af2efa and 09c5198 (the same in both), on the
+extracted netlist. The first
 transfer reads low and the settled gain high by them, while the schematic reads 0.005 % and
 0.024 % (`signoff sim signoff/integ1.toml slice --corner tt --schematic`). The extraction (`make wirecap`, run at revision a38fbb6) gives the wiring capacitance below,
 against the wire loads that the schematic netlist carried before the slice was drawn. Magic
@@ -403,36 +406,44 @@ places in every cycle of the count, and EN low with the clock stopped. The plant
 
 ### Run time
 
-Each run below is one ngspice process on one core, timed from its deck and log files in the CI
-run of revision 3af2efa, where sign-off ran eight of them at a time on the machine's 8 cores
-and nothing else ran on the machine. A whole-filter record is 224 clock cycles (stop has two of
-128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). The extracted
-slice brings 64 transistors and 38 MIMs where the schematic had 29 and 13 (the OTA's fingers are
+Each run below is one ngspice process (or, for model, flow, logic and reset, one command) on one
+core, timed from its files in the CI run of revision 09c5198, where sign-off ran eight at a
+time on the machine's 8 cores and nothing else ran on the machine. The post column is the
+measurement step after a deck. A whole-filter record is 224 clock cycles (stop has two of 128
+in one transient, startup one of 154, mode 304 narrow-equivalent cycles). The extracted slice
+brings 64 transistors and 38 MIMs where the schematic had 29 and 13 (the OTA's fingers are
 separate devices, and the dummies are simulated too) and 224 wiring capacitors, and it made the
 whole-filter runs 20 to 90 % longer than in the schematic-only run of revision 1fcc190. Every
-whole-filter run but startup and offset can now pass the 3 minutes of one core set for it, and
-the same runs differ by up to a third from one CI run to the next (mode took 269 s and stop up
-to 288 s in the run of 0f45c97). stop is the longest because its narrow stretch runs at the
-wide range's 125 ns step limit. The whole CI run took 15 minutes of wall time, of which about
-2.5 minutes are the slice's own configuration (`signoff/integ1.toml`).
+whole-filter run but startup and offset is now over the 3 minutes of one core set for it, and
+the same runs differ by up to a third from one CI run to the next (in the run of 3af2efa stop
+took 223 to 269 s and mode 197 s). stop is the longest because its narrow stretch runs at the
+wide range's 125 ns step limit, and its post step makes the model's block runs for the
+agreement rows. A model run takes 25 to 45 s: 18 s of settling transient, 4 s of Verilator
+build with the runtime objects of `make model`, and the rest in the other three decks and the
+tones. The whole CI run took 27 minutes of wall time: the build and tests 1, the slice's own
+configuration (`signoff/integ1.toml`) 3.5, the rows of `signoff/magpie_ladder.toml` 17, and its
+planted faults 6, most of them the C23 fault's 30 model runs.
 
-| Bench | Runs | Seconds a run, least to most |
-|---|---|---|
-| stop | 3 | 223 to 269 |
-| tone_wide | 3 | 156 to 200 |
-| mode | 1 | 197 |
-| edge_wide | 3 | 175 to 188 |
-| edge_narrow | 3 | 130 to 188 |
-| tone_narrow | 3 | 166 to 187 |
-| startup | 3 | 93 to 155 |
-| slice | 3 | 122 to 127 |
-| offset | 10 | 68 to 90 |
-| clkgen | 3 | 31 to 38 |
-| shutdown | 3 | 27 to 30 |
-| pm | 6 | 8 to 14 |
-| range_step | 3 | 6 to 11 |
-| ota_step, noise | 3 each | 4 to 7 |
-| ota_ac, bias_dc, alias, ota_offset, switch_ron | 3 to 10 each | 1 or less |
+| Bench | Runs | Seconds a run, least to most | Post step, seconds |
+|---|---|---|---|
+| stop | 3 | 251 to 289 | 33 to 35 |
+| mode | 1 | 285 | 1 |
+| tone_wide | 3 | 178 to 227 | 1 to 2 |
+| edge_narrow | 3 | 159 to 212 | 1 |
+| edge_wide | 3 | 163 to 211 | 1 |
+| tone_narrow | 3 | 181 to 203 | 1 |
+| slice | 3 | 185 to 198 | 1 |
+| startup | 3 | 124 to 151 | 1 |
+| flow | 1 | 129 | |
+| offset | 10 | 78 to 106 | 1 |
+| clkgen | 3 | 48 to 50 | |
+| model | 30 | 25 to 45 | |
+| shutdown | 3 | 31 to 40 | 1 or less |
+| pm | 6 | 12 to 14 | 1 or less |
+| logic | 1 | 11 | |
+| range_step | 3 | 10 | |
+| noise, ota_step | 3 each | 4 to 7 | 1 or less |
+| ota_ac, bias_dc, alias, ota_offset, switch_ron, reset | 1 to 10 each | 2 or less | |
 
 ## Folders
 
