@@ -235,10 +235,10 @@ def agree(args):
         key = f"atten_{name}_db"
         if key not in transistor:
             raise ModelError(f"{args.transistor} holds no {key}")
-        model = atten_db(binary, args.dir, range_q)
-        print(f"magpie.model: {name} attenuation {model:.3f} dB in the model, "
+        modelled = atten_db(binary, args.dir, range_q)
+        print(f"magpie.model: {name} attenuation {modelled:.3f} dB in the model, "
               f"{transistor[key]:.3f} dB on the transistors", file=sys.stderr)
-        result.append((f"agree_{name}_db", abs(model - transistor[key])))
+        result.append((f"agree_{name}_db", abs(modelled - transistor[key])))
     return result
 
 

@@ -164,7 +164,7 @@ the last line of a `signoff run`, is signed off.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 15 minutes on 8 cores |
+| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 26 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
