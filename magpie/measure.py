@@ -76,6 +76,11 @@ def edges(t, v, threshold):
     return list(zip(times, level[index + 1].astype(int)))
 
 
+def falling_edges(t, v, threshold):
+    """Times at which v falls through threshold."""
+    return np.array([when for when, new in edges(t, v, threshold) if not new])
+
+
 def sample(t, v, times):
     t = np.asarray(t, dtype=float)
     times = np.atleast_1d(np.asarray(times, dtype=float))

@@ -98,8 +98,7 @@ def settle_errors(path):
     names = ["time", "v(v1a)", "v(v1b)", "v(v2a)", "v(v2b)", "v(v3a)", "v(v3b)", "v(p1a)", "v(p2a)", "v(rst)", "v(vdd)"]
     t, v1a, v1b, v2a, v2b, v3a, v3b, p1, p2, rst, vdd = measure.read_columns(path, names)
     level = float(np.median(vdd)) / 2
-    falls = {name: np.array([when for when, new in measure.edges(t, wave, level) if not new])
-             for name, wave in (("p1", p1), ("p2", p2), ("rst", rst))}
+    falls = {name: measure.falling_edges(t, wave, level) for name, wave in (("p1", p1), ("p2", p2), ("rst", rst))}
     if falls["rst"].size != 1:
         raise measure.MeasureError(f"reset falls {falls['rst'].size} times in {path}, once is expected")
     start = falls["rst"][0]
@@ -179,18 +178,23 @@ def build(params, folder):
     return binary
 
 
-def tone_gain_db(binary, folder, range_q, freq, amp=0.1, cycles=600, skip=200):
-    fclk = FCLK_HZ[range_q]
+def run_tone(binary, folder, range_q, freq, amp, cycles):
+    """VOUT at the end of every phase 2 of one tone run."""
     out = pathlib.Path(folder) / "model_tone.dat"
-    done = subprocess.run([str(binary), "--fclk", repr(fclk), "--range", str(range_q), "--freq", repr(freq),
-                           "--amp", repr(amp), "--cycles", str(cycles), "--out", str(out)],
-                          capture_output=True, text=True)
+    done = subprocess.run([str(binary), "--fclk", repr(FCLK_HZ[range_q]), "--range", str(range_q),
+                           "--freq", repr(float(freq)), "--amp", repr(float(amp)), "--cycles", str(cycles),
+                           "--out", str(out)], capture_output=True, text=True)
     if done.returncode != 0:
-        raise ModelError(f"the model stopped: {done.stderr.strip()}")
-    t, vout = measure.read_columns(out, ["time", "vout"])
-    if t.size != cycles:
-        raise ModelError(f"the model wrote {t.size} samples, {cycles} were asked for")
-    fit = measure.sine_fit(vout[skip:], fclk, freq)
+        raise ModelError(f"the model stopped (exit {done.returncode}): {done.stderr.strip()}")
+    _, vout = measure.read_columns(out, ["time", "vout"])
+    if vout.size != cycles:
+        raise ModelError(f"the model wrote {vout.size} samples, {cycles} were asked for")
+    return vout
+
+
+def tone_gain_db(binary, folder, range_q, freq, amp=0.1, cycles=600, skip=200):
+    vout = run_tone(binary, folder, range_q, freq, amp, cycles)
+    fit = measure.sine_fit(vout[skip:], FCLK_HZ[range_q], freq)
     return 20 * math.log10(fit.amplitude / amp)
 
 

@@ -161,7 +161,8 @@ def main(argv=None):
             lines.append(f"{name} = {value:g}")
         else:
             failures.append(f"{name} is {value}")
-    print("\n".join(lines) if lines else "", end="\n" if lines else "")
+    for line in lines:
+        print(line)
     if getattr(args, "record", None) and lines:
         with open(args.record, "a") as handle:
             handle.write("\n".join(lines) + "\n")

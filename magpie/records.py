@@ -5,7 +5,6 @@ import hashlib
 import json
 import math
 import pathlib
-import subprocess
 import sys
 
 import numpy as np
@@ -53,20 +52,6 @@ def model_binary(params, out_dir):
     return model.build(params, folder)
 
 
-def run_model(binary, folder, range_q, freq, amp, cycles):
-    """VOUT at the end of every phase 2, less its mean."""
-    out = pathlib.Path(folder) / "records_run.dat"
-    done = subprocess.run([str(binary), "--fclk", repr(model.FCLK_HZ[range_q]), "--range", str(range_q),
-                           "--freq", repr(float(freq)), "--amp", repr(float(amp)), "--cycles", str(cycles), "--out", str(out)],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise model.ModelError(f"the model stopped (exit {done.returncode}): {done.stderr.strip()}")
-    _, vout = measure.read_columns(out, ["time", "vout"])
-    if vout.size != cycles:
-        raise model.ModelError(f"the model wrote {vout.size} samples, {cycles} were asked for")
-    return vout
-
-
 def cycle_matrix(params):
     """State update of (v1, v2, v3) over one clock, in the model's order, with infinite gain."""
     p = params
@@ -91,8 +76,7 @@ def settle_cycles(params):
 
 
 def gain_db(binary, folder, range_q, freq, skip, count=4096, amp=0.4):
-    vout = run_model(binary, folder, range_q, freq, amp, skip + count)
-    return 20 * math.log10(measure.sine_fit(vout[skip:], model.FCLK_HZ[range_q], freq).amplitude / amp)
+    return model.tone_gain_db(binary, folder, range_q, freq, amp=amp, cycles=skip + count, skip=skip)
 
 
 def write_csv(path, comment, header, rows):
@@ -232,7 +216,7 @@ def spectrum(args):
         binary = model_binary(parameter_set, out_dir)
         folder = binary.parent.parent
         amp = TONE_PEAK_V / 10 ** (gain_db(binary, folder, 0, TONE_HZ, skip) / 20)
-        vout = run_model(binary, folder, 0, TONE_HZ, amp, skip + SPECTRUM_SAMPLES)[skip:]
+        vout = model.run_tone(binary, folder, 0, TONE_HZ, amp, skip + SPECTRUM_SAMPLES)[skip:]
         figures = tone_figures(vout, fs, TONE_HZ, f_band)
         frequency, amplitude, _ = coherent_bins(vout, fs, TONE_HZ)
         rows = zip(frequency, 20 * np.log10(np.maximum(amplitude / math.sqrt(2), 1e-20)))
@@ -262,7 +246,7 @@ def noise_record(args):
     seeds = []
     for seed in args.seeds:
         binary = model_binary(noisy_params(params, args, seed), out_dir)
-        vout = run_model(binary, binary.parent.parent, 0, TONE_HZ, 0.0, skip + NOISE_SAMPLES)
+        vout = model.run_tone(binary, binary.parent.parent, 0, TONE_HZ, 0.0, skip + NOISE_SAMPLES)
         seeds.append(1e6 * band_rms(vout[skip:], fs, f_band))
         results.append((f"model_seed{seed}_uvrms", seeds[-1]))
     results.append(("model_mean_uvrms", math.sqrt(float(np.mean(np.square(seeds))))))

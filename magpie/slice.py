@@ -9,19 +9,15 @@ import numpy as np
 from magpie import measure
 
 
-def falling_edges(t, v, level):
-    return np.array([when for when, new in measure.edges(t, v, level) if not new])
-
-
 def transfers(t, v1a, v1b, p2, rst, vdd, dv, before_s):
     """First transfer after reset and the settled gain, from the held samples at the end of phase 2."""
-    rst_fall = falling_edges(t, rst, vdd / 2)
+    rst_fall = measure.falling_edges(t, rst, vdd / 2)
     if rst_fall.size != 1:
         raise measure.MeasureError(f"reset falls {rst_fall.size} times, once is expected")
     if measure.sample(t, p2, rst_fall)[0] < vdd / 2:
         raise measure.MeasureError("reset must fall in a phase 2, so that the next phase 1 is the first transfer")
 
-    ends = falling_edges(t, p2, vdd / 2)
+    ends = measure.falling_edges(t, p2, vdd / 2)
     ends = ends[ends > rst_fall[0]]
     if ends.size < 40:
         raise measure.MeasureError(f"{ends.size} phase 2 ends after reset, at least 40 are needed")

@@ -119,17 +119,17 @@ def fake_model(tmp_path, body):
     return script
 
 
-def test_run_model_refuses_a_short_record(tmp_path):
+def test_run_tone_refuses_a_short_record(tmp_path):
     binary = fake_model(tmp_path, "open(out, 'w').write('time vout\\n1e-6 0.9\\n2e-6 0.9\\n')")
-    assert records.run_model(binary, tmp_path, 0, 1e3, 0.1, 2).size == 2
+    assert model.run_tone(binary, tmp_path, 0, 1e3, 0.1, 2).size == 2
     with pytest.raises(model.ModelError, match="2 samples"):
-        records.run_model(binary, tmp_path, 0, 1e3, 0.1, 3)
+        model.run_tone(binary, tmp_path, 0, 1e3, 0.1, 3)
 
 
-def test_run_model_refuses_a_failed_run(tmp_path):
+def test_run_tone_refuses_a_failed_run(tmp_path):
     binary = fake_model(tmp_path, "sys.exit('no model')")
     with pytest.raises(model.ModelError, match="no model"):
-        records.run_model(binary, tmp_path, 0, 1e3, 0.1, 2)
+        model.run_tone(binary, tmp_path, 0, 1e3, 0.1, 2)
 
 
 def test_command_fails_without_figures_on_a_missing_file(tmp_path, capsys):
