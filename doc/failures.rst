@@ -373,3 +373,15 @@ settling figures changed sign (integrator 1 narrow from -0.00036 to +0.00036 at 
 which shows that they are at the resolution of the transient, and f3db_narrow moved from
 4.6760 to 4.6743 kHz. The negative pclm stays in the kit's model of those devices, as in every
 whole-filter run. The mirrors are cascoded, so their own output resistance matters little.
+
+CI over its 30 minutes with the model bench
+-------------------------------------------
+The first whole CI run with the model (revision 810ab14) took 34 minutes on 8 cores. A model
+run took about 60 s: 43 s in the settling transient and 13 s in the Verilator build, most of it
+compiling Verilator's own runtime. The model rows run it 30 times, and the C23 fault runs those
+30 again at two jobs, which took 12.7 minutes. The settling deck now releases reset a quarter
+period after the start, stops 2.25 periods later and takes larger step limits (18 s), and the
+build reuses the runtime objects of ``make model``, which take no parameter (4 s). At tt sample 1
+integrator 1's narrow settling fraction moved from 0.00036 to 0.00065, less than the 0.0007 that
+the change of ngspice settings alone had moved it, and f3db_narrow from 4.6743 to 4.6739 kHz. The CI run of revision 09c5198 took 27 minutes,
+with 6 minutes of faults, and that of 3aaeda9 25 minutes.
