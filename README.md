@@ -36,8 +36,8 @@ and is held through phase 2.
 Every figure below comes from the CI run of revision 09c5198 on a clean clone beside the
 project (`signoff run signoff/magpie_ladder.toml`). The CI runs of revisions 3af2efa and
 0f45c97, whose circuits and layout are the same, gave the same transistor figures, and the CI
-run of revision 3aaeda9 (documents and one variable name changed) gave the same figures as
-09c5198 in 25 minutes. Rows marked "extracted slice" come from benches in
+runs of revisions 3aaeda9 and 21d808c (documents and a refactor of the measurement code
+changed) gave the same figures as 09c5198 in 25 and 24 minutes. Rows marked "extracted slice" come from benches in
 which integrator 1 is its extracted layout (with the wiring capacitance that Magic finds) and
 every other block its schematic, the cells netlisted from xschem with junction areas and
 estimated wire loads. Rows marked "schematic" come from block benches that do not contain
