@@ -53,7 +53,7 @@ build/ctrl/ctrl.vvp: build/ctrl/ctrl.v
 
 # integrator 1: the drawn slice, and its schematic with every subcircuit for LVS
 MAGICRC := $(KIT)/libs.tech/magic/sky130A.magicrc
-SLICE_PARTS := build/cells/ota.spice build/cells/sw_n.spice build/cells/sw_tg.spice
+SLICE_PARTS := build/cells/ota.spice build/cells/sw_n.spice build/cells/sw_tg.spice build/cells/sw_hold.spice
 
 layout: build/layout/integ1.gds build/integ1/integ1.spice
 

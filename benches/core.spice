@@ -1,5 +1,6 @@
-* Whole-filter core: the filter and its 1 pF load, supply, VCM and reference current, without
-* the signal, clock, enable and range sources that each bench drives its own way
+* Whole-filter core: the filter with the datasheet's largest load of 2 pF, supply, VCM and
+* reference current, without the signal, clock, enable and range sources that each bench drives
+* its own way
 
 .include ../build/ladder/arrays.spice
 .include ../netlist/ctrl.spice
@@ -24,4 +25,5 @@ rref_source vdd iref_s 1g
 viref iref_s iref 0
 
 xdut vin vout vcm iref clk range en vdd 0 magpie_ladder
-xload vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xload1 vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xload2 vout 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -17,7 +17,8 @@ iref_source vdd iref 1u
 vrange range_q 0 {range*vdd}
 vrangeb range_qb 0 {(1-range)*vdd}
 ven en 0 {vdd}
-venb enb 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
 xbias iref en range_q ib1 ib2 ib3 vdd 0 bias
 
 * phase lines, one state at a time
@@ -28,17 +29,19 @@ vp2 p2 0 {s2*vdd}
 vp2b p2b 0 {(1-s2)*vdd}
 vp2e p2e 0 {s2*vdd}
 vrst rst 0 {sr*vdd}
+vrstb rstb 0 {(1-sr)*vdd}
 
-* input through the anti-alias block, output with its 1 pF
+* input through the anti-alias block, output with the datasheet's largest load of 2 pF
 vsig sig 0 {vdd/2}
 rsig sig vin 1k
 xaa vin vaa range_q range_qb vdd 0 aa
-xload v3 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xload1 v3 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
+xload2 v3 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * ladder, each loop split at its amplifier's gate for double injection
-xi1 vaa v1 v2 sum1 inn1 vcm p1 p1b p1e p2 p2b p2e rst ib1 en enb vdd 0 integ1
-xi2 v1 v2 v3 sum2 inn2 vcm p1 p1b p1e p2 p2b p2e rst ib2 en enb vdd 0 integ2
-xi3 v2 v3 sum3 inn3 vcm p1 p1b p1e p2 p2b p2e rst ib3 en enb vdd 0 integ3
+xi1 vaa v1 v2 sum1 inn1 vcm p1 p1b p1e p2 p2b p2e rst rstb ib1 en hold holdb vdd 0 integ1
+xi2 v1 v2 v3 sum2 inn2 vcm p1 p1b p1e p2 p2b p2e rst rstb ib2 en hold holdb vdd 0 integ2
+xi3 v2 v3 sum3 inn3 vcm p1 p1b p1e p2 p2b p2e rst rstb ib3 en hold holdb vdd 0 integ3
 vz1 inn1 sum1 dc 0 ac 0
 vz2 inn2 sum2 dc 0 ac 0
 vz3 inn3 sum3 dc 0 ac 0

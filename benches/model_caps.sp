@@ -10,8 +10,10 @@ model block run: charge-transfer capacitance of every branch, each integrator in
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ven en 0 {vdd}
-venb enb 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
 vrst rst 0 0
+vrstb rstb 0 {vdd}
 
 * switch states, set by the control block
 vp1 p1 0 0
@@ -31,20 +33,20 @@ vd_in1 in1 vcm dc 0 ac 0
 vd_v1a v1a vcm dc 0 ac 0
 vd_v2a v2a vcm dc 0 ac 0
 vs1 sum1 vcm 0
-xi1 in1 v1a v2a sum1 vcm vcm p1 p1b p1e p2 p2b p2e rst ib1 en enb vdd 0 integ1
+xi1 in1 v1a v2a sum1 vcm vcm p1 p1b p1e p2 p2b p2e rst rstb ib1 en hold holdb vdd 0 integ1
 
 * integrator 2
 vd_v1b v1b vcm dc 0 ac 0
 vd_v2b v2b vcm dc 0 ac 0
 vd_v3b v3b vcm dc 0 ac 0
 vs2 sum2 vcm 0
-xi2 v1b v2b v3b sum2 vcm vcm p1 p1b p1e p2 p2b p2e rst ib2 en enb vdd 0 integ2
+xi2 v1b v2b v3b sum2 vcm vcm p1 p1b p1e p2 p2b p2e rst rstb ib2 en hold holdb vdd 0 integ2
 
 * integrator 3
 vd_v2c v2c vcm dc 0 ac 0
 vd_v3c v3c vcm dc 0 ac 0
 vs3 sum3 vcm 0
-xi3 v2c v3c sum3 vcm vcm p1 p1b p1e p2 p2b p2e rst ib3 en enb vdd 0 integ3
+xi3 v2c v3c sum3 vcm vcm p1 p1b p1e p2 p2b p2e rst rstb ib3 en hold holdb vdd 0 integ3
 
 .control
 set num_threads=1

@@ -10,8 +10,10 @@ model block run: DC gain of each integrator's amplifier, narrow and wide range
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
 ven en 0 {vdd}
-venb enb 0 0
+vhold hold 0 0
+vholdb holdb 0 {vdd}
 vrst rst 0 0
+vrstb rstb 0 {vdd}
 vrange range 0 0
 iref vdd iref 1u
 xbias iref en range ib1 ib2 ib3 vdd 0 bias
@@ -25,17 +27,17 @@ vp2b p2b 0 {vdd}
 vp2e p2e 0 0
 vtest test vcm dc 0 ac 1
 
-xi1 vcm v1 vcm sum1 inn1 vcm p1 p1b p1e p2 p2b p2e rst ib1 en enb vdd 0 integ1
+xi1 vcm v1 vcm sum1 inn1 vcm p1 p1b p1e p2 p2b p2e rst rstb ib1 en hold holdb vdd 0 integ1
 rsum1 sum1 vcm 1g
 rfb1 v1 inn1 1t
 cfb1 inn1 test 1
 
-xi2 vcm v2 vcm sum2 inn2 vcm p1 p1b p1e p2 p2b p2e rst ib2 en enb vdd 0 integ2
+xi2 vcm v2 vcm sum2 inn2 vcm p1 p1b p1e p2 p2b p2e rst rstb ib2 en hold holdb vdd 0 integ2
 rsum2 sum2 vcm 1g
 rfb2 v2 inn2 1t
 cfb2 inn2 test 1
 
-xi3 vcm v3 sum3 inn3 vcm p1 p1b p1e p2 p2b p2e rst ib3 en enb vdd 0 integ3
+xi3 vcm v3 sum3 inn3 vcm p1 p1b p1e p2 p2b p2e rst rstb ib3 en hold holdb vdd 0 integ3
 rsum3 sum3 vcm 1g
 rfb3 v3 inn3 1t
 cfb3 inn3 test 1

@@ -28,10 +28,14 @@ vck ck_s 0 pulse(0 {vdd} {period/2} 1n 1n {period/2 - 1n} {period})
 rck ck_s clk 1k
 ven en_s 0 {vdd}
 ren en_s en 1k
-venb enb_s 0 0
-renb enb_s enb 1k
+vhold hold_s 0 0
+rhold hold_s hold 1k
+vholdb holdb_s 0 {vdd}
+rholdb holdb_s holdb 1k
 vrst rst_s 0 pwl(0 {vdd} {rst_fall} {vdd} {rst_fall + 1n} 0)
 rrst rst_s rst 1k
+vrstb rstb_s 0 pwl(0 0 {rst_fall} 0 {rst_fall + 1n} {vdd})
+rrstb rstb_s rstb 1k
 
 * inputs, dv above and below VCM
 vhigh high_s 0 {vdd/2 + dv}
@@ -44,9 +48,9 @@ iib1a ib1a 0 {ib}
 iib2a ib2a 0 {ib}
 iib3a ib3a 0 {ib}
 xclka clk en p1a p1ba p1ea p1eba p2a p2ba p2ea p2eba vdd 0 clkgen
-xi1a high v1a vcm sum1a sum1a vcm p1a p1ba p1ea p2a p2ba p2ea rst ib1a en enb vdd 0 integ1
-xi2a high v2a vcm sum2a sum2a vcm p1a p1ba p1ea p2a p2ba p2ea rst ib2a en enb vdd 0 integ2
-xi3a high v3a sum3a sum3a vcm p1a p1ba p1ea p2a p2ba p2ea rst ib3a en enb vdd 0 integ3
+xi1a high v1a vcm sum1a sum1a vcm p1a p1ba p1ea p2a p2ba p2ea rst rstb ib1a en hold holdb vdd 0 integ1
+xi2a high v2a vcm sum2a sum2a vcm p1a p1ba p1ea p2a p2ba p2ea rst rstb ib2a en hold holdb vdd 0 integ2
+xi3a high v3a sum3a sum3a vcm p1a p1ba p1ea p2a p2ba p2ea rst rstb ib3a en hold holdb vdd 0 integ3
 xl1a 0 v1a carr_c12
 xl2a 0 v2a carr_c23
 xl3a v3a 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
@@ -56,9 +60,9 @@ iib1b ib1b 0 {ib}
 iib2b ib2b 0 {ib}
 iib3b ib3b 0 {ib}
 xclkb clk en p1b p1bb p1eb p1ebb p2b p2bb p2eb p2ebb vdd 0 clkgen
-xi1b low v1b vcm sum1b sum1b vcm p1b p1bb p1eb p2b p2bb p2eb rst ib1b en enb vdd 0 integ1
-xi2b low v2b vcm sum2b sum2b vcm p1b p1bb p1eb p2b p2bb p2eb rst ib2b en enb vdd 0 integ2
-xi3b low v3b sum3b sum3b vcm p1b p1bb p1eb p2b p2bb p2eb rst ib3b en enb vdd 0 integ3
+xi1b low v1b vcm sum1b sum1b vcm p1b p1bb p1eb p2b p2bb p2eb rst rstb ib1b en hold holdb vdd 0 integ1
+xi2b low v2b vcm sum2b sum2b vcm p1b p1bb p1eb p2b p2bb p2eb rst rstb ib2b en hold holdb vdd 0 integ2
+xi3b low v3b sum3b sum3b vcm p1b p1bb p1eb p2b p2bb p2eb rst rstb ib3b en hold holdb vdd 0 integ3
 xl1b 0 v1b carr_c12
 xl2b 0 v2b carr_c23
 xl3b v3b 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21

@@ -32,13 +32,17 @@ vck ckdrive 0 pulse(0 {vdd} {period} 1n 1n {period/2 - 1n} {period})
 rck ckdrive clk 1k
 ven en_s 0 {vdd}
 ren en_s en 1k
-venb enb_s 0 0
-renb enb_s enb 1k
+vhold hold_s 0 0
+rhold hold_s hold 1k
+vholdb holdb_s 0 {vdd}
+rholdb holdb_s holdb 1k
 xclk clk en p1 p1b p1e p1eb p2 p2b p2e p2eb vdd 0 clkgen
 
 * reset released in the middle of a phase 2
 vrst rst_s 0 pwl(0 {vdd} {rst_fall} {vdd} {rst_fall + 1n} 0)
 rrst rst_s rst 1k
+vrstb rstb_s 0 pwl(0 0 {rst_fall} 0 {rst_fall + 1n} {vdd})
+rrstb rstb_s rstb 1k
 
 * branch inputs, 1 kOhm each; the feedback input from integrator 2 sits at VCM
 vina ina_s 0 {vdd/2 + dv}
@@ -48,8 +52,8 @@ rinb inb_s inb 1k
 rv2 vcm v2 1k
 
 * slices, each loaded by the next stage's branch (integrator 2's C12)
-xa ina v1a v2 suma suma vcm p1 p1b p1e p2 p2b p2e rst iba en enb vdd 0 integ1
-xb inb v1b v2 sumb sumb vcm p1 p1b p1e p2 p2b p2e rst ibb en enb vdd 0 integ1
+xa ina v1a v2 suma suma vcm p1 p1b p1e p2 p2b p2e rst rstb iba en hold holdb vdd 0 integ1
+xb inb v1b v2 sumb sumb vcm p1 p1b p1e p2 p2b p2e rst rstb ibb en hold holdb vdd 0 integ1
 xloada v1a 0 sky130_fd_pr__cap_mim_m3_1 w=4.400 l=15.945
 xloadb v1b 0 sky130_fd_pr__cap_mim_m3_1 w=4.400 l=15.945
 

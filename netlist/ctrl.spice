@@ -1,5 +1,5 @@
 * Control logic: the synthesised gate netlist of rtl/ctrl.sv run in Icarus through d_cosim
-.subckt ctrl clk en range_in bias_en bias_enb rst range_q range_qb vdd vss
+.subckt ctrl clk en range_in bias_en hold holdb rst rstb range_q range_qb vdd vss
 
 * input buffers, so that each pin loads its source like a kit gate
 xin_clk clk vss vss vdd vdd clk_buf sky130_fd_sc_hd__buf_1
@@ -8,13 +8,16 @@ xin_range range_in vss vss vdd vdd range_buf sky130_fd_sc_hd__buf_1
 
 * gates in Icarus; the ports follow the module's order
 aadc [clk_buf en_buf range_buf] [clk_d en_d range_d] ctrl_adc
-alogic [clk_d en_d range_d] [bias_en_d bias_enb_d rst_d range_q_d range_qb_d] ctrl_logic
-adac [bias_en_d bias_enb_d rst_d range_q_d range_qb_d] [bias_en_a bias_enb_a rst_a range_q_a range_qb_a] ctrl_dac
+alogic [clk_d en_d range_d] [bias_en_d hold_d holdb_d rst_d rstb_d range_q_d range_qb_d] ctrl_logic
+adac [bias_en_d hold_d holdb_d rst_d rstb_d range_q_d range_qb_d]
++ [bias_en_a hold_a holdb_a rst_a rstb_a range_q_a range_qb_a] ctrl_dac
 
 * output drivers, so that the loads see a kit gate's output stage
 xout_bias_en bias_en_a vss vss vdd vdd bias_en sky130_fd_sc_hd__buf_2
-xout_bias_enb bias_enb_a vss vss vdd vdd bias_enb sky130_fd_sc_hd__buf_2
+xout_hold hold_a vss vss vdd vdd hold sky130_fd_sc_hd__buf_2
+xout_holdb holdb_a vss vss vdd vdd holdb sky130_fd_sc_hd__buf_2
 xout_rst rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+xout_rstb rstb_a vss vss vdd vdd rstb sky130_fd_sc_hd__buf_2
 xout_range_q range_q_a vss vss vdd vdd range_q sky130_fd_sc_hd__buf_2
 xout_range_qb range_qb_a vss vss vdd vdd range_qb sky130_fd_sc_hd__buf_2
 

@@ -1,16 +1,18 @@
 * Integrator 1: input branch, first termination and the feedback from integrator 2
 * Integrates on phase 1. sum and inn are joined above; they are split so that the loop can be
 * broken at the amplifier's gate.
-.subckt integ1 vin v1 v2 sum inn vcm p1 p1b p1e p2 p2b p2e rst ibias en enb vdd vss
+.subckt integ1 vin v1 v2 sum inn vcm p1 p1b p1e p2 p2b p2e rst rstb ibias en hold holdb vdd vss
 
 * amplifier and integrating capacitor
 xota vcm inn v1 ibias en vdd vss ota
 xci sum v1 carr_ci1
-xreset sum v1 rst vss sw_n
+xreset sum v1 rst rstb vdd vss sw_tg
 
-* shutdown clamp: with the bias off the amplifier's output floats anywhere between the
-* rails, so it is held at VCM by a transmission gate, which conducts at any level
-xclamp v1 vcm enb en vdd vss sw_tg
+* output clamp: with the bias off the amplifier's output floats anywhere between the rails,
+* so a transmission gate holds it at VCM from EN low until the first counted edge, when the
+* second stage has its current. The reset switch is a transmission gate too, so that it holds
+* the integrating capacitor at any level.
+xclamp v1 vcm hold holdb vdd vss sw_hold
 
 * shared virtual-ground plate, released first on the early phases
 xplate_sum plate sum p1e vss sw_n

@@ -1,15 +1,17 @@
 * Integrator 3: the output node and the second termination
 * Integrates on phase 1, so VOUT is held through phase 2. sum and inn are joined above, as in integ1.
-.subckt integ3 v2 v3 sum inn vcm p1 p1b p1e p2 p2b p2e rst ibias en enb vdd vss
+.subckt integ3 v2 v3 sum inn vcm p1 p1b p1e p2 p2b p2e rst rstb ibias en hold holdb vdd vss
 
 * amplifier and integrating capacitor
-xota vcm inn v3 ibias en vdd vss ota
+xota vcm inn v3 ibias en vdd vss ota_out
 xci sum v3 carr_ci3
-xreset sum v3 rst vss sw_n
+xreset sum v3 rst rstb vdd vss sw_tg
 
-* shutdown clamp: with the bias off the amplifier's output floats anywhere between the
-* rails, so it is held at VCM by a transmission gate, which conducts at any level
-xclamp v3 vcm enb en vdd vss sw_tg
+* output clamp: with the bias off the amplifier's output floats anywhere between the rails,
+* so a transmission gate holds it at VCM from EN low until the first counted edge, when the
+* second stage has its current. The reset switch is a transmission gate too, so that it holds
+* the integrating capacitor at any level.
+xclamp v3 vcm hold holdb vdd vss sw_hold
 
 * shared virtual-ground plate, released first on the early phases
 xplate_sum plate sum p1e vss sw_n

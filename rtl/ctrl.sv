@@ -1,15 +1,20 @@
-// Filter control: enable and range synchronisers, bias enable and the integrator reset.
-// EN low clears every register at once, so the bias stops and the integrators are held in
-// reset without a clock. After EN rises the bias starts with the second synchroniser stage,
-// and rst is released 16 clock cycles later, once the bias has settled.
+// Filter control: enable and range synchronisers, bias enable, output clamps and integrator reset.
+// EN low clears every register at once, so the bias stops, the outputs are clamped to VCM and the
+// integrators are held in reset without a clock. After EN rises the bias starts with the second
+// synchroniser stage, the clamps open on the first counted edge once the amplifiers carry their
+// current, and rst is released 16 clock cycles later. A RANGE change clears the integrators for
+// the one cycle in which the bias and the clock change, so that the ladder restarts from VCM
+// instead of ringing from the other range's state.
 
 module ctrl (
     input  logic clk,
     input  logic en,
     input  logic range_in,
     output logic bias_en,
-    output logic bias_enb,
+    output logic hold,
+    output logic holdb,
     output logic rst,
+    output logic rstb,
     output logic range_q,
     output logic range_qb
 );
@@ -17,6 +22,7 @@ module ctrl (
     logic       en_meta;
     logic       en_sync;
     logic       range_meta;
+    logic       counting;
     logic [3:0] count;
 
     // synchronisers
@@ -37,16 +43,28 @@ module ctrl (
     // reset count
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
-            count <= 4'd0;
-            rst   <= 1'b1;
-        end else if (en_sync && rst) begin
+            count    <= 4'd0;
+            counting <= 1'b1;
+        end else if (en_sync && counting) begin
             count <= count + 4'd1;
-            if (count == 4'd15) rst <= 1'b0;
+            if (count == 4'd15) counting <= 1'b0;
+        end
+    end
+
+    // clamps, and reset for the count or one cycle at a range change
+    always_ff @(posedge clk or negedge en) begin
+        if (!en) begin
+            hold <= 1'b1;
+            rst  <= 1'b1;
+        end else begin
+            if (en_sync) hold <= 1'b0;
+            rst <= (counting && !(en_sync && count == 4'd15)) || (range_meta != range_q);
         end
     end
 
     assign bias_en  = en_sync;
-    assign bias_enb = ~en_sync;
+    assign holdb    = ~hold;
+    assign rstb     = ~rst;
     assign range_qb = ~range_q;
 
 endmodule
