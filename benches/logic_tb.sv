@@ -8,6 +8,7 @@ module logic_tb;
     localparam real WIDE_HALF_NS = 976.5625;
     localparam real NEAR_EDGE_NS = 10.0;
     localparam int RESET_EDGES = 16;
+    localparam int HOLD_EDGES = 8;
     localparam int RUN_EDGES = 2 + RESET_EDGES + 10;
     localparam int MOVE_EDGES = 8;
     localparam int MESSAGES = 50;
@@ -15,13 +16,14 @@ module logic_tb;
     logic clk = 1'b0;
     logic en = 1'b1;
     logic range_in = 1'b0;
-    logic bias_en, bias_enb, rst, range_q, range_qb;
+    logic bias_en, hold, holdb, rst, rstb, range_q, range_qb;
     real  vin = VCM;
     real  vout;
 
     ctrl dut (
         .clk(clk), .en(en), .range_in(range_in),
-        .bias_en(bias_en), .bias_enb(bias_enb), .rst(rst), .range_q(range_q), .range_qb(range_qb)
+        .bias_en(bias_en), .hold(hold), .holdb(holdb), .rst(rst), .rstb(rstb),
+        .range_q(range_q), .range_qb(range_qb)
     );
 
     ladder model (.clk(clk), .rst(rst), .range_q(range_q), .vin(vin), .vout(vout));
@@ -52,10 +54,12 @@ module logic_tb;
     int   en_edges = 0;
     logic range_last = 1'b0;
     logic range_older = 1'b0;
+    logic range_oldest = 1'b0;
 
     always @(posedge clk) begin
         if (en) begin
             en_edges++;
+            range_oldest = range_older;
             range_older = range_last;
             range_last = range_in;
         end
@@ -67,14 +71,19 @@ module logic_tb;
         if (seen !== wanted) fail($sformatf("%s is %b, expected %b", name, seen, wanted));
     endtask
 
+    // A change of range_q at the last edge clears the integrators for one cycle.
     task automatic verify();
-        logic bias, held, range;
+        logic bias, clamped, held, range, range_before;
         bias = en && en_edges >= 2;
-        held = !(en && en_edges >= 2 + RESET_EDGES);
+        clamped = !(en && en_edges >= 2 + HOLD_EDGES);
         range = bias ? range_older : 1'b0;
+        range_before = (en && en_edges >= 3) ? range_oldest : 1'b0;
+        held = !(en && en_edges >= 2 + RESET_EDGES) || range != range_before;
         compare("bias_en", bias_en, bias);
-        compare("bias_enb", bias_enb, !bias);
+        compare("hold", hold, clamped);
+        compare("holdb", holdb, !clamped);
         compare("rst", rst, held);
+        compare("rstb", rstb, !held);
         compare("range_q", range_q, range);
         compare("range_qb", range_qb, !range);
         if (rst && vout != VCM) fail($sformatf("vout is %f V with rst high", vout));
@@ -101,21 +110,36 @@ module logic_tb;
     always @(posedge clk) last_edge = $realtime;
     always @(negedge en) last_clear = $realtime;
 
-    always @(bias_en or bias_enb or rst or range_q or range_qb) begin
+    always @(bias_en or hold or holdb or rst or rstb or range_q or range_qb) begin
         if (checking && $realtime != last_edge && $realtime != last_clear)
             fail("an output changes away from a clock edge and an EN fall");
     end
 
-    // reset count, and vout leaving VCM once rst falls
+    // Reset count, and vout leaving VCM once rst falls after the count or a range clear. A range_q
+    // change on the count's last edge holds rst for one more cycle, which is seen mid-cycle.
     int      counted = 0;
+    bit      first_release = 1'b0;
+    bit      extended = 1'b0;
+    logic    range_mid = 1'b0;
     realtime released = 0.0;
 
-    always @(posedge bias_en) counted = 0;
+    always @(posedge bias_en) begin
+        counted = 0;
+        first_release = 1'b1;
+        extended = 1'b0;
+    end
     always @(posedge clk) if (bias_en && rst) counted++;
+
+    always @(negedge clk) begin
+        if (bias_en && rst && counted == RESET_EDGES && range_q != range_mid) extended = 1'b1;
+        range_mid = range_q;
+    end
 
     always @(negedge rst) begin
         if (checking) begin
-            if (counted != RESET_EDGES) fail($sformatf("rst falls %0d counted edges after bias_en", counted));
+            if (first_release && counted != RESET_EDGES + int'(extended))
+                fail($sformatf("rst falls %0d counted edges after bias_en", counted));
+            first_release = 1'b0;
             if (vout != VCM) fail($sformatf("vout is %f V as rst falls", vout));
             released = $realtime;
             repeat (MOVE_EDGES) @(posedge clk);

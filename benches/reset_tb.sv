@@ -8,24 +8,25 @@ module reset_tb;
     logic clk = 1'b0;
     logic en = 1'bx;
     logic range_in = 1'bx;
-    wire  bias_en, bias_enb, rst, range_q, range_qb;
+    wire  bias_en, hold, holdb, rst, rstb, range_q, range_qb;
     int   unknown = 0;
 
     ctrl dut (
         .clk(clk), .en(en), .range_in(range_in),
-        .bias_en(bias_en), .bias_enb(bias_enb), .rst(rst), .range_q(range_q), .range_qb(range_qb)
+        .bias_en(bias_en), .hold(hold), .holdb(holdb), .rst(rst), .rstb(rstb),
+        .range_q(range_q), .range_qb(range_qb)
     );
 
     always #(HALF_NS) clk = ~clk;
 
     task automatic check(input string at);
-        logic [4:0] outputs;
-        outputs = {bias_en, bias_enb, rst, range_q, range_qb};
-        for (int bit_index = 0; bit_index < 5; bit_index++)
+        logic [6:0] outputs;
+        outputs = {bias_en, hold, holdb, rst, rstb, range_q, range_qb};
+        for (int bit_index = 0; bit_index < 7; bit_index++)
             if ($isunknown(outputs[bit_index])) unknown++;
         if ($isunknown(outputs))
-            $display("reset_tb: %s: bias_en %b bias_enb %b rst %b range_q %b range_qb %b",
-                     at, bias_en, bias_enb, rst, range_q, range_qb);
+            $display("reset_tb: %s: bias_en %b hold %b holdb %b rst %b rstb %b range_q %b range_qb %b",
+                     at, bias_en, hold, holdb, rst, rstb, range_q, range_qb);
     endtask
 
     // Outputs are checked at two points: with EN low after four clock edges, and 20 edges after EN rises.

@@ -26,7 +26,7 @@ fail() {
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/ctrl.mk" WORK_HOME="$work" NUM_CORES=2 finish \
     > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log" >&2; fail "ORFS stopped, see $work/flow.log"; }
 
-for file in 6_final.odb 6_final.spef; do
+for file in 6_final.odb 6_final.spef 6_final.v; do
     [ -s "$results/$file" ] || fail "no $results/$file"
 done
 
@@ -56,3 +56,7 @@ metric=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detai
 [[ $metric =~ ^[0-9]+$ ]] || fail "violation count '$metric' in $logs/5_2_route.json"
 [ "$violations" -eq "$metric" ] || fail "$drc lists $violations violations, the route's metrics $metric"
 echo "route_violations = $violations"
+
+# the reset test on the routed netlist, which the whole-filter benches never simulate
+SIGNOFF_DIR=$work/reset bash benches/reset.sh routed="$results/6_final.v" | sed 's/^unknown_outputs/routed_unknown_outputs/' \
+    || fail "the reset test of the routed netlist failed, see $work/reset"

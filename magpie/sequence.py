@@ -8,8 +8,10 @@ import numpy as np
 from magpie import measure
 
 RESET_EDGES = 16
+HOLD_EDGES = 8
 INPUTS = ["v(clk)", "v(en)", "v(range)"]
-OUTPUTS = {"bias_en": "v(xdut.bias_en)", "rst": "v(xdut.rst)", "range_q": "v(xdut.range_q)"}
+OUTPUTS = {"bias_en": "v(xdut.bias_en)", "hold": "v(xdut.hold)", "rst": "v(xdut.rst)", "range_q": "v(xdut.range_q)"}
+START_HIGH = {"hold", "rst"}
 
 
 def level_at(changes, start, time):
@@ -39,23 +41,27 @@ def expected(clock_rises, en_changes, range_changes, en_start, range_start, guar
     events += [(when, "en", new) for when, new in en_changes if new == 0]
     events.sort()
 
-    state = dict(en_meta=0, en_sync=0, range_meta=0, range_q=0, count=0, rst=1)
+    cleared = dict(en_meta=0, en_sync=0, range_meta=0, range_q=0, count=0, counting=1, hold=1, rst=1)
+    state = dict(cleared)
     out = {name: [] for name in OUTPUTS}
 
     def note(when, before):
-        for name, key in (("bias_en", "en_sync"), ("rst", "rst"), ("range_q", "range_q")):
+        for name, key in (("bias_en", "en_sync"), ("hold", "hold"), ("rst", "rst"), ("range_q", "range_q")):
             if state[key] != before[key]:
                 out[name].append((when, state[key]))
 
     for when, kind, _ in events:
         before = dict(state)
         if kind == "en":
-            state.update(en_meta=0, en_sync=0, range_meta=0, range_q=0, count=0, rst=1)
+            state.update(cleared)
         elif level_at(en_changes, en_start, when):
             range_in = level_at(range_changes, range_start, when)
-            if state["en_sync"] and state["rst"]:
-                if state["count"] == RESET_EDGES - 1:
-                    state["rst"] = 0
+            last_count = state["en_sync"] and state["count"] == RESET_EDGES - 1
+            state["rst"] = int((state["counting"] and not last_count) or state["range_meta"] != state["range_q"])
+            if state["en_sync"] and state["counting"]:
+                if state["count"] == HOLD_EDGES - 1:
+                    state["hold"] = 0
+                state["counting"] = int(not last_count)
                 state["count"] = (state["count"] + 1) % RESET_EDGES
             state.update(en_sync=state["en_meta"], en_meta=1, range_q=state["range_meta"], range_meta=range_in)
         note(when, before)
@@ -114,7 +120,7 @@ def check(path, end_s, window_s, guard_s):
     seen = {}
     for name in OUTPUTS:
         start = int(signals[name][0] > threshold)
-        if start != (name == "rst"):
+        if start != (name in START_HIGH):
             errors.append(f"{name} starts at {start}")
         seen[name] = measure.edges(t, signals[name], threshold)
         errors += [f"{name}: {text}" for text in match(wanted[name], seen[name], window_s)]

@@ -1,8 +1,8 @@
 // Filter control: enable and range synchronisers, bias enable, output clamps and integrator reset.
 // EN low clears every register at once, so the bias stops, the outputs are clamped to VCM and the
 // integrators are held in reset without a clock. After EN rises the bias starts with the second
-// synchroniser stage, the clamps open on the first counted edge once the amplifiers carry their
-// current, and rst is released 16 clock cycles later. A RANGE change clears the integrators for
+// synchroniser stage, the clamps open on the eighth counted edge once the amplifiers have settled in
+// reset, and rst is released on the sixteenth. A RANGE change clears the integrators for
 // the one cycle in which the bias and the clock change, so that the ladder restarts from VCM
 // instead of ringing from the other range's state.
 
@@ -18,6 +18,9 @@ module ctrl (
     output logic range_q,
     output logic range_qb
 );
+
+    localparam logic [3:0] LAST_COUNT = 4'd15;
+    localparam logic [3:0] HOLD_COUNT = 4'd7;
 
     logic       en_meta;
     logic       en_sync;
@@ -47,18 +50,20 @@ module ctrl (
             counting <= 1'b1;
         end else if (en_sync && counting) begin
             count <= count + 4'd1;
-            if (count == 4'd15) counting <= 1'b0;
+            if (count == LAST_COUNT) counting <= 1'b0;
         end
     end
 
-    // clamps, and reset for the count or one cycle at a range change
+    // Clamps, and reset for the count or one cycle at a range change. While clamped, an amplifier's
+    // first stage slews its output node at only a few tens of mV/us, so the clamps stay on for half
+    // the count. Opened on the first counted edge they let VOUT jump 115 mV at ss_cold.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             hold <= 1'b1;
             rst  <= 1'b1;
         end else begin
-            if (en_sync) hold <= 1'b0;
-            rst <= (counting && !(en_sync && count == 4'd15)) || (range_meta != range_q);
+            if (en_sync && counting && count == HOLD_COUNT) hold <= 1'b0;
+            rst <= (counting && !(en_sync && count == LAST_COUNT)) || (range_meta != range_q);
         end
     end
 
