@@ -8,9 +8,10 @@ set num_threads=1
 set xtrtol=14
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(vdd) i(vdd) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+save v(vout) v(vcm) v(vin) v(vdd) i(vdd) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 tran 20n 437.5u 0 125n
 wrdata tone.dat v(vout) v(vin) v(vdd) i(vdd)
-wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+wrdata enable.dat v(vout) v(vcm) v(en) v(xdut.rst)
+wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 .endc
 .end

@@ -29,9 +29,9 @@ set num_threads=1
 set xtrtol=14
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vcm) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+save v(vout) v(vcm) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 tran 20n 2375u 0 500n
 wrdata mode.dat v(vout) v(vcm)
-wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 .endc
 .end

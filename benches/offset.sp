@@ -8,9 +8,9 @@ set num_threads=1
 set xtrtol=14
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vcm) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+save v(vout) v(vcm) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 tran 20n 234.4u 0 125n
 wrdata offset.dat v(vout) v(vcm)
-wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 .endc
 .end

@@ -20,9 +20,9 @@ set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm) v(vdd) i(vdd) i(viref) v(xdut.v1) v(xdut.v2) v(xdut.sum1) v(xdut.sum2) v(xdut.sum3)
 + v(xdut.xi1.plate) v(xdut.xi2.plate) v(xdut.xi3.plate) v(xdut.p1) v(xdut.p2)
-+ v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
++ v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 tran 20n 437.5u 0 500n
-wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 
 let supply = -i(vdd) - i(viref)
 wrdata shutdown.dat v(vout) v(vcm) v(xdut.v1) v(xdut.v2) v(xdut.sum1) supply

@@ -27,9 +27,9 @@ set num_threads=1
 set xtrtol=14
 set wr_singlescale
 set wr_vecnames
-save v(vout) v(vin) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+save v(vout) v(vin) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 tran 20n 1.25m 0 125n
 wrdata stop.dat v(vout) v(vin)
-wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.rst) v(xdut.range_q)
+wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
 .endc
 .end

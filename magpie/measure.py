@@ -81,6 +81,27 @@ def falling_edges(t, v, threshold):
     return np.array([when for when, new in edges(t, v, threshold) if not new])
 
 
+def enable_excursion(t, out, reference, en, rst):
+    """Largest distance of out from reference between each rise of EN and the next fall of rst."""
+    t = np.asarray(t, dtype=float)
+    threshold = 0.5 * float(np.max(en))
+    rises = [when for when, new in edges(t, en, threshold) if new]
+    if not rises:
+        raise MeasureError("EN never rises in the record")
+    falls = falling_edges(t, rst, threshold)
+    distance = np.abs(np.asarray(out, dtype=float) - np.asarray(reference, dtype=float))
+    worst = 0.0
+    for start in rises:
+        later = falls[falls > start]
+        if not later.size:
+            raise MeasureError(f"rst does not fall after EN rises at {start:g} s")
+        inside = (t >= start) & (t <= later[0])
+        if np.count_nonzero(inside) < 2:
+            raise MeasureError(f"fewer than two points between EN rising at {start:g} s and rst falling")
+        worst = max(worst, float(distance[inside].max()))
+    return worst
+
+
 def sample(t, v, times):
     t = np.asarray(t, dtype=float)
     times = np.atleast_1d(np.asarray(times, dtype=float))

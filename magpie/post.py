@@ -94,6 +94,15 @@ def offset(args):
     return [("vos_abs_mv", 1e3 * abs(level))], []
 
 
+def enable(args):
+    try:
+        t, out, reference, en, rst = read_record(args, ["time", args.out, args.reference, "v(en)", args.rst])
+        excursion = measure.enable_excursion(t, out, reference, en, rst)
+    except (measure.MeasureError, OSError) as error:
+        return [], [str(error)]
+    return [("enable_excursion_mv", 1e3 * excursion)], []
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.print_usage(sys.stderr)
@@ -146,6 +155,14 @@ def parser():
     offset_parser.add_argument("--last-cycles", type=int, required=True)
     offset_parser.add_argument("--reference", default="v(vcm)")
     offset_parser.set_defaults(run=offset)
+
+    enable_parser = commands.add_parser("enable", help="largest distance of VOUT from VCM while EN starts the filter")
+    enable_parser.add_argument("--data", required=True)
+    enable_parser.add_argument("--end-s", type=positive, required=True, help="stop time of the deck's transient")
+    enable_parser.add_argument("--out", default="v(vout)")
+    enable_parser.add_argument("--reference", default="v(vcm)")
+    enable_parser.add_argument("--rst", default="v(xdut.rst)")
+    enable_parser.set_defaults(run=enable)
     return top
 
 

@@ -13,6 +13,12 @@ xreset sum v3 rst rstb vdd vss sw_tg
 * the integrating capacitor at any level.
 xclamp v3 vcm hold holdb vdd vss sw_hold
 
+* Until its first stage has current, this amplifier's second stage pushes all of its 7 Ib (9.3 uA
+* wide, 11.2 uA at 1.2 uA of IREF) into the clamp, so VOUT has three clamps in parallel, about
+* 1.1 kOhm at ss_cold.
+xclamp2 v3 vcm hold holdb vdd vss sw_hold
+xclamp3 v3 vcm hold holdb vdd vss sw_hold
+
 * shared virtual-ground plate, released first on the early phases
 xplate_sum plate sum p1e vss sw_n
 xplate_cm plate vcm p2e vss sw_n

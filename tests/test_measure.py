@@ -448,3 +448,54 @@ def test_offset_cli_short_record(tmp_path):
     done = post("offset", "--data", str(path), "--clock-hz", "512000", "--last-cycles", "32", "--end-s", "20e-6")
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+# excursion while EN starts the filter
+
+def enable_record(path, t, out, en_rise=10e-6, rst_fall=40e-6, end=None):
+    en = np.where(t >= en_rise, 1.8, 0.0)
+    rst = np.where(t >= rst_fall, 0.0, 1.8)
+    return write_record(path, {"time": t, "v(vout)": out, "v(vcm)": np.full_like(t, 0.9),
+                               "v(en)": en, "v(xdut.rst)": rst})
+
+
+def enable_post(path, end="60e-6"):
+    return post("enable", "--data", str(path), "--end-s", end)
+
+
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_enable_excursion_known_bump(tmp_path, sign):
+    # 30 mV bump inside the window, a larger one before EN and after rst falls, both outside it
+    t = uneven_grid(60e-6, 0.05e-6, also=(12e-6, 5e-6, 50e-6))
+    out = 0.9 + sign * (0.03 * (t == 12e-6) + 0.2 * (t == 5e-6) + 0.3 * (t == 50e-6))
+    done = enable_post(enable_record(tmp_path / "e.txt", t, out))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["enable_excursion_mv"] == pytest.approx(30.0, abs=1e-6)
+
+
+def test_enable_excursion_worst_of_two_starts(tmp_path):
+    t = uneven_grid(60e-6, 0.05e-6, also=(8e-6, 32e-6))
+    en = np.where((t >= 5e-6) & (t < 25e-6) | (t >= 30e-6), 1.8, 0.0)
+    rst = np.where((t >= 20e-6) & (t < 25e-6) | (t >= 50e-6), 0.0, 1.8)
+    for first, second in ((0.01, 0.04), (0.04, 0.01)):
+        out = 0.9 + first * (t == 8e-6) - second * (t == 32e-6)
+        path = write_record(tmp_path / "e.txt", {"time": t, "v(vout)": out, "v(vcm)": np.full_like(t, 0.9),
+                                                 "v(en)": en, "v(xdut.rst)": rst})
+        done = enable_post(path)
+        assert done.returncode == 0, done.stderr
+        assert figures(done.stdout)["enable_excursion_mv"] == pytest.approx(40.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("case", ["no_rise", "no_fall", "short"])
+def test_enable_excursion_refused(tmp_path, case):
+    t = uneven_grid(60e-6, 0.05e-6)
+    out = np.full_like(t, 0.91)
+    if case == "no_rise":
+        path = enable_record(tmp_path / "e.txt", t, out, en_rise=70e-6)
+    elif case == "no_fall":
+        path = enable_record(tmp_path / "e.txt", t, out, rst_fall=70e-6)
+    else:
+        path = enable_record(tmp_path / "e.txt", t[t < 30e-6], out[t < 30e-6])
+    done = enable_post(path)
+    assert done.returncode == 1
+    assert done.stdout == ""
