@@ -127,8 +127,15 @@ plots: build/venv-plots/bin/python
 	build/venv-plots/bin/python doc/plots.py --values $(VALUES) --records build/records --out doc \
 		--run "$(RUN)" --records-run "$(RECORDS_RUN)"
 
-test: all
-	$(PYTHON) -m pytest -q tests
+# the tests' own venv with pytest pinned; numpy and the rest come from the machine's Python, which
+# the benches' post steps run on too
+build/venv-test/bin/python: tests/requirements.txt
+	$(PYTHON) -m venv --system-site-packages build/venv-test
+	build/venv-test/bin/pip install -q --disable-pip-version-check -r $<
+	touch $@
+
+test: all build/venv-test/bin/python
+	build/venv-test/bin/python -m pytest -q tests
 
 # the whole filter at the typical corner
 typical: all
