@@ -18,7 +18,8 @@
 vdd vdd 0 {vdd}
 vcm_source vcm_s 0 {vdd/2}
 rvcm vcm_s vcm 1k
-iref_source vdd iref_s 1u
+.param iref=1u
+iref_source vdd iref_s {iref}
 rref_source vdd iref_s 1g
 
 * ammeter in the IREF pin, so that the filter's own supply current can be told apart

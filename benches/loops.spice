@@ -13,7 +13,8 @@ vcm_source vcm_s 0 {vdd/2}
 rvcm vcm_s vcm 1k
 xcvcm1 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 xcvcm2 vcm 0 sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
-iref_source vdd iref 1u
+.param iref=1u
+iref_source vdd iref {iref}
 vrange range_q 0 {range*vdd}
 vrangeb range_qb 0 {(1-range)*vdd}
 ven en 0 {vdd}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Holds an integrator output at VCM from EN low until
-the first counted edge, against a second stage that
+the eighth counted edge, against a second stage that
 is starting (up to 4 Ib, 6.4 uA wide at 1.2 uA).
 About 3 kOhm at VCM at ss_cold and 1.71 V, so the
 output stays within 20 mV. nfet at L=0.5 keeps

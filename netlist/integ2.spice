@@ -8,9 +8,9 @@ xci sum v2 carr_ci2
 xreset sum v2 rst rstb vdd vss sw_tg
 
 * output clamp: with the bias off the amplifier's output floats anywhere between the rails,
-* so a transmission gate holds it at VCM from EN low until the first counted edge, when the
-* second stage has its current. The reset switch is a transmission gate too, so that it holds
-* the integrating capacitor at any level.
+* so a transmission gate holds it at VCM from EN low until the eighth counted edge, when the
+* amplifier has started and settled in reset. The reset switch is a transmission gate too, so
+* that it holds the integrating capacitor at any level.
 xclamp v2 vcm hold holdb vdd vss sw_hold
 
 * shared virtual-ground plate, released first on the early phases

@@ -8,9 +8,9 @@ xci sum v3 carr_ci3
 xreset sum v3 rst rstb vdd vss sw_tg
 
 * output clamp: with the bias off the amplifier's output floats anywhere between the rails,
-* so a transmission gate holds it at VCM from EN low until the first counted edge, when the
-* second stage has its current. The reset switch is a transmission gate too, so that it holds
-* the integrating capacitor at any level.
+* so a transmission gate holds it at VCM from EN low until the eighth counted edge, when the
+* amplifier has started and settled in reset. The reset switch is a transmission gate too, so
+* that it holds the integrating capacitor at any level.
 xclamp v3 vcm hold holdb vdd vss sw_hold
 
 * Until its first stage has current, this amplifier's second stage pushes all of its 7 Ib (9.3 uA
