@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 220 -220 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -80 0 0 {name=M2
 W=5
 L=0.35
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

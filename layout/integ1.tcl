@@ -355,7 +355,7 @@ namespace eval integ1_sw {
     # Cell outline and column pitch (um)
     variable pitch 4.5
     variable first 2.0
-    variable width 63.2
+    variable width 67.7
     variable height 10.4
 
     # Heights of the tracks, tap rail, gate vias and device row
@@ -369,6 +369,7 @@ namespace eval integ1_sw {
     variable row 7.8
 
     variable length
+    variable fingers
     variable gate_y
 }
 
@@ -393,16 +394,20 @@ proc integ1_sw::via {x y} {
 
 # The kit places a device by its bounding box, which is off centre once the
 # top gate contact is left out. We find the channel and move it onto the
-# column, then note where the gate contact ended up.
-proc integ1_sw::device {name type w l i} {
+# column, then note where the gate contact ended up. A finger wider than the
+# 0.84 um pfets grows north from their lower edge, so that its gate contact
+# sits with theirs above the tap rail.
+proc integ1_sw::device {name type w l i {nf 1}} {
     variable row
     variable length
+    variable fingers
     variable gate_y
 
     set x [column $i]
-    box $x $row $x $row
+    set y [expr {max($row, $row - 0.42 + $w / 2.0)}]
+    box $x $y $x $y
     magic::gencell sky130::sky130_fd_pr__${type}_01v8_lvt $name \
-        w $w l $l nf 1 guard 0 topc 0 botc 1
+        w $w l $l nf $nf guard 0 topc 0 botc 1
 
     select cell $name
     lassign [box values] left bottom
@@ -411,7 +416,7 @@ proc integ1_sw::device {name type w l i} {
     lassign [select bbox] x1 y1 x2 y2
     select clear
     set dx [expr {$x - ($x1 + $x2) / 2.0}]
-    set dy [expr {$row - ($y1 + $y2) / 2.0}]
+    set dy [expr {$y - ($y1 + $y2) / 2.0}]
     select cell $name
     move to [expr {$left + $dx}] [expr {$bottom + $dy}]
     select clear
@@ -420,13 +425,20 @@ proc integ1_sw::device {name type w l i} {
     lassign [select bbox] x1 y1 x2 y2
     select clear
     set length($i) $l
+    set fingers($i) $nf
     set gate_y($i) [expr {($y1 + $y2) / 2.0}]
+
+    # the kit contacts each finger's gate on its own
+    if {$nf > 1} {
+        rect m1 [expr {$x1 - 0.07}] [expr {$gate_y($i) - 0.115}] [expr {$x2 + 0.07}] [expr {$gate_y($i) + 0.115}]
+    }
 }
 
 # Source or drain pad edge
 proc integ1_sw::pad_edge {i side} {
     variable length
-    return [expr {[column $i] + $side * ($length($i) / 2.0 + 0.1)}]
+    variable fingers
+    return [expr {[column $i] + $side * ($fingers($i) * ($length($i) + 0.29) / 2.0 - 0.045)}]
 }
 
 # Strap to the next column
@@ -514,14 +526,15 @@ proc integ1_sw::draw {} {
     device xt1_sig_n    nfet 0.42 0.5   4
     device xplate_cm    nfet 0.5  0.5   5
     device xplate_sum   nfet 0.5  0.5   6
-    device xreset       nfet 0.5  0.5   7
-    device xclamp_n     nfet 0.42 0.5   8
+    device xreset_n     nfet 0.42 0.5   7
+    device xclamp_n     nfet 2.5  0.5   8
     device xf21_cm      nfet 0.5  0.5   9
     device xf21_sig_n   nfet 0.42 0.5  10
     device xf21_sig_p   pfet 0.84 0.35 11
-    device xclamp_p     pfet 0.84 0.35 12
+    device xclamp_p     pfet 2.5  0.35 12 2
     device xt1_sig_p    pfet 0.84 0.35 13
     device xin_sig_p    pfet 0.84 0.35 14
+    device xreset_p     pfet 0.84 0.35 15
 
     # Substrate tap and the pfet well
     # The tap starts 0.125 um in, so that its implant ends on the west edge
@@ -535,11 +548,15 @@ proc integ1_sw::draw {} {
     # Each is one strap between its own switches and a riser to the north
     # edge that crosses no other wire. The only clock lines next to them are
     # the gates of xplate_cm, xplate_sum and xreset. To keep it that way,
-    # in_bot, t1_bot and v1 reach the pfets through the south channel.
+    # in_bot, t1_bot and v1 reach the pfets through the south channel, and
+    # the reset pfet at the east end has a sum pin of its own that the top
+    # level joins from the sum track.
     set x [strap 5]
     pin plate 1 $x $row north
     set x [strap 6]
     pin sum 2 $x $row north
+    set x [jog 15 1]
+    pin sum_reset 22 $x $row north
 
     # Bottom plates and v1
     set x [strap 1]
@@ -568,16 +585,30 @@ proc integ1_sw::draw {} {
     set x [strap 7]
     pin v1 6 $x $row north
     riser $x $row $track(v1)
-    set east [strap 12]
+    riser [strap 12] $row $track(v1)
+    set east [jog 15 -1]
     riser $east $row $track(v1)
     bus v1 $west $east
 
+    # The clamp pfet has v1 on its outer stripes, joined over the top, and
+    # vcm on the middle one, which leaves west on met2.
+    set x [column 12]
+    set west [expr {$x - 0.64}]
+    set east [expr {$x + 0.64}]
+    set top [expr {$row - 0.42 + 2.5}]
+    rect m1 [expr {$west - 0.115}] [expr {$top - 0.1}] [expr {$west + 0.115}] [expr {$top + 0.39}]
+    rect m1 [expr {$east - 0.115}] [expr {$top - 0.1}] [expr {$east + 0.115}] [expr {$top + 0.39}]
+    rect m1 [expr {$west - 0.115}] [expr {$top + 0.16}] [expr {$east + 0.115}] [expr {$top + 0.39}]
+    via $x $row
+    set vcm_clamp [expr {$x - 0.9}]
+    rect m2 [expr {$vcm_clamp - 0.1}] [expr {$row - 0.16}] $x [expr {$row + 0.16}]
+
     # Common mode and inputs
     set ends {}
-    foreach {i side} {1 -1  3 -1  5 -1  12 -1} {
+    foreach {i side} {1 -1  3 -1  5 -1} {
         lappend ends [jog $i $side]
     }
-    lappend ends [strap 8]
+    lappend ends [strap 8] $vcm_clamp
     foreach x $ends {
         riser $x $row $track(vcm)
     }
@@ -599,16 +630,16 @@ proc integ1_sw::draw {} {
     pin v2 9 $x $row south
 
     # Single gates
-    foreach {net index i} {rst 10 7  en 11 12  enb 12 8  p1e 15 6  p2b 17 14  p2e 18 5} {
+    foreach {net index i} {rst 10 7  rstb 11 15  hold 12 8  holdb 13 12  p1e 16 6  p2b 18 14  p2e 19 5} {
         set x [gate $i]
         pin $net $index $x $gate_level south
     }
 
     # Shared clocks
     foreach {net index columns pin_x} [list \
-            p1 13 {1 4 10} [gap 9] \
-            p1b 14 {11 13} [gap 11] \
-            p2 16 {2 3 9} [gap 2]] {
+            p1 14 {1 4 10} [gap 9] \
+            p1b 15 {11 13} [gap 11] \
+            p2 17 {2 3 9} [gap 2]] {
         foreach i $columns {
             riser [gate $i] $gate_level $track($net)
         }
@@ -620,10 +651,10 @@ proc integ1_sw::draw {} {
     # Supplies
     set x 0.25
     via $x $rail
-    pin vss 20 $x $rail south
+    pin vss 21 $x $rail south
     set x [expr {$width - 0.9}]
     via $x $rail
-    pin vdd 19 $x $rail south
+    pin vdd 20 $x $rail south
 
     select clear
 }
@@ -900,7 +931,7 @@ proc top_pin_x {cell name} {
 
 # Port on the met3 under the box, numbered in the schematic's order
 proc top_port {net side} {
-    set order {vin v1 v2 sum inn vcm p1 p1b p1e p2 p2b p2e rst ibias en enb vdd vss}
+    set order {vin v1 v2 sum inn vcm p1 p1b p1e p2 p2b p2e rst rstb ibias en hold holdb vdd vss}
     label $net $side m3
     port make [expr {[lsearch -exact $order $net] + 1}]
 }
@@ -928,7 +959,7 @@ proc draw_integ1 {} {
     # its port is labelled. OTA pins rise to the tracks and switch pins drop to them.
     set ota_height [lindex [top_bounds integ1_ota] 3]
     set pitch 0.8
-    set lower_tracks {vss vdd ibias inn en vcm v1 p2 vin p2e p1e rst enb p1 v2 p1b p2b}
+    set lower_tracks {vss vdd ibias inn en vcm v1 p2 vin p2e p1e rst rstb hold holdb p1 v2 p1b p2b}
     set y [expr {$ota_height + 1.2}]
     foreach net $lower_tracks {
         set track($net) $y
@@ -943,10 +974,10 @@ proc draw_integ1 {} {
     foreach net {vdd ibias en vinp vinn vout vss} {
         set ota_pin($net) [top_pin_x integ1_ota $net]
     }
-    foreach net {vss p2 vin p2e vcm p1e rst enb p1 v2 p1b en p2b vdd} {
+    foreach net {vss p2 vin p2e vcm p1e rst rstb hold holdb p1 v2 p1b p2b vdd} {
         set sw_pin($net) [expr {$sw_x + [top_pin_x integ1_sw $net]}]
     }
-    foreach net {in_bot t1_bot plate sum v1 f21_bot} {
+    foreach net {in_bot t1_bot plate sum sum_reset v1 f21_bot} {
         set sw_up($net) [expr {$sw_x + [top_pin_x integ1_sw $net]}]
     }
     set riser [expr {$sw_up(v1) + 1.0}]
@@ -996,6 +1027,12 @@ proc draw_integ1 {} {
         top_drop $caps_pin($net) $caps_bottom $up($net) $sw_up($net) 0.4
         top_drop $sw_up($net) $sw_top $up($net) $caps_pin($net) 0.4
     }
+
+    # The reset pfet's sum pin rises straight onto the sum track, which passes
+    # over it, and crosses the f21_bot and v1 tracks on the way.
+    set x $sw_up(sum_reset)
+    rect m2 [expr {$x - 0.25}] $sw_top [expr {$x + 0.25}] $up(sum)
+    top_via via2 $x $up(sum)
 
     # v1 rises on met4 over the switch row
     rect m4 [expr {$riser - 0.25}] $track(v1) [expr {$riser + 0.25}] $up(v1)
