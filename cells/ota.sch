@@ -20,9 +20,8 @@ T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
 replica of the stage1 level, and MNB2 runs at the density of MN6,
 so Rz tracks 1/gm6 in both ranges. W/L 0.8 gives Rz of 3.6 to 4.7/gm6.
-That is above (1 + CL/Cc)/gm6, about 2.8 for integrator 3 with its 1 pF load,
-so the zero sits a little under the second pole and gives the reset loops
-their margin. The lighter loops keep over 12 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
+That is above (1 + CL/Cc)/gm6 of integrators 1 and 2, so the zero sits a
+little under the second pole and gives the reset loops their margin. The lighter loops keep over 12 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
 T {replica branch, 1 Ib, so that MNB2 needs no
 sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {Output OTA of integrator 3: the ota cell with a second stage 1.75 times as strong for 2 pF on VOUT} -700 -640 0 0 0.4 0.4 {}
+T {Output OTA of integrator 3: the ota cell with its nulling device sized for 2 pF on VOUT} -700 -640 0 0 0.4 0.4 {}
 T {diode, 1 Ib, W/L 4 keeps vdd - ibias near 0.45 to 0.7 V} -60 -330 0 0 0.2 0.2 {}
 T {tail, 2 units of the diode, 2 Ib} 140 -330 0 0 0.2 0.2 {}
 T {input pair, 240 um2 each. The lvt Vth mismatch of about
@@ -14,15 +14,16 @@ T {mirror load, 50 um2 at W/L 0.5 in moderate inversion.
 Its gm is well under the pair's, which keeps its share of
 the offset under 1 mV. Same density as the second stage
 so that stage1 rests at Vgs of MN6 with no systematic offset} 140 60 0 0 0.2 0.2 {}
-T {second stage, 7 Ib at the density of MN4, which moves the
-output pole of the 2 pF load out as far as 4 Ib did for 1 pF} 560 60 0 0 0.2 0.2 {}
-T {second-stage load, 7 units of the diode, 7 Ib} 560 -330 0 0 0.2 0.2 {}
+T {second stage, 4 Ib at the density of MN4.
+L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
+T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
 replica of the stage1 level, and MNB2 runs at the density of MN6,
-so Rz tracks 1/gm6 in both ranges. W/L 0.8 with 1.75 times the ota's gm6 gives
-Rz of 6 to 8/gm6, above (1 + CL/Cc)/gm6 of about 4 with 2 pF,
-so the zero sits a little under the second pole. W=1.2 gave 3 degrees
-more margin in reset but only 10.8 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
+so Rz tracks 1/gm6 in both ranges. W/L 0.6 gives Rz of 4.8 to 6.3/gm6,
+above (1 + CL/Cc)/gm6 of about 4 with 2 pF on VOUT, so the zero sits a
+little under the second pole. The ota cell's W=1.6 left 45.6 degrees in
+reset at ff_hot. A 7 Ib second stage with W=1.6 gave 56.5 degrees, but
+costs power and pushes more current into the clamps at start-up} 740 -140 0 0 0.2 0.2 {}
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
 T {replica branch, 1 Ib, so that MNB2 needs no
 sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}

@@ -3,8 +3,10 @@ Design review
 
 The architecture was reviewed before any circuit was drawn, by reading and arithmetic against the
 specification, with each finding worked through a concrete failing case. The first landing was
-then reviewed from its netlists and the waveforms of its CI run, which added the last eight rows
-of the table. Severity is high where a binding row fails or CI cannot finish, and medium where a margin
+then reviewed from its netlists and the waveforms of its CI run, which added the next eight rows
+of the table. The filter signed off with integrator 1 drawn was reviewed the same way, which added
+the last eight rows, each a case that a customer meets first (a full-scale tone in the wide range,
+EN raised, a 2 pF load on VOUT, a RANGE change under signal). Severity is high where a binding row fails or CI cannot finish, and medium where a margin
 or a check is lost. No limit was eased to close a finding.
 
 .. list-table::
@@ -123,6 +125,61 @@ or a check is lost. No limit was eased to close a finding.
      - Every post script takes the deck's stop time and fails on a record that ends short of it,
        and a tone fit needs a whole tone period.
      - ``tests/test_measure.py`` with a record cut by ngspice itself (``tests/cases/rc_cut.sp``)
+   * - The standard-threshold range switch in aa reaches 52 kOhm near mid-rail at ss_cold, so the
+       wide-range pole moves with the signal: 0.33% THD at VOUT in tone_wide (0.036% at tt) and a
+       fit residual of 52.8 dB. No row measured THD in the wide range.
+     - medium
+     - The switch is an lvt transmission gate (nfet 8/0.5, pfet 16/0.35), at most 0.91 kOhm over
+       the swing at ss_cold.
+     - the thd_wide row (0.1% at every corner) and resid_tone_wide
+   * - The clamps opened on bias_en while the second stages had no current, so VOUT reached
+       -0.49 V from VCM in edge_wide at ss_cold, and the nfet reset switches lost their overdrive.
+     - medium
+     - ctrl opens the clamps on the eighth counted edge, the reset switches are transmission gates,
+       and VOUT has three 3 kOhm clamps in parallel. Opening on the first
+       counted edge still let VOUT jump 115 mV, because the first stage had not settled under the
+       clamp (see the failure notes).
+     - the enable_narrow (startup) and enable_wide (edge_wide) rows, 20 mV at every corner
+   * - With 2 pF on VOUT, pm_reset of integrator 3 falls to 43.4 degrees at ff_hot in the wide
+       range, and ota_pm to 57.8 degrees at 3 pF.
+     - medium
+     - Integrator 3 has its own amplifier (ota_out), the ota cell with a narrower nulling device
+       (Rz of 4.8 to 6.3/gm6 in place of 3.6 to 4.7). Every bench loads VOUT with 2 pF, and the
+       datasheet gives 2 pF as the largest load, read while CLK is low.
+     - ota_pm, pm_hold, pm_reset, ota_gm and the ugf rows, all at 2 pF
+   * - The agreement rows compare attenuation at 4 fedge, which a 3% corner shift moves by only
+       0.76 dB. A model with integrator 2 reading V1 a cycle late agrees within 0.064 dB, and one
+       with C32's sign flipped reads 0.999 dB at ss_cold.
+     - medium
+     - The edge and tone benches make the model's block runs at their own corner and print the
+       model's gain at their own tone minus the transistors'.
+     - the model_edge_narrow, model_edge_wide, model_gain_narrow and model_gain_wide rows
+       (0.1 dB at every corner) and a planted model fault that only they catch
+   * - The settling fraction sampled 1 ns before the phase fell, where its two copies switch
+       apart, and its amplifiers ran from ideal sinks. With the bias cut eightfold it read 3.4 to
+       9.3% where the held step lost 0.7 to 3.6%.
+     - medium
+     - Each step is compared with the same step given a phase ten times longer, sampled 10 ns
+       before the early phase falls, with the amplifiers biased from the bias block.
+     - the fractions at every corner in doc/records.rst and ``tests/test_model.py``
+   * - Mode changes were judged at tt only, on a design before the drawn slice, and VOUT reached
+       468 mV from VCM after a RANGE change, past the 0.45 V swing.
+     - medium
+     - ctrl clears the integrators for the one cycle in which the bias and the clock change, so
+       the ladder restarts from VCM, and the mode bench runs at every corner.
+     - the mode rows and mode_excursion (450 mV) at every corner
+   * - Antenna rules, density and mismatch are not checked on the slice, one figure is judged as
+       printed, the run-time row is from a loaded machine, and the reset test never ran on the
+       routed netlist.
+     - low
+     - The README and datasheet say what was not run. The flow runs the reset test on its routed
+       netlist. Run times are from one CI run with the machine's load stated.
+     - the flow_reset row, and the README
+   * - A clamp of switch size (18.9 kOhm) holds its output against a second stage that is
+       starting with up to 4 Ib (6.4 uA wide at 1.2 uA) only within 100 to 120 mV.
+     - medium
+     - Clamps of about 3 kOhm at VCM at ss_cold and 1.71 V (sw_hold), three of them on VOUT.
+     - enable_narrow and enable_wide, and one startup run at 1.2 uA recorded in the README
 
 Checked and found sound: the leapfrog signs and LDI phasing, the bottom-plate release order,
 VCM recovery, input-pair headroom at ss_cold, switch leakage at ff_hot, clkgen gap and lead over

@@ -13,9 +13,9 @@ xreset sum v3 rst rstb vdd vss sw_tg
 * that it holds the integrating capacitor at any level.
 xclamp v3 vcm hold holdb vdd vss sw_hold
 
-* Until its first stage has current, this amplifier's second stage pushes all of its 7 Ib (9.3 uA
-* wide, 11.2 uA at 1.2 uA of IREF) into the clamp, so VOUT has three clamps in parallel, about
-* 1.1 kOhm at ss_cold.
+* As the bias starts, the second stage pushes its current into the clamp before its first stage
+* has settled. With one clamp VOUT moved 35 mV in edge_wide at ss_cold, so VOUT has three in
+* parallel, about 1.1 kOhm at ss_cold.
 xclamp2 v3 vcm hold holdb vdd vss sw_hold
 xclamp3 v3 vcm hold holdb vdd vss sw_hold
 
