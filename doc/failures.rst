@@ -385,3 +385,35 @@ build reuses the runtime objects of ``make model``, which take no parameter (4 s
 integrator 1's narrow settling fraction moved from 0.00036 to 0.00065, less than the 0.0007 that
 the change of ngspice settings alone had moved it, and f3db_narrow from 4.6743 to 4.6739 kHz. The CI run of revision 09c5198 took 27 minutes,
 with 6 minutes of faults, and that of 3aaeda9 25 minutes.
+
+Wide-range distortion from the anti-alias range switch
+------------------------------------------------------
+tone_wide at ss_cold gave 0.33% THD at VOUT against 0.036% at tt, with a fit residual of 52.8 dB.
+The range switch in aa was a standard-threshold transmission gate (4/0.15), which reaches 52 kOhm
+near mid-rail at ss_cold, so the wide-range pole moved with the signal. The switch is now an lvt
+pair (nfet 8/0.5, pfet 16/0.35), at most 0.91 kOhm over VCM +- 0.45 V at ss_cold, and tone_wide at
+ss_cold gives 0.077% (schematic run). The anti-alias node alone now has 0.009%, so the rest comes
+from the integrators.
+
+VOUT leaving VCM while the bias starts
+--------------------------------------
+The clamps opened on bias_en, while the second stages had no current, so VOUT reached -0.49 V
+from VCM in edge_wide at ss_cold. The clamps were made about 3 kOhm (sw_hold) and held until the
+first counted edge, and the reset switches became transmission gates. startup at ss_cold then
+still showed a 115 mV jump on VOUT at that edge, decaying over 0.6 us. While the output is clamped
+the loop gain is small, so the first stage's output (stage1) only crawled from 0.2 to 0.43 V in
+the 7.8 us before the edge, against 0.66 V in equilibrium, and the second stage pushed VOUT up
+once released. ctrl now opens the clamps on the eighth counted edge, when stage1 has settled, and
+the same run gives 4.8 mV. In edge_wide at ss_cold, one clamp on VOUT still let it move 35 mV as
+the bias started. Integrator 3 now has three clamps in parallel, which gives 12.1 mV (12.6 mV at
+1.2 uA of IREF). All figures are schematic runs.
+
+Reset margin of integrator 3 with 2 pF on VOUT
+----------------------------------------------
+With 2 pF on VOUT and the transmission-gate reset switch, pm_reset of integrator 3 was 45.6
+degrees at ff_hot in the wide range. Two and four reset switches in parallel gave only 47.4 and
+48.4 degrees, so the switch's pole was not the cause. A 7 Ib second stage with the nulling device
+scaled with it gave 45.0 degrees, because Rz times gm6 stays the same while the load doubles. The
+nulling device sets the margin: with the 7 Ib stage and the ota's own nulling device the margin
+was 56.5 degrees, and with the ota's 4 Ib stage and a nulling device of W = 1.2 in place of 1.6 it
+is 51.8 degrees at no cost in power. Integrator 3 uses the latter, as the cell ota_out.
