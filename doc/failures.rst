@@ -417,3 +417,13 @@ scaled with it gave 45.0 degrees, because Rz times gm6 stays the same while the 
 nulling device sets the margin: with the 7 Ib stage and the ota's own nulling device the margin
 was 56.5 degrees, and with the ota's 4 Ib stage and a nulling device of W = 1.2 in place of 1.6 it
 is 51.8 degrees at no cost in power. Integrator 3 uses the latter, as the cell ota_out.
+
+VOUT past the swing after a RANGE change
+----------------------------------------
+The mode bench, now at every corner, drives VOUT 464.9 mV from VCM at tt and 463.3 mV at ff_hot
+after a RANGE change under the 4 kHz tone at 0.4 V peak, against the 0.45 V swing, because the
+ladder rings from the state of the old range into the new one. ctrl now clears the integrators
+for the one cycle in which the bias and the clock change, so that the ladder restarts from VCM,
+and the largest distance over the whole mode run is 400.3 to 404.0 mV at the three corners. The
+recovery rows moved by one or two cycles (58 to 59 against 56 to 57). Both are runs with the
+extracted slice, the first with ctrl's clear removed in a scratch copy.
