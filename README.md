@@ -159,13 +159,17 @@ The project needs the tools of its machine: ngspice 45 with its d_cosim code mod
 Verilog, Verilator 5 with a C++ compiler, xschem, Yosys with read_slang, Magic, OpenROAD and
 OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3 with numpy, the SKY130 PDK under
 `$PDK_ROOT`, and `signoff`, the sign-off tool that judges every row (it runs KLayout and Netgen
-for the drawn slice). `.ci/run` installs pytest and runs the whole check. Only SIGNOFF PASS,
-the last line of a `signoff run`, is signed off.
+for the drawn slice). `make test` installs pytest 8.3.4 (pinned in `tests/requirements.txt`)
+into `build/venv-test`, which sees the machine's numpy, and `.ci/run` calls `make test` and then
+runs the whole sign-off. Only SIGNOFF PASS, the last line of a `signoff run`, is signed off.
+
+The two set-up commands are `make typical` (the whole filter at typical) and `make test` (the
+unit tests), each from a fresh clone with nothing else installed.
 
 | Command | What it does |
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
-| `make test` | builds every view and runs the unit tests |
+| `make test` | builds every view, installs pytest into `build/venv-test` and runs the unit tests |
 | `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 26 minutes on 8 cores |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
@@ -196,27 +200,39 @@ perimeter-to-area ratio. The realised set puts the -3 dB point at 1.390 fedge an
 30.9 dB at 4 fedge in the difference equations.
 
 **Integrators.** `netlist/integ1.spice` to `integ3.spice` hold one OTA, the integrating array,
-an nfet_01v8_lvt reset switch across it, the plate switches and the branch arrays. The summing
+a transmission-gate reset switch across it, an output clamp to VCM, the plate switches and the
+branch arrays. The summing
 node and the amplifier's gate are separate ports, joined at the top level, so that the pm bench
 can break the loop there.
 
 | Cell | Contents |
 |---|---|
 | ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 48/5), nfet_01v8 mirror load 5/10 in moderate inversion, 0.8 pF Miller MIM, triode nulling device biased from a replica at the second stage's current density, power-down clamps. Tail 2 Ib, second stage 4 Ib |
+| ota_out | integrator 3's amplifier: the ota with a nulling device of W = 1.2 in place of 1.6, for 2 pF on VOUT |
 | bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range, switched between their cascode and bottom device so that their gates stay on the reference |
 | sw_n | one nfet_01v8_lvt, W/L = 0.5/0.5. At L = 0.5 um its threshold is 0.71 V at ss_cold with VCM on the source |
-| sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V |
+| sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V. Signal-side switches and the reset switch |
+| sw_hold | output clamp, nfet_01v8_lvt 2.5/0.5 with pfet_01v8_lvt 5/0.35, about 3.4 kOhm at VCM at ss_cold. One on V1 and V2, three on VOUT |
 | clkgen | gated input stage, cross-coupled NOR latch, six-stage L = 2.4 um delay chains, early phases from a NAND of the fourth tap and the phase. With en low it parks in phase 1 |
-| aa | four 90 kOhm res_high_po segments into 11 pF of MIM; a transmission gate shorts three of them in the wide range |
-| ctrl | `rtl/ctrl.sv`: EN and RANGE synchronisers, bias enable, 16-cycle reset count. 21 sky130_fd_sc_hd cells, simulated in the whole filter as their gate netlist in Icarus (`netlist/ctrl.spice`) between kit-cell buffers |
+| aa | four 90 kOhm res_high_po segments into 11 pF of MIM. An lvt transmission gate (nfet 8/0.5, pfet 16/0.35, at most 0.91 kOhm over the swing at ss_cold) shorts three of them in the wide range |
+| ctrl | `rtl/ctrl.sv`: EN and RANGE synchronisers, bias enable, output clamps, 16-cycle reset count and a one-cycle clear at a RANGE change. 28 sky130_fd_sc_hd cells, simulated in the whole filter as their gate netlist in Icarus (`netlist/ctrl.spice`) between kit-cell buffers |
 
 **Clocking and reset.** EN low clears ctrl, turns the bias off, holds every integrator in
-reset and stops clkgen in phase 1. A transmission gate then clamps each integrator output to
-VCM, because the amplifiers' outputs float with the bias off and the lvt reset switches need
-VCM on their source to conduct. Every plate then sits at VCM through its phase-1 switch or the
-reset switch. After EN rises the bias starts with the second synchroniser stage and rst is
-released 16 clock cycles later. RANGE takes effect two clock edges after it changes and switches
-the bias legs and the anti-alias resistor together.
+reset and stops clkgen in phase 1. The hold clamps then tie each integrator output to VCM,
+because the amplifiers' outputs float with the bias off. Every plate then sits at VCM through
+its phase-1 switch or the reset switch, which conducts at any level. After EN rises the bias
+starts with the second synchroniser stage, and the amplifiers start against their clamps and in
+reset. The clamps open on the eighth counted edge, once each amplifier has settled in reset, and
+rst is released on the sixteenth. RANGE takes effect two clock edges after it changes and
+switches the bias legs and the anti-alias resistor together, and rst clears the integrators for
+that one cycle, so that the ladder restarts from VCM in the new range.
+
+| ctrl output | Asserted | Drives |
+|---|---|---|
+| bias_en | from the second clock edge after EN rises | bias block, OTA power-down, clkgen |
+| hold, holdb | from EN low until the eighth counted edge | the output clamps |
+| rst, rstb | from EN low until the sixteenth counted edge, and for the cycle after range_q changes | the reset switches |
+| range_q, range_qb | two clock edges after RANGE | wide bias legs, anti-alias range switch |
 
 **Model.** `model/ladder.sv` is the ladder as difference equations in real numbers, one update
 a phase. At the end of each integrate phase the charge on the summing node is balanced with the
