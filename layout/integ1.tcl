@@ -950,6 +950,13 @@ proc top_drop {x y_pin y_track x_to width} {
     rect m3 $x [expr {$y_track - $width / 2.0}] $x_to [expr {$y_track + $width / 2.0}]
 }
 
+# Met4 hop in a met3 track at height y, from x1 to x2
+proc top_hop {y x1 x2} {
+    top_via via3 $x1 $y
+    top_via via3 $x2 $y
+    rect m4 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
 proc draw_integ1 {} {
     cellname create integ1
     load integ1
@@ -990,8 +997,21 @@ proc draw_integ1 {} {
     rect m3 0 [expr {$track(v1) - 0.2}] $riser [expr {$track(v1) + 0.2}]
 
     # switch pins down
+    # rst, rstb and p2b each drive one small gate from 38 to 75 um of met3, which gave met3
+    # antenna ratios of 316 to 433 against the kit's 400. Each track hops onto met4 just west
+    # of its pin, so that the gate sees only a short met3 stub while met3 is etched.
+    set hopped {rst rstb p2b}
     foreach net [array names sw_pin] {
-        top_drop $sw_pin($net) $sw_y $track($net) 0 0.4
+        set x $sw_pin($net)
+        if {$net in $hopped} {
+            set east [expr {$x - 0.8}]
+            set west [expr {$east - 3.0}]
+            top_drop $x $sw_y $track($net) $east 0.4
+            top_hop $track($net) $east $west
+            rect m3 0 [expr {$track($net) - 0.2}] $west [expr {$track($net) + 0.2}]
+        } else {
+            top_drop $x $sw_y $track($net) 0 0.4
+        }
     }
 
     top_via via3 $riser $track(v1)

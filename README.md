@@ -265,10 +265,16 @@ pole the model follows the synthesis's z-domain response within 0.002 dB
 | Part | Contents |
 |---|---|
 | OTA | input pair as two rows of eight 6/5 fingers, ABBA over BAAB, with a dummy finger at both ends of each row; mirror load MN3 MN4 MN4 MN3 with end dummies; bias row above the pair with the tail next to it; Miller MIM and the small devices in a band below. A p+ ring to vss surrounds it, and the n-well is tapped to vdd |
-| channel | one met3 track a net, from the pins west to the slice's edge, where each port is labelled |
+| channel | one met3 track a net, from the pins west to the slice's edge, where each port is labelled. The rst, rstb and p2b tracks hop onto met4 for 3 um beside their pins |
 | switch row | the ten switches in one row, the pfets of the transmission gates in one n-well, local wiring so that each net leaves on one pin |
 | channel | bottom-plate tracks next to the switch row, the plate and sum tracks 2 um above them |
 | capacitor array | a 3 x 3 core with Cin's unit in the centre, Ci1's seven units round it (their centroid 1.48 um north of Cin's) and a dummy in the ninth place, the fractions in the outer columns with Ct1 and C21 facing each other, and a ring of 24 dummy units. Every dummy has both plates on vss |
+
+Sign-off runs no antenna rules. Magic's own check, run headless on the extracted slice
+(`extract all`, then `antennacheck debug` and `antennacheck`), reports no violation. Without the
+met4 hops, the rst, rstb and p2b tracks put 38 to 75 um of met3 on one small gate each, which
+gave met3 ratios of 316, 433 and 407 against the kit's 400. With them the worst met3 ratio is
+235 (p1e, on xplate_sum).
 
 The plot is `layout/integ1.png`, written by `make layout-png`. `signoff/integ1.toml` (kind
 analog, with the project's own limits) judges the slice alone: zero DRC errors in the kit's
