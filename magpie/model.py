@@ -13,6 +13,7 @@ import sys
 import numpy as np
 
 from magpie import measure
+from magpie.post import positive
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 HALF_POWER_DB = -10 * math.log10(2)
@@ -28,7 +29,12 @@ DECK_VALUES = {
     "model_aa.sp": ["r_narrow", "c_aa_narrow", "r_wide", "c_aa_wide"],
     "model_settle.sp": [],
 }
-SETTLE_RECORDS = {0: "settle_narrow.dat", 1: "settle_wide.dat"}
+SETTLE_RECORDS = {0: ("settle_narrow.dat", "settle_narrow_slow.dat"), 1: ("settle_wide.dat", "settle_wide_slow.dat")}
+SETTLE_COLUMNS = ["time", "v(v1a)", "v(v1b)", "v(v2a)", "v(v2b)", "v(v3a)", "v(v3b)",
+                  "v(p1ea)", "v(p2ea)", "v(p1eb)", "v(p2eb)", "v(rst)", "v(vdd)"]
+SETTLE_PHASES = {1: ("p1", "p2"), 2: ("p2", "p1"), 3: ("p1", "p2")}
+SETTLE_LEAD_S = 10e-9
+SETTLE_SLOWER = 5
 RUNTIME_OBJECTS = ["verilated.o", "verilated_threads.o"]
 PRINTED = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
@@ -93,30 +99,57 @@ def run_deck(name, folder):
     return values
 
 
-def settle_errors(path):
-    """Unsettled fraction of the largest step of each integrator after reset, from the two ladders' difference."""
-    names = ["time", "v(v1a)", "v(v1b)", "v(v2a)", "v(v2b)", "v(v3a)", "v(v3b)", "v(p1a)", "v(p2a)", "v(rst)", "v(vdd)"]
-    t, v1a, v1b, v2a, v2b, v3a, v3b, p1, p2, rst, vdd = measure.read_columns(path, names)
-    level = float(np.median(vdd)) / 2
-    falls = {name: measure.falling_edges(t, wave, level) for name, wave in (("p1", p1), ("p2", p2), ("rst", rst))}
-    if falls["rst"].size != 1:
-        raise measure.MeasureError(f"reset falls {falls['rst'].size} times in {path}, once is expected")
-    start = falls["rst"][0]
+def held_steps(path):
+    """First whole step of each integrator after reset, in copies a and b, from one held level to the next.
+
+    Each level is sampled SETTLE_LEAD_S before its copy's own hold phase lets go of its early line,
+    where nothing in that copy switches."""
+    columns = dict(zip(SETTLE_COLUMNS, measure.read_columns(path, SETTLE_COLUMNS)))
+    t = columns["time"]
+    level = float(np.median(columns["v(vdd)"])) / 2
+    resets = measure.falling_edges(t, columns["v(rst)"], level)
+    if resets.size != 1:
+        raise measure.MeasureError(f"reset falls {resets.size} times in {path}, once is expected")
+    start = resets[0]
+
+    steps, lengths = {}, []
+    for copy in "ab":
+        edges = {phase: measure.edges(t, columns[f"v({phase}e{copy})"], level) for phase in ("p1", "p2")}
+        for k, (integrate, hold) in SETTLE_PHASES.items():
+            rises = [when for when, high in edges[integrate] if high and when > start]
+            hold_falls = np.array([when for when, high in edges[hold] if not high])
+            if not rises:
+                raise measure.MeasureError(f"integrator {k}{copy} never integrates after reset in {path}")
+            falls = [when for when, high in edges[integrate] if not high and when > rises[0]]
+            before = hold_falls[(hold_falls < rises[0]) & (hold_falls - SETTLE_LEAD_S > start)]
+            after = hold_falls[hold_falls > falls[0]] if falls else hold_falls[:0]
+            if before.size == 0 or after.size == 0:
+                raise measure.MeasureError(f"integrator {k}{copy} has no held level on both sides of its "
+                                           f"first step after reset in {path}")
+            began, held = measure.sample(t, columns[f"v(v{k}{copy})"], [before[-1] - SETTLE_LEAD_S,
+                                                                        after[0] - SETTLE_LEAD_S])
+            steps[k, copy] = float(held - began)
+            lengths.append(falls[0] - rises[0])
+    return steps, min(lengths)
+
+
+def settle_errors(fast_path, slow_path):
+    """Share of each integrator's step lost at the clock, against the same step with phases ten times longer.
+
+    Each step is copy a's less copy b's (inputs dv above and below VCM). Every output drifts by 1 to 2 V/s
+    alike in both copies, and over the slow step that drift alone would read as a few 1e-3."""
+    fast, fast_phase = held_steps(fast_path)
+    slow, slow_phase = held_steps(slow_path)
+    if slow_phase < SETTLE_SLOWER * fast_phase:
+        raise measure.MeasureError(f"phases in {slow_path} ({slow_phase:.3g} s) are not {SETTLE_SLOWER} times "
+                                   f"as long as in {fast_path} ({fast_phase:.3g} s)")
     errors = []
-    for difference, integrate, hold in ((v1a - v1b, "p1", "p2"), (v2a - v2b, "p2", "p1"), (v3a - v3b, "p1", "p2")):
-        best = None
-        for end in falls[integrate][falls[integrate] > start]:
-            after = falls[hold][falls[hold] > end]
-            before = falls[hold][falls[hold] < end]
-            if after.size == 0 or before.size == 0:
-                continue
-            ended, held, began = measure.sample(t, difference, [end - 1e-9, after[0] - 50e-9, before[-1] - 50e-9])
-            if best is None or abs(held - began) > abs(best[1] - best[2]):
-                best = (ended, held, began)
-        if best is None or abs(best[1] - best[2]) < 10e-3:
-            raise measure.MeasureError(f"no integrator step of at least 10 mV after reset in {path}")
-        ended, held, began = best
-        errors.append(float((held - ended) / (held - began)))
+    for k in SETTLE_PHASES:
+        settled = slow[k, "a"] - slow[k, "b"]
+        clocked = fast[k, "a"] - fast[k, "b"]
+        if abs(settled) < 20e-3:
+            raise measure.MeasureError(f"integrator {k}'s step in {slow_path} is {settled:.3g} V, too small to read")
+        errors.append((settled - clocked) / settled)
     return errors
 
 
@@ -135,7 +168,7 @@ def block_parameters(folder):
     }
     params = {name.upper(): caps[name] for name in CAPACITORS}
     for range_q, name in RANGE_NAMES.items():
-        errors = settle_errors(pathlib.Path(folder) / SETTLE_RECORDS[range_q])
+        errors = settle_errors(*(pathlib.Path(folder) / name for name in SETTLE_RECORDS[range_q]))
         for k in (1, 2, 3):
             params[f"GAIN{k}_{name.upper()}"] = values[f"gain{k}_{name}"]
             params[f"SETTLE{k}_{name.upper()}"] = errors[k - 1]
@@ -178,10 +211,11 @@ def build(params, folder):
     return binary
 
 
-def run_tone(binary, folder, range_q, freq, amp, cycles):
-    """VOUT at the end of every phase 2 of one tone run."""
+def run_tone(binary, folder, range_q, freq, amp, cycles, fclk=None):
+    """VOUT at the end of every phase 2 of one tone run, at the range's own clock unless fclk is given."""
     out = pathlib.Path(folder) / "model_tone.dat"
-    done = subprocess.run([str(binary), "--fclk", repr(FCLK_HZ[range_q]), "--range", str(range_q),
+    fclk = FCLK_HZ[range_q] if fclk is None else fclk
+    done = subprocess.run([str(binary), "--fclk", repr(float(fclk)), "--range", str(range_q),
                            "--freq", repr(float(freq)), "--amp", repr(float(amp)), "--cycles", str(cycles),
                            "--out", str(out)], capture_output=True, text=True)
     if done.returncode != 0:
@@ -192,9 +226,10 @@ def run_tone(binary, folder, range_q, freq, amp, cycles):
     return vout
 
 
-def tone_gain_db(binary, folder, range_q, freq, amp=0.1, cycles=600, skip=200):
-    vout = run_tone(binary, folder, range_q, freq, amp, cycles)
-    fit = measure.sine_fit(vout[skip:], FCLK_HZ[range_q], freq)
+def tone_gain_db(binary, folder, range_q, freq, amp=0.1, cycles=600, skip=200, fclk=None):
+    fclk = FCLK_HZ[range_q] if fclk is None else fclk
+    vout = run_tone(binary, folder, range_q, freq, amp, cycles, fclk)
+    fit = measure.sine_fit(vout[skip:], fclk, freq)
     return 20 * math.log10(fit.amplitude / amp)
 
 
@@ -231,19 +266,36 @@ def figures(args):
     return [(f"f3db_{RANGE_NAMES[r]}_khz", 1e-3 * f3db_hz(binary, args.dir, r)) for r in (0, 1)]
 
 
+def transistor_figures(path, keys):
+    """Figures that a bench's post step recorded, refused before any block run if one is missing."""
+    figures = {key: float(value) for key, value in PRINTED.findall(pathlib.Path(path).read_text())}
+    missing = [key for key in keys if key not in figures or not math.isfinite(figures[key])]
+    if missing:
+        raise ModelError(f"{path} holds no {', '.join(missing)}")
+    return figures
+
+
 def agree(args):
-    transistor = {key: float(value) for key, value in PRINTED.findall(pathlib.Path(args.transistor).read_text())}
+    names = {range_q: f"atten_{name}_db" for range_q, name in RANGE_NAMES.items()}
+    transistor = transistor_figures(args.transistor, names.values())
     binary, _ = model_from_blocks(args.dir, header=None, deck=pathlib.Path(args.dir) / "run.sp")
     result = []
-    for range_q, name in RANGE_NAMES.items():
-        key = f"atten_{name}_db"
-        if key not in transistor:
-            raise ModelError(f"{args.transistor} holds no {key}")
+    for range_q, key in names.items():
         modelled = atten_db(binary, args.dir, range_q)
-        print(f"magpie.model: {name} attenuation {modelled:.3f} dB in the model, "
+        print(f"magpie.model: {RANGE_NAMES[range_q]} attenuation {modelled:.3f} dB in the model, "
               f"{transistor[key]:.3f} dB on the transistors", file=sys.stderr)
-        result.append((f"agree_{name}_db", abs(modelled - transistor[key])))
+        result.append((f"agree_{RANGE_NAMES[range_q]}_db", abs(modelled - transistor[key])))
     return result
+
+
+def gain(args):
+    transistor = transistor_figures(args.transistor, ["gain_db"])["gain_db"]
+    binary, _ = model_from_blocks(args.dir, header=None, deck=pathlib.Path(args.dir) / "run.sp")
+    range_q = {name: range_q for range_q, name in RANGE_NAMES.items()}[args.range]
+    modelled = tone_gain_db(binary, args.dir, range_q, args.tone_hz, amp=args.amp, fclk=args.clock_hz)
+    print(f"magpie.model: gain at {args.tone_hz:g} Hz and a {args.clock_hz:g} Hz clock {modelled:.4f} dB "
+          f"in the model, {transistor:.4f} dB on the transistors", file=sys.stderr)
+    return [(args.name, modelled - transistor)]
 
 
 def main(argv=None):
@@ -257,6 +309,16 @@ def main(argv=None):
     agree_parser.add_argument("--dir", required=True)
     agree_parser.add_argument("--transistor", required=True, help="file of the stop bench's atten lines")
     agree_parser.set_defaults(run=agree)
+    gain_parser = commands.add_parser("gain", help="block runs from a tone bench's folder, then the model's gain "
+                                      "at its tone and clock less its transistor gain")
+    gain_parser.add_argument("--dir", required=True)
+    gain_parser.add_argument("--transistor", required=True, help="file of the tone bench's gain line")
+    gain_parser.add_argument("--range", required=True, choices=list(RANGE_NAMES.values()))
+    gain_parser.add_argument("--clock-hz", required=True, type=positive)
+    gain_parser.add_argument("--tone-hz", required=True, type=positive)
+    gain_parser.add_argument("--amp", type=positive, default=0.4, help="tone amplitude at VIN (V)")
+    gain_parser.add_argument("--name", required=True, help="name of the printed difference")
+    gain_parser.set_defaults(run=gain)
     args = top.parse_args(argv)
 
     try:

@@ -1,6 +1,8 @@
 import json
 import math
 import pathlib
+import re
+import tomllib
 
 import numpy as np
 import pytest
@@ -9,81 +11,120 @@ from magpie import measure, model, synth
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PERIOD = 1e-6
-STEP = 5e-9
+STEP = 1e-9
 VCM = 0.9
-COLUMNS = ["time", "v(v1a)", "v(v1b)", "v(v2a)", "v(v2b)", "v(v3a)", "v(v3b)", "v(p1a)", "v(p2a)", "v(rst)", "v(vdd)"]
 
 
-# settling record: phase 2 in the first half of each period, phase 1 in the second
+# settling records: phase 2 in the first half of each period, phase 1 in the second
 
-def integrator_wave(t, starts, steps, errors):
-    """A difference that moves by (1 - error) of each step in its integrate phase and the rest in its hold."""
+def early_line(t, period, phase, delay=0.0):
+    """An early phase line, high from 1 % to 48.5 % of its half of the period."""
+    position = ((t - delay) / period) % 1.0 - (0.5 if phase == 1 else 0.0)
+    return np.where((position > 0.01) & (position < 0.485), 1.8, 0.0)
+
+
+def integrator_level(t, period, first, steps, errors):
+    """Steps that ramp in over the first half of each integrate phase and then hold, short by error."""
     level = np.zeros_like(t)
-    base = 0.0
-    for start, step, error in zip(starts, steps, errors):
-        end = start + 0.485 * PERIOD
-        ramp = np.clip((t - start) / (0.4 * PERIOD), 0, 1) * (1 - error) * step
-        tail = np.clip((t - end) / (0.3 * PERIOD), 0, 1) * error * step
-        level = np.where(t >= start, base + ramp + tail, level)
-        base += step
+    for number, (step, error) in enumerate(zip(steps, errors)):
+        start = (first + number) * period
+        level += np.clip((t - start) / (0.24 * period), 0, 1) * (1 - error) * step
     return level
 
 
-def settle_record(path, steps=None, errors=None, rst_falls=(1.25,), cycles=6):
-    t = np.arange(0.0, cycles * PERIOD + STEP / 2, STEP)
-    phase = (t / PERIOD) % 1.0
-    p2 = np.where((phase > 0.01) & (phase < 0.49), 1.8, 0.0)
-    p1 = np.where((phase > 0.51) & (phase < 0.99), 1.8, 0.0)
+def settle_record(path, errors, period=PERIOD, steps=None, offsets=(2e-3, -3e-3), drift=50.0,
+                  delay_b=0.0, glitch=0.0, rst_falls=(0.25,), cycles=2.25):
+    """Copies a and b (input above and below VCM) of every integrator, with switching glitches if asked."""
+    t = np.arange(0.0, cycles * period + STEP / 2, STEP)
     rst = np.full_like(t, 1.8)
     for fall in rst_falls:
-        rst = np.where((t >= fall * PERIOD) & (t < (fall + 1.5) * PERIOD), 0.0, rst)
-    steps = steps or {1: [0.1, 0.05], 2: [0.08, 0.02], 3: [0.06, 0.03]}
-    errors = errors or {1: [0.002, 0.002], 2: [-0.001, -0.001], 3: [0.0005, 0.0005]}
+        rst = np.where((t >= fall * period) & (t < (fall + 1.5) * period), 0.0, rst)
+    steps = steps or {1: [0.06, 0.05], 2: [0.045, 0.045], 3: [0.065, 0.055]}
 
-    # integrators 1 and 3 integrate from 1.51 periods on, integrator 2 from 2.01
-    first = {1: 1.51, 2: 2.01, 3: 1.51}
-    columns = [t]
-    for k in (1, 2, 3):
-        starts = [(first[k] + n) * PERIOD for n in range(len(steps[k]))]
-        difference = integrator_wave(t, starts, steps[k], errors[k])
-        columns += [VCM + difference / 2, VCM - difference / 2]
-    columns += [p1, p2, rst, np.full_like(t, 1.8)]
-    lines = [" " + " ".join(COLUMNS)]
+    # integrators 1 and 3 integrate from 0.51 periods on, integrator 2 from 1.01
+    first = {1: 0.51, 2: 1.01, 3: 0.51}
+    waves = {}
+    for copy, sign, offset, delay in (("a", 1, offsets[0], 0.0), ("b", -1, offsets[1], delay_b)):
+        lines = {phase: early_line(t, period, phase, delay) for phase in (1, 2)}
+        falls = [when for phase in (1, 2) for when, high in measure.edges(t, lines[phase], 0.9) if not high]
+        spikes = np.zeros_like(t)
+        for when in falls:
+            spikes = np.where((t > when - 4e-9) & (t < when + 30e-9), glitch * sign, spikes)
+        for k in (1, 2, 3):
+            level = integrator_level(t - delay, period, first[k], [sign * step for step in steps[k]], errors[k])
+            waves[f"v{k}{copy}"] = VCM + offset + drift * t + level + spikes
+        waves[f"p1e{copy}"], waves[f"p2e{copy}"] = lines[1], lines[2]
+
+    names = ["v1a", "v1b", "v2a", "v2b", "v3a", "v3b", "p1ea", "p2ea", "p1eb", "p2eb"]
+    columns = [t] + [waves[name] for name in names] + [rst, np.full_like(t, 1.8)]
+    lines = [" " + " ".join(model.SETTLE_COLUMNS)]
     lines += [" " + " ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def test_settling_errors_are_read_per_integrator(tmp_path):
-    errors = model.settle_errors(settle_record(tmp_path / "settle.dat"))
-    assert errors == pytest.approx([0.002, -0.001, 0.0005], abs=1e-6)
+SETTLED = {1: [0.0, 0.0], 2: [0.0, 0.0], 3: [0.0, 0.0]}
+KNOWN = {1: [2e-3, 4e-2], 2: [-5e-4, 4e-2], 3: [1e-3, 4e-2]}
 
 
-def test_the_largest_step_is_used_in_either_order(tmp_path):
-    larger_first = {1: [0.2, 0.05], 2: [0.2, 0.05], 3: [0.2, 0.05]}
-    larger_last = {1: [0.05, 0.2], 2: [0.05, 0.2], 3: [0.05, 0.2]}
-    errors_first = {k: [0.002, 0.01] for k in (1, 2, 3)}
-    errors_last = {k: [0.01, 0.002] for k in (1, 2, 3)}
-    assert model.settle_errors(settle_record(tmp_path / "a.dat", larger_first, errors_first)) == \
-        pytest.approx([0.002] * 3, abs=1e-6)
-    assert model.settle_errors(settle_record(tmp_path / "b.dat", larger_last, errors_last)) == \
-        pytest.approx([0.002] * 3, abs=1e-6)
+def test_settling_errors_are_read_from_the_first_step(tmp_path):
+    fast = settle_record(tmp_path / "fast.dat", KNOWN)
+    slow = settle_record(tmp_path / "slow.dat", SETTLED, period=10 * PERIOD)
+    assert model.settle_errors(fast, slow) == pytest.approx([2e-3, -5e-4, 1e-3], abs=1e-6)
+
+
+def test_switching_glitches_and_copies_switching_apart_are_not_read(tmp_path):
+    fast = settle_record(tmp_path / "fast.dat", KNOWN, delay_b=-8e-9, glitch=20e-3)
+    slow = settle_record(tmp_path / "slow.dat", SETTLED, period=10 * PERIOD, delay_b=-8e-9, glitch=20e-3)
+
+    # the glitch stands where a sample 1 ns before the early line falls would land
+    t, v1a, p2ea = measure.read_columns(fast, ["time", "v(v1a)", "v(p2ea)"])
+    fall = measure.falling_edges(t, p2ea, 0.9)[1]
+    held, glitched = measure.sample(t, v1a, [fall - 10e-9, fall - 1e-9])
+    assert glitched - held == pytest.approx(20e-3, abs=1e-6)
+    assert model.settle_errors(fast, slow) == pytest.approx([2e-3, -5e-4, 1e-3], abs=1e-6)
+
+
+def test_drift_and_offsets_common_to_both_runs_drop_out(tmp_path):
+    fast = settle_record(tmp_path / "fast.dat", KNOWN, offsets=(10e-3, 7e-3), drift=500.0)
+    slow = settle_record(tmp_path / "slow.dat", SETTLED, period=10 * PERIOD, offsets=(10e-3, 7e-3), drift=500.0)
+    assert model.settle_errors(fast, slow) == pytest.approx([2e-3, -5e-4, 1e-3], abs=1e-6)
+
+
+def test_records_in_the_wrong_order_are_refused(tmp_path):
+    fast = settle_record(tmp_path / "fast.dat", KNOWN)
+    slow = settle_record(tmp_path / "slow.dat", SETTLED, period=10 * PERIOD)
+    with pytest.raises(measure.MeasureError, match="not 5 times as long"):
+        model.settle_errors(slow, fast)
 
 
 def test_steps_too_small_to_read_are_refused(tmp_path):
     small = {k: [0.005, 0.004] for k in (1, 2, 3)}
-    with pytest.raises(measure.MeasureError, match="no integrator step"):
-        model.settle_errors(settle_record(tmp_path / "settle.dat", steps=small))
+    fast = settle_record(tmp_path / "fast.dat", KNOWN, steps=small)
+    slow = settle_record(tmp_path / "slow.dat", SETTLED, period=10 * PERIOD, steps=small)
+    with pytest.raises(measure.MeasureError, match="too small to read"):
+        model.settle_errors(fast, slow)
 
 
-def test_a_second_reset_and_a_missing_column_are_refused(tmp_path):
+def test_a_second_reset_a_short_record_and_a_missing_or_garbled_column_are_refused(tmp_path):
+    slow = settle_record(tmp_path / "slow.dat", SETTLED, period=10 * PERIOD)
     with pytest.raises(measure.MeasureError, match="reset falls 2 times"):
-        model.settle_errors(settle_record(tmp_path / "twice.dat", rst_falls=(1.25, 3.25)))
-    path = settle_record(tmp_path / "short.dat")
-    text = path.read_text().replace("v(p2a)", "v(p2x)")
-    path.write_text(text)
+        model.settle_errors(settle_record(tmp_path / "twice.dat", KNOWN, rst_falls=(0.25, 2.0), cycles=4), slow)
+    with pytest.raises(measure.MeasureError, match="no held level"):
+        model.settle_errors(settle_record(tmp_path / "short.dat", KNOWN, cycles=1.75), slow)
+
+    path = settle_record(tmp_path / "renamed.dat", KNOWN)
+    path.write_text(path.read_text().replace("v(p2eb)", "v(p2ex)"))
     with pytest.raises(measure.MeasureError, match="no column"):
-        model.settle_errors(path)
+        model.settle_errors(path, slow)
+    path = settle_record(tmp_path / "garbled.dat", KNOWN)
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        model.settle_errors(path, slow)
+    with pytest.raises(measure.MeasureError, match="no such data file"):
+        model.settle_errors(tmp_path / "missing.dat", slow)
 
 
 def test_header_is_taken_from_the_deck_and_a_deck_without_cells_fails(tmp_path):
@@ -142,3 +183,76 @@ def test_anti_alias_pole_takes_its_share(tmp_path):
 def test_a_missing_model_binary_fails(tmp_path):
     with pytest.raises(OSError):
         model.tone_gain_db(tmp_path / "no_model", tmp_path, 0, 1e3)
+
+
+# the model's gain against a tone bench's own transistor gain
+
+CLOCK_TO_EDGE = 128e3 / 3.4e3
+
+
+def synthesis_gain_db(ladder, freq, fclk):
+    return float(synth.gain_db(ladder, freq * CLOCK_TO_EDGE / fclk, CLOCK_TO_EDGE))
+
+
+def test_tone_gain_is_taken_at_the_clock_given(ideal_model):
+    folder, binary, ladder = ideal_model
+    for fclk in (128e3, 256e3):
+        expected = synthesis_gain_db(ladder, 4.72e3, fclk)
+        assert model.tone_gain_db(binary, folder, 0, 4.72e3, amp=0.4, fclk=fclk) == pytest.approx(expected, abs=0.01)
+    assert synthesis_gain_db(ladder, 4.72e3, 128e3) - synthesis_gain_db(ladder, 4.72e3, 256e3) < -1
+
+
+def gain_arguments(folder, transistor, range_name="narrow", clock="128e3", tone="4.72e3"):
+    return ["gain", "--dir", str(folder), "--transistor", str(transistor), "--range", range_name,
+            "--clock-hz", clock, "--tone-hz", tone, "--name", "model_edge_db"]
+
+
+def test_gain_prints_the_model_less_the_transistors(ideal_model, monkeypatch, capsys, tmp_path):
+    folder, binary, ladder = ideal_model
+    monkeypatch.setattr(model, "model_from_blocks", lambda *args, **kwargs: (binary, {}))
+    transistor = tmp_path / "gain.txt"
+    transistor.write_text("gain_db = -3.5\nresid_db = 71.8\n")
+
+    assert model.main(gain_arguments(folder, transistor)) == 0
+    printed = float(capsys.readouterr().out.split("model_edge_db = ")[1])
+    assert printed == pytest.approx(synthesis_gain_db(ladder, 4.72e3, 128e3) + 3.5, abs=0.01)
+    assert printed > 0.2
+
+    transistor.write_text("gain_db = -2.7\n")
+    assert model.main(gain_arguments(folder, transistor, "wide", "512e3", "18.89e3")) == 0
+    printed = float(capsys.readouterr().out.split("model_edge_db = ")[1])
+    assert printed == pytest.approx(synthesis_gain_db(ladder, 18.89e3, 512e3) + 2.7, abs=0.01)
+    assert printed < -0.1
+
+
+@pytest.mark.parametrize("text", ["resid_db = 71.8\n", "gain_db = -3.1.2\n", ""])
+def test_a_missing_or_garbled_transistor_gain_fails_before_the_block_runs(text, monkeypatch, tmp_path):
+    def no_block_runs(*args, **kwargs):
+        raise AssertionError("block runs started")
+
+    monkeypatch.setattr(model, "model_from_blocks", no_block_runs)
+    transistor = tmp_path / "gain.txt"
+    transistor.write_text(text)
+    assert model.main(gain_arguments(tmp_path, transistor)) == 1
+    assert model.main(gain_arguments(tmp_path, tmp_path / "absent.txt")) == 1
+    transistor.write_text("atten_narrow_db = 31.6\n")
+    assert model.main(["agree", "--dir", str(tmp_path), "--transistor", str(transistor)]) == 1
+
+
+def test_each_bench_compares_the_model_at_its_own_tone_clock_and_range():
+    config = tomllib.loads((ROOT / "signoff/magpie_ladder.toml").read_text())
+    compared = 0
+    for bench in config["bench"]:
+        steps = [step.split() for step in bench.get("post", "").split(" && ")]
+        for step in steps:
+            if step[:4] != ["python3", "-m", "magpie.model", "gain"]:
+                continue
+            options = dict(zip(step[4::2], step[5::2]))
+            deck = (ROOT / bench["deck"]).read_text()
+            params = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", deck.split(".param", 1)[1].splitlines()[0]))
+            assert float(options["--clock-hz"]) == float(params["fclk"])
+            assert float(options["--tone-hz"]) == float(params["ftone"])
+            assert options["--range"] == model.RANGE_NAMES[int(params["range"])]
+            assert float(options.get("--amp", 0.4)) == float(params["amp"])
+            compared += 1
+    assert compared == 4
