@@ -370,8 +370,9 @@ nominal size, so BSIM4's parameter check stops the run at every corner, mismatch
 ``magpie/model.py`` now writes the kit's spinit as the run's ``.spiceinit``, as sign-off does,
 and the gain run biases the amplifiers from the bias block again. With the same settings the
 settling figures changed sign (integrator 1 narrow from -0.00036 to +0.00036 at tt sample 1),
-which shows that they are at the resolution of the transient, and f3db_narrow moved from
-4.6760 to 4.6743 kHz. The negative pclm stays in the kit's model of those devices, as in every
+and f3db_narrow moved from 4.6760 to 4.6743 kHz. The sign change was put down to the resolution
+of the transient alone, but the deck also sampled where its two copies switch apart (see Settling
+read at the switching edge). The negative pclm stays in the kit's model of those devices, as in every
 whole-filter run. The mirrors are cascoded, so their own output resistance matters little.
 
 CI over its 30 minutes with the model bench
@@ -427,3 +428,27 @@ for the one cycle in which the bias and the clock change, so that the ladder res
 and the largest distance over the whole mode run is 400.3 to 404.0 mV at the three corners. The
 recovery rows moved by one or two cycles (58 to 59 against 56 to 57). Both are runs with the
 extracted slice, the first with ctrl's clear removed in a scratch copy.
+
+Settling read at the switching edge
+-----------------------------------
+The first settling deck sampled each integrator 1 ns before its phase fell and took the share of
+the step that still arrived in the hold phase as the unsettled fraction. Its two copies (inputs
+above and below VCM) have their own clock generators and mismatch, so that sample could catch one
+copy switching and not the other. The design review found one ff_hot seed reading -6.5e-3 where a
+sample 10 ns earlier read under 4.8e-4, and with the bias cut eightfold the deck reported 3.4 to
+9.3 % where the held step lost 0.7 to 3.6 %. The amplifiers also ran from ideal current sinks.
+
+The deck now runs each step twice in the same circuit, at the range's clock and at a clock ten
+times slower, and compares the two steps between held levels sampled 10 ns before each copy's
+own hold phase lets go of its early line. The amplifiers run from the bias block and integrator 3
+drives 2 pF. Two further changes were needed:
+
+- Every output drifts by 1 to 2 V/s at all three corners, alike in both copies. Over the slow
+  step that drift read as a loss of up to 5e-3 in one copy, so the fraction is taken on the
+  difference of the copies, where it cancels.
+- At ngspice's default reltol of 1e-3 the fractions moved from -2.9e-4 to +2.2e-4 (integrator 1
+  narrow at tt) when only the slow run's step limit changed. The deck runs at reltol 1e-4, where
+  the fractions at tt are within 1e-6 of a run at 1e-5.
+
+The fractions are now below 1.4e-5 at every corner (doc/records.rst), and with IREF cut to
+0.125 uA the deck reads 0.2 to 3.1 %. It takes 46 s at tt, where the old deck took 18 s.

@@ -179,3 +179,69 @@ The .noise run at tt gave 59.7 (kT/C), 241.2 (across Ci), 59.6 (sampling), 61.6 
 VOUT's noise nor the anti-alias resistor's, which would add about 7 uVrms. Its output spectrum
 (seed 1) follows the charge gains within 5% in every band from 50 Hz to 64 kHz, and its rms
 stays within 2% of its mean over the four quarters of the record.
+
+Settling fractions
+------------------
+
+The model leaves a fixed share of every integrator step unsettled (SETTLE1 to SETTLE3 in each
+range), and every model run measures it with ``benches/model_settle.sp``. Each integrator takes
+its first step after reset, with its input 0.3 V from VCM, once at the range's clock and once at
+a clock ten times slower, in the same circuit with the same mismatch draw. Both steps are taken
+between held levels, sampled 10 ns before the hold phase lets go of its early line, and the
+fraction is the share of the slow step that the clocked step misses. A positive fraction is a
+short step. The deck has two copies with their inputs above and below VCM and takes the
+difference of their steps, because every output drifts by 1 to 2 V/s, alike in both copies,
+and over the slow step that drift would read as a loss of up to 5e-3. The amplifiers run from
+the bias block and integrator 3 drives 2 pF, as in the filter.
+
+The fractions below come from schematic runs (integrator 1 as its schematic, no mismatch) of
+revision b0a7695,
+
+.. code-block:: sh
+
+   signoff sim signoff/magpie_ladder.toml model --corner tt,ss_cold,ff_hot --schematic -j 1 \
+       --samples 0 --out build/signoff/settle
+
+and are read from ``build/signoff/settle/spec/model/CORNER/model_params.json``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Integrator, range
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 1, narrow
+     - 4.5e-7
+     - 9.1e-7
+     - 5.6e-8
+   * - 2, narrow
+     - 1.7e-8
+     - 2.6e-7
+     - 2.4e-8
+   * - 3, narrow
+     - 3.0e-7
+     - 3.7e-7
+     - 2.8e-8
+   * - 1, wide
+     - 3.5e-7
+     - 1.3e-5
+     - 1.1e-7
+   * - 2, wide
+     - 5.3e-7
+     - 6.6e-6
+     - 9.3e-8
+   * - 3, wide
+     - 6.0e-8
+     - 6.5e-6
+     - 5.3e-7
+
+Every integrator settles to within 1.4e-5 of its step at the nominal bias, and the wide range at
+ss_cold, with the shortest phase at the lowest speed, is the slowest case. With reltol 1e-5 in
+place of the deck's 1e-4 the figures at tt moved by less than 1e-6, which we take as their
+resolution. The same runs put the model's -3 dB corners at 4.6861 and 18.740 kHz (tt), 4.6717
+and 18.648 kHz (ss_cold) and 4.6981 and 18.792 kHz (ff_hot).
+
+To see that the deck does read a step that falls short, it was run once at tt with IREF cut to
+0.125 uA in both copies, outside CI. It read 2.0, 1.7 and 0.21 % in the narrow range and 3.1,
+2.7 and 0.77 % in the wide range for integrators 1 to 3.
