@@ -57,9 +57,9 @@ def settle_record(path, errors, period=PERIOD, steps=None, offsets=(2e-3, -3e-3)
 
     names = ["v1a", "v1b", "v2a", "v2b", "v3a", "v3b", "p1ea", "p2ea", "p1eb", "p2eb"]
     columns = [t] + [waves[name] for name in names] + [rst, np.full_like(t, 1.8)]
-    lines = [" " + " ".join(model.SETTLE_COLUMNS)]
-    lines += [" " + " ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
-    path.write_text("\n".join(lines) + "\n")
+    rows = [" " + " ".join(model.SETTLE_COLUMNS)]
+    rows += [" " + " ".join(f"{value:.12e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
     return path
 
 
