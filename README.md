@@ -250,7 +250,10 @@ runs one tone and writes VOUT at the end of every phase 2.
 a plain deck in `benches/`: `model_caps.sp` reads the charge that each branch moves into its
 summing node (held at VCM by an ammeter) with the switches set for that branch, `model_gain.sp`
 the open-loop DC gain of each amplifier biased by the bias block in both ranges,
-`model_settle.sp` one step of each integrator from VCM +- 0.3 V into the branch that samples it,
+`model_settle.sp` the first step of each integrator from VCM +- 0.3 V into the branch that
+samples it, once at the range's clock and once at a clock ten times slower, each held level
+sampled 10 ns before its early phase falls and every amplifier biased from a bias block (the
+unsettled fraction is the difference of the two),
 and `model_aa.sp` the pole's R and C at 10 kHz. The model is then built by Verilator with those
 parameters (about 5 s, because the Verilator runtime objects of `make model` are reused) and f3db
 found by bisection on fitted tones. With infinite gain and no
@@ -348,7 +351,9 @@ own `make lvs` fails as installed, so it is not run.
 
 Whole-filter benches (`benches/tone_*`, `edge_*`, `startup`, `offset`) include
 `benches/fixture.spice`, which feeds VIN, VCM and CLK through 1 kOhm with 1 ns edges, sinks
-IREF from the supply that is measured, and loads VOUT with 1 pF of MIM. The filter, its supply
+IREF from the supply that is measured, and loads VOUT with 2 pF of MIM (two 1 pF units), the
+datasheet's largest load. IREF is the parameter `iref` (1 uA), so that a run can take another
+with `--at iref=1.2e-6`. The filter, its supply
 and its load sit in `benches/core.spice`, which the benches that drive EN, RANGE or the clock
 their own way (`stop`, `shutdown`, `mode`) include directly. VOUT is sampled once a clock, 50 ns
 before the end of phase 2, and fitted at the known tone by least squares (`magpie/post.py`).
@@ -360,10 +365,13 @@ A tone_narrow run at tt with `.option method=gear`, where the current is flat at
 gave 15.94 uW against 15.96 uW (on the design before the OTA was resized), so the decks keep the trapezoidal rule, which runs in half the
 time.
 
-Every whole-filter run also saves clk, EN, RANGE, bias_en, rst and range_q. `magpie/sequence.py`
-replays `rtl/ctrl.sv` on the run's own EN and RANGE levels at its own clock edges and prints
-`sequence_errors`, the number of output changes that are missing, extra or more than 100 ns
-after their cause, and `reset_edges`, the clock edges from bias_en rising to rst falling (16).
+Every whole-filter run also saves clk, EN, RANGE, bias_en, hold, rst and range_q.
+`magpie/sequence.py` replays `rtl/ctrl.sv` on the run's own EN and RANGE levels at its own clock
+edges and prints `sequence_errors`, the number of output changes that are missing, extra or more
+than 100 ns after their cause, and `reset_edges`, the clock edges from bias_en rising to rst
+falling (16). startup and edge_wide also print `enable_excursion_mv`, the largest distance of
+VOUT from VCM, in the raw record rather than its samples, from EN rising until rst falls
+(`python3 -m magpie.post enable`).
 
 `stop` runs both ranges in one transient, because ngspice cannot restart the logic's d_cosim
 after a reset: 128 narrow cycles, EN low while the clock, RANGE and the tone change, then 128
@@ -373,8 +381,9 @@ the worst distance from VCM of every integrator output, summing node and shared 
 whether the phases are parked. `mode` runs a 4 kHz tone at 0.4 V peak, switches RANGE and the
 clock (through a kit mux) from narrow to wide and back, then drops EN for five cycles.
 `magpie/recovery.py` fits the settled tone at the end of each stretch and prints the clock
-cycles until VOUT stays within 1% of it after each change, and the largest sampled distance from
-it after a RANGE change.
+cycles until VOUT stays within 1% of it after each change, the largest sampled distance from
+it after a RANGE change, and the largest distance of VOUT from VCM over the whole run. The mode
+bench runs at every corner.
 
 The pm bench freezes the clock in each of four states (phase 1, phase 2, and each of them in
 reset), breaks each integrator's loop at its amplifier's gate and measures the loop gain by
@@ -411,6 +420,13 @@ and the model in its own folder and prints f3db_narrow_khz and f3db_wide_khz. Th
 post step records its two attenuations, makes the same block runs in its own folder with its
 own corner and seed (the header of its deck and its cells), and prints agree_narrow_db and
 agree_wide_db, the absolute difference between the model's attenuation at 4 fedge and its own.
+A 3% shift of the corner moves the attenuation at 4 fedge by only 0.76 dB, so the model is also
+held where the response is steep. The post steps of tone_narrow, tone_wide, edge_narrow and
+edge_wide make the same block runs and print the model's gain at their own tone and clock minus
+their own fitted gain (`python3 -m magpie.model gain`), which four rows hold within 0.1 dB at
+every corner. The planted fault `tests/faults/model_ct1_as_c12.patch` gives integrator 1's
+termination the value of C12, 5.7% smaller, which moves the model's corner up 1.9% and stays
+inside both f3db windows, while model_edge_narrow reads +0.34 dB at tt.
 The planted fault `tests/faults/c23_whole_units.patch` wires integrator 3's C23 as two whole
 units instead of its 2.22-unit array, which moves the model's narrow corner to 4.42 kHz at tt
 (the row fails below 4.578 kHz).
