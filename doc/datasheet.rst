@@ -44,8 +44,8 @@ Pins
      - VCM +- 0.4 V peak at full scale
    * - vout
      - analog out
-     - output of integrator 3, held through phase 2
-     - VCM +- 0.4 V peak, 1 pF load
+     - output of integrator 3, held through phase 2. Valid while clk is low
+     - VCM +- 0.4 V peak, up to 2 pF load
    * - vcm
      - analog in
      - common-mode reference for every switch return and OTA input
@@ -120,10 +120,10 @@ through 1 kOhm with 1 ns edges, as are VIN and VCM.
      - VDD/2
      -
      - V
-   * - Load capacitance on VOUT
+   * - Load capacitance on VOUT, read while CLK is low
      -
-     - 1
      -
+     - 2
      - pF
    * - Source impedance at VIN
      -
@@ -426,6 +426,16 @@ clock must run for the filter to start. While the bias starts, VOUT leaves VCM f
 by up to 0.45 V (tone_wide testbench at ss_cold, CI run of 3af2efa), well inside the reset count.
 From EN rising to VOUT settled within 25 mV after a 0.2 V input step takes 252 us in the narrow
 range at every corner.
+
+Output
+~~~~~~
+
+VOUT is the output of integrator 3, which integrates while CLK is high (phase 1) and holds
+through phase 2. Sample it while CLK is low, best in the second half of that phase, because it
+steps by up to a few tens of millivolts after each edge and settles within about 0.3 us. VOUT may
+be loaded with up to 2 pF, which is the load of every testbench and of the stability rows. The
+output amplifier (ota_out) has its nulling device sized for that load. A switched load such as
+an ADC's sampling capacitor must draw its charge while CLK is low, and must not exceed 2 pF.
 
 VCM
 ~~~

@@ -263,21 +263,25 @@ pole the model follows the synthesis's z-domain response within 0.002 dB
 **Layout.** Integrator 1, the slice with the most capacitors, is drawn in Magic by
 `layout/integ1.tcl` from the kit's own device procedures, and its extracted netlist replaces
 `netlist/integ1.spice` in every bench of `signoff/magpie_ladder.toml`. The slice is 108 by
-143 um (15,473 um2) and is stacked from south to north as follows.
+144.9 um (15,646 um2) and is stacked from south to north as follows.
 
 | Part | Contents |
 |---|---|
 | OTA | input pair as two rows of eight 6/5 fingers, ABBA over BAAB, with a dummy finger at both ends of each row; mirror load MN3 MN4 MN4 MN3 with end dummies; bias row above the pair with the tail next to it; Miller MIM and the small devices in a band below. A p+ ring to vss surrounds it, and the n-well is tapped to vdd |
 | channel | one met3 track a net, from the pins west to the slice's edge, where each port is labelled. The rst, rstb and p2b tracks hop onto met4 for 3 um beside their pins |
-| switch row | the ten switches in one row, the pfets of the transmission gates in one n-well, local wiring so that each net leaves on one pin |
+| switch row | fifteen device columns: the ten plate and branch switches, the reset switch and the hold clamp (its pfet in two fingers), with the pfets of the five transmission gates in one n-well and local wiring so that each net leaves on one pin |
 | channel | bottom-plate tracks next to the switch row, the plate and sum tracks 2 um above them |
 | capacitor array | a 3 x 3 core with Cin's unit in the centre, Ci1's seven units round it (their centroid 1.48 um north of Cin's) and a dummy in the ninth place, the fractions in the outer columns with Ct1 and C21 facing each other, and a ring of 24 dummy units. Every dummy has both plates on vss |
 
-Sign-off runs no antenna rules. Magic's own check, run headless on the extracted slice
-(`extract all`, then `antennacheck debug` and `antennacheck`), reports no violation. Without the
-met4 hops, the rst, rstb and p2b tracks put 38 to 75 um of met3 on one small gate each, which
-gave met3 ratios of 316, 433 and 407 against the kit's 400. With them the worst met3 ratio is
-235 (p1e, on xplate_sum).
+Sign-off runs no antenna rules. Magic's own check was run headless on the extracted slice of
+revision 1684874, outside CI (`extract all`, then `antennacheck debug` and `antennacheck`), and
+reports no violation. Without the met4 hops, the rst, rstb and p2b tracks put 38 to 75 um of met3
+on one small gate each, which gave met3 ratios of 316, 433 and 407 against the kit's 400. With
+them the worst met3 ratio is 235 (p1e, on xplate_sum). Two checks are not run on the slice at
+all: metal density (no fill is drawn, the KLayout deck that sign-off runs has no density rules,
+and neither the kit's met_min_ca_density deck nor Magic's density style is run), and capacitor
+mismatch (the slice rows run at the nominal model, and the kit's MIM
+mismatch of 2.8% over the square root of the area gives about 0.4% sigma on Cin/Ct1).
 
 The plot is `layout/integ1.png`, written by `make layout-png`. `signoff/integ1.toml` (kind
 analog, with the project's own limits) judges the slice alone: zero DRC errors in the kit's
