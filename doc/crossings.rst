@@ -111,56 +111,56 @@ every other block is its schematic.
      - 0.4516
    * - ota_pm
      - at least 60 deg
-     - 85.05
-     - 77.36
-     - 78
-     - 79.59
-     - 76.99
-     - 82.78
-     - 77.99
+     - 83.65
+     - 74.96
+     - 76.43
+     - 78.51
+     - 75.02
+     - 81.77
+     - 75.52
    * - pm_hold
      - at least 45 deg
-     - 83.28
-     - 75.74
-     - 76.68
-     - 78.11
-     - 75.31
-     - 81.22
-     - 76.39
+     - 80.54
+     - 72.92
+     - 74.64
+     - 76.43
+     - 72.91
+     - 79.18
+     - 73.47
    * - pm_reset
      - at least 45 deg
-     - 66.42
-     - 57.31
-     - 59.82
-     - 60.69
-     - 57.07
-     - 62.35
-     - 60.19
+     - 59.67
+     - 55.5
+     - 58.53
+     - 58.83
+     - 55.46
+     - 56.19
+     - 58.7
    * - ota_gm
      - at least 10 dB
-     - 15.46
-     - 14.51
-     - 16.61
-     - 16.76
-     - 15.18
-     - 15.53
-     - 14.97
+     - 15.48
+     - 14.24
+     - 16.29
+     - 16.69
+     - 15.03
+     - 15.55
+     - 14.68
    * - ugf_narrow
      - at least 350 kHz
-     - 634.2
-     - 627.3
-     - 731.5
-     - 685.7
-     - 605
-     - 680.7
-     - 590.4
+     - 634.1
+     - 627.1
+     - 731.4
+     - 685.6
+     - 604.8
+     - 680.5
+     - 590.3
    * - ugf_wide
      - at least 1500 kHz
-     - 2198
-     - 1908
-     - 2308
-     - 2257
-     - 1900
+     - 2197
+     - 1907
+     - 2307
+     - 2256
+     - 1899
      - 2329
      - 1802
    * - bias_drift
@@ -174,31 +174,31 @@ every other block is its schematic.
      - 0.05514
    * - range_ref_dip
      - at most 50 mV
-     - 8.357
+     - 8.354
      - 12.46
-     - 9.887
-     - 9.279
-     - 12.8
-     - 9.892
+     - 9.883
+     - 9.28
+     - 12.81
+     - 9.886
      - 11.66
    * - range_kick
      - at most 50 mV
-     - 25.86
-     - 36.29
-     - 27.32
-     - 27.4
+     - 25.9
+     - 36.3
+     - 27.26
+     - 27.38
      - 40.45
-     - 33.25
-     - 33.25
+     - 33.07
+     - 33.28
    * - range_kick_left
      - at most 0.1 mV
-     - 0.01557
-     - 0.01851
+     - 0.01806
+     - 0.01838
      - 0.01065
-     - 0.01003
-     - 0.01735
-     - 0.01275
-     - 0.01278
+     - 0.01001
+     - 0.02248
+     - 0.01439
+     - 0.02121
    * - clkgen_gap
      - at least 10 and at most 40 ns
      - 19.21
@@ -238,21 +238,21 @@ every other block is its schematic.
    * - alias_narrow
      - at least 8 dB
      - 10.7
-     - 11.67
+     - 11.68
      - 11.24
-     - 10.96
+     - 10.97
      - 11.4
-     - 8.501
-     - 13.7
+     - 8.505
+     - 13.71
    * - alias_wide
      - at least 8 dB
-     - 11.71
-     - 11.8
+     - 10.83
+     - 11.78
      - 11.34
-     - 11.23
-     - 11.54
-     - 9.606
-     - 13.78
+     - 11.07
+     - 11.51
+     - 8.641
+     - 13.8
    * - sequence_shutdown
      - at most 0
      - 0
@@ -264,22 +264,22 @@ every other block is its schematic.
      - 0
    * - shutdown_current
      - at most 1 uA
-     - 0.0008633
-     - 0.2951
-     - 0.002502
-     - 0.0009991
-     - 0.05444
-     - 0.0008634
-     - 0.3823
+     - 0.0009005
+     - 0.2954
+     - 0.002551
+     - 0.00104
+     - 0.0545
+     - 0.0009007
+     - 0.3826
    * - shutdown_hold
      - at most 1 mV
-     - 0.0006058
-     - 0.1347
-     - 0.0001368
-     - 0.000337
-     - 0.0292
-     - 0.000606
-     - 0.113
+     - 0.0002755
+     - 0.02364
+     - 8.47e-05
+     - 0.0001514
+     - 0.004077
+     - 0.0002755
+     - 0.01953
    * - shutdown_parked
      - at least 1
      - 1
@@ -292,5 +292,5 @@ every other block is its schematic.
 
 This file is written by ``make crossings``, which runs ``signoff run crossings/crossings.toml``
 and then ``python3 -m magpie.crossings``. The figures above are from that run at revision
-a660b05. Each cell is the worst value at that crossing, over both bias settings where a row
+3084ed3-dirty. Each cell is the worst value at that crossing, over both bias settings where a row
 has them. Every row is met at every crossing.

@@ -136,15 +136,14 @@ Electrical characteristics
 
 Typ is the tt corner (1.8 V, 27 C). Min and max are the least and greatest of tt, ss_cold (ss,
 1.71 V, -20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C), so a max can come from
-either end. Limits are the specification's, except those of the alias and shutdown rows, which are
-the project's own. The view says what was simulated. "Extracted slice" means integrator 1 as
+either end. Limits are the specification's, except those of the alias and shutdown rows and those
+marked (project), which are the project's own. The view says what was simulated. "Extracted slice" means integrator 1 as
 its extracted layout and every other block as its schematic, with junction areas and estimated
 wire loads. "Schematic" is a block testbench without integrator 1. "Model" is the real-number
 model of the ladder under Verilator, with its parameters from block simulations at the same corner
 and seed.
 
-Every figure comes from the CI run of revision 09c5198. The transistor figures are the same as
-in the CI run of revision 3af2efa, whose circuits and layout are the same.
+Every figure comes from the CI run of revision REVCI, with 2 pF on VOUT in every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -161,16 +160,16 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
    * - Passband gain
      - narrow, 1 kHz
      - -0.175
-     - -0.147
-     - -0.119
+     - -0.146
+     - -0.118
      - dB
      - +-0.5
      - extracted slice
    * - Passband gain
      - wide, 4.08 kHz
-     - -0.185
+     - -0.181
      - -0.149
-     - -0.121
+     - -0.120
      - dB
      - +-0.5
      - extracted slice
@@ -178,13 +177,13 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
      - narrow, 4.72 kHz
      - -3.22
      - -3.17
-     - -3.12
+     - -3.13
      - dB
      - -3.6 to -2.4 (tt)
      - extracted slice
    * - Gain at 1.389 fedge
      - wide, 18.89 kHz
-     - -3.26
+     - -3.24
      - -3.19
      - -3.14
      - dB
@@ -192,24 +191,24 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
      - extracted slice
    * - -3 dB frequency
      - narrow, 10 mismatch samples a corner
-     - 4.657
+     - 4.658
      - 4.674
-     - 4.695
+     - 4.689
      - kHz
      - 4.5784 to 4.8616
      - model
    * - -3 dB frequency
      - wide, 10 mismatch samples a corner
-     - 18.58
+     - 18.63
      - 18.69
-     - 18.78
+     - 18.75
      - kHz
      - 18.333 to 19.467
      - model
    * - Attenuation at 4 fedge
      - narrow, 13.6 kHz
      - 31.37
-     - 31.58
+     - 31.59
      - 31.86
      - dB
      - >= 28
@@ -217,8 +216,8 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
    * - Attenuation at 4 fedge
      - wide, 54.4 kHz
      - 31.35
-     - 31.58
-     - 32.00
+     - 31.57
+     - 31.84
      - dB
      - >= 28
      - extracted slice
@@ -226,54 +225,94 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
      - narrow, 13.6 kHz
      - 0.002
      - 0.002
-     - 0.014
+     - 0.011
      - dB
      - <= 1
      - model and extracted slice
    * - Model against transistors at 4 fedge
      - wide, 54.4 kHz
-     - 0.030
-     - 0.032
-     - 0.032
+     - 0.024
+     - 0.028
+     - 0.038
      - dB
      - <= 1
+     - model and extracted slice
+   * - Model less transistors, gain
+     - narrow, 1 kHz
+     - -0.026
+     - -0.018
+     - -0.012
+     - dB
+     - +-0.1 (project)
+     - model and extracted slice
+   * - Model less transistors, gain
+     - narrow, 4.72 kHz
+     - -0.020
+     - -0.016
+     - -0.016
+     - dB
+     - +-0.1 (project)
+     - model and extracted slice
+   * - Model less transistors, gain
+     - wide, 4.08 kHz
+     - -0.026
+     - -0.017
+     - -0.008
+     - dB
+     - +-0.1 (project)
+     - model and extracted slice
+   * - Model less transistors, gain
+     - wide, 18.89 kHz
+     - -0.019
+     - -0.012
+     - -0.012
+     - dB
+     - +-0.1 (project)
      - model and extracted slice
    * - Attenuation of the RC pole at fs - fedge
      - narrow, 124.6 kHz
      - 9.42
-     - 11.13
+     - 11.14
      - 12.70
      - dB
      - >= 8
      - schematic
    * - Attenuation of the RC pole at fs - fedge
      - wide, 498.4 kHz
-     - 9.51
-     - 11.33
-     - 13.63
+     - 9.53
+     - 11.25
+     - 12.82
      - dB
      - >= 8
      - schematic
    * - THD
      - narrow, 1 kHz, 0.4 V peak out
-     - 0.026
-     - 0.026
-     - 0.051
+     - 0.020
+     - 0.020
+     - 0.052
      - %
      - <= 0.5
      - extracted slice
+   * - THD
+     - wide, 4.08 kHz, 0.4 V peak out
+     - 0.026
+     - 0.030
+     - 0.074
+     - %
+     - <= 0.1 (project)
+     - extracted slice
    * - Output noise to 3.4 kHz
      - narrow, estimate from .noise
-     - 223
-     - 267
-     - 324
+     - 222
+     - 266
+     - 322
      - uVrms
      - <= 250 (stretch, missed)
      - extracted slice
    * - Output offset
      - wide, zero input, worst of 10 seeds
      -
-     - 6.61
+     - 8.16
      -
      - mV
      - <= 20 (stretch)
@@ -288,9 +327,9 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
      - extracted slice
    * - Supply power, IREF included
      - wide, 4.08 kHz tone
-     - 54.90
+     - 54.91
      - 61.00
-     - 67.07
+     - 67.06
      - uW
      - <= 80 (tt)
      - extracted slice
@@ -310,11 +349,27 @@ in the CI run of revision 3af2efa, whose circuits and layout are the same.
      - us
      - <= 1000
      - extracted slice
+   * - VOUT from VCM while the bias starts
+     - EN rising to rst falling, narrow
+     - 4.9
+     - 6.7
+     - 7.1
+     - mV
+     - <= 20 (project)
+     - extracted slice
+   * - VOUT from VCM while the bias starts
+     - EN rising to rst falling, wide
+     - 6.0
+     - 8.7
+     - 12.2
+     - mV
+     - <= 20 (project)
+     - extracted slice
    * - OTA phase margin, integrate phase
-     - worst loop, both ranges
-     - 74.0
-     - 78.2
-     - 87.2
+     - worst loop, both ranges, 2 pF on VOUT
+     - 71.7
+     - 76.8
+     - 85.4
      - deg
      - >= 60
      - extracted slice
@@ -325,12 +380,15 @@ testbenches of the same run, whose rows hold only tt. Gains are the least-square
 sampled once a clock at the end of phase 2, at the known tone. Power is the mean supply current
 over whole clock periods times VDD.
 
-The typical -3 dB frequency is the middle of the ten tt samples (4.669 to 4.678 kHz narrow,
-18.67 to 18.71 kHz wide), and min and max are over all thirty. The corner sits about 1 % below
+The typical -3 dB frequency is the middle of the ten tt samples (4.672 to 4.678 kHz narrow,
+18.69 to 18.71 kHz wide), and min and max are over all thirty. The corner sits about 1 % below
 the ladder's own 4.72 kHz, mostly from the anti-alias pole and the R fs Cin droop, which the
-model carries. Without the pole the same model parameters (tt, sample 1) give 4.714 kHz. The agreement is the absolute difference between the model's attenuation and the
-stop testbench's at the same corner, with the model's parameters from block runs that the stop
-testbench makes in its own folder.
+model carries. Without the pole the model's nominal tt parameters give 4.715 kHz against
+4.674 kHz with it (revision 3084ed3). The agreement at 4 fedge is the absolute difference between
+the model's attenuation and the stop testbench's at the same corner, with the model's parameters
+from block runs that the stop testbench makes in its own folder. The gain rows below it are the
+model's gain less the transistors' at the tone and clock of each tone and edge testbench, with the
+model built in that testbench's own folder in the same way.
 
 The noise figure is an estimate, because ngspice has no periodic noise analysis. The .noise run
 of each clock phase is folded where the ladder samples it, and it misses the 250 uVrms stretch
@@ -351,8 +409,8 @@ Typical curves
 
    VOUT spectrum with a 1 kHz tone at 0.4 V peak in the narrow range, from the model at tt. The
    model adds the noise estimate of the noise testbench to each integrator as a random charge
-   once a clock. It has no distortion, so the harmonics of the transistors (THD 0.026% at tt,
-   about -72 dBc) do not show. The dashed line is the ripple edge.
+   once a clock. It has no distortion, so the harmonics of the transistors (the THD rows
+   above) do not show. The dashed line is the ripple edge.
 
 .. figure:: supply_current.png
    :width: 640
@@ -363,7 +421,11 @@ Typical curves
 Every plot names its source and its run at the bottom. The plots are written by ``doc/plots.py``
 from the values of a CI run and from the model's records in ``build/records``. The model curves
 shown here come from ``make records`` at tt at revision 0e9610e (doc/records.rst), and the
-transistor points and currents from the CI run of revision 09c5198 (``make plots``).
+transistor points and currents from the CI run of revision 09c5198 (``make plots``). Neither was
+made again for the design of revision REVCI (2 pF on VOUT, output clamps, lvt anti-alias switch,
+ota_out), whose figures are those of the table above. In that run the passband and edge gains
+moved by at most 0.03 dB and the supply power by at most 0.01 uW at every corner against the run
+of 09c5198.
 
 Application notes
 -----------------
@@ -373,69 +435,75 @@ Clock and range
 
 The ripple edge follows the clock, so the clock must be changed together with RANGE. RANGE is
 synchronised by two flip-flops and takes effect two clock edges after it changes. It then switches
-the bias legs and the anti-alias resistor together. In the mode testbench the clock is switched
-by a kit mux 50 ns after a falling edge common to both clocks, and RANGE changes at the same time.
-The table gives the cycles of the new clock until VOUT stays within 1% of its settled tone (4 kHz
-at 0.4 V peak).
+the bias legs and the anti-alias resistor together, and the integrators are cleared for that one
+clock cycle, so that the ladder restarts from VCM in the new range. In the mode testbench the
+clock is switched by a kit mux 50 ns after a falling edge common to both clocks, and RANGE changes
+at the same time. The table gives the cycles of the new clock until VOUT stays within 1% of its
+settled tone (4 kHz at 0.4 V peak), and the largest distance of VOUT from VCM over the whole run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 30
+   :widths: 40 12 12 12 24
 
    * - Change
      - tt
      - ss_cold
+     - ff_hot
      - Limit
    * - RANGE narrow to wide
-     - 53
-     -
+     - 57
+     - 58
+     - 56
      -
    * - RANGE wide to narrow
+     - 58
      - 57
+     - 58
      -
-     -
-   * - Worst RANGE change (mode_recover)
-     - 57
-     - 56
-     - <= 80 cycles
    * - EN low for five cycles, then high (mode_enable)
-     - 78
      - 79
+     - 78
+     - 77
      - <= 100 cycles
+   * - Largest distance of VOUT from VCM (mode_excursion)
+     - 400.7
+     - 401.9
+     - 404.0
+     - <= 450 mV
 
-The tt figures are from the CI runs of revisions 3af2efa and 09c5198 (the same in both) with the
-extracted slice. The ss_cold
-figures are from one run outside CI on the schematic design of revision fc61776.
-
-A RANGE change under a 4 kHz tone at 0.4 V peak drives VOUT to about 468 mV from VCM for a few cycles,
-beyond the 0.45 V swing, because the ladder rings into its new state. With a signal present,
-keep it below about 0.38 V peak when changing RANGE (scaled from that run, not simulated), or
-change RANGE with EN low.
+The worse of the two RANGE changes is held by mode_recover (80 cycles). The figures are from the
+CI run of revision REVCI with the extracted slice. Without the one-cycle clear the ladder rang
+into its new state and VOUT passed the 0.45 V swing after a RANGE change. With the clear, the
+largest distance is the tone's own peak and the steps at the clock edges.
 
 Enable and shutdown
 ~~~~~~~~~~~~~~~~~~~
 
 EN low clears ctrl at once without a clock. The bias turns off, every integrator is held in reset
 with its output clamped to VCM, and the clock generator stops in phase 1. With EN low the outputs
-stay within 0.12 mV of VCM and the supply draws at most 0.38 uA (ff_hot), not counting IREF.
+stay within 0.02 mV of VCM and the supply draws at most 0.38 uA (ff_hot), not counting IREF.
 The bias generator of the SoC should turn IREF off with EN to save its 1 uA.
 
 EN is synchronised by two flip-flops, so the bias starts at the second clock edge after EN rises.
-The integrators are released from reset 16 clock cycles later, once the bias has settled, so the
-clock must run for the filter to start. While the bias starts, VOUT leaves VCM for less than 1 us,
-by up to 0.45 V (tone_wide testbench at ss_cold, CI run of 3af2efa), well inside the reset count.
-From EN rising to VOUT settled within 25 mV after a 0.2 V input step takes 252 us in the narrow
-range at every corner.
+The output clamps hold every integrator at VCM until the eighth clock edge after that, while each
+amplifier starts in reset, and the integrators are released from reset on the sixteenth, so the
+clock must run for the filter to start. From EN rising until the release VOUT stays within
+12.2 mV of VCM at every corner in both ranges (the two rows "VOUT from VCM while the bias starts"
+above). With IREF at 1.2 uA the startup and edge_wide testbenches gave 5.9 mV (narrow) and
+12.6 mV (wide) at worst over the three corners (revision 3084ed3, extracted slice, outside CI). From EN rising to VOUT settled within 25 mV after a 0.2 V input step takes
+252 us in the narrow range at every corner.
 
 Output
 ~~~~~~
 
 VOUT is the output of integrator 3, which integrates while CLK is high (phase 1) and holds
-through phase 2. Sample it while CLK is low, best in the second half of that phase, because it
-steps by up to a few tens of millivolts after each edge and settles within about 0.3 us. VOUT may
-be loaded with up to 2 pF, which is the load of every testbench and of the stability rows. The
-output amplifier (ota_out) has its nulling device sized for that load. A switched load such as
-an ADC's sampling capacitor must draw its charge while CLK is low, and must not exceed 2 pF.
+through phase 2. Sample it while CLK is low, best late in that phase. In the tone testbenches of
+the CI run of revision REVCI, VOUT moves by up to 21 mV just after the falling edge of CLK, comes within 1 mV of its held value 0.23 us after the edge in the wide range and 0.6 us
+after it in the narrow range, and moves by less than 0.15 mV over the last 150 ns of the phase,
+where the testbenches sample it. VOUT may be loaded with up to 2 pF, which is the load of every
+testbench and of the stability rows. The output amplifier (ota_out) has its nulling device sized
+for that load. A switched load such as an ADC's sampling capacitor must draw its charge while CLK
+is low, and must not exceed 2 pF.
 
 VCM
 ~~~
@@ -464,9 +532,12 @@ Layout
 .. figure:: ../layout/integ1.png
    :width: 320
 
-   Integrator 1 as drawn in Magic, 108 by 143 um. The OTA is at the bottom, the switch row above
-   it and the common-centroid capacitor array at the top, with routing channels between them and
-   a ring of dummy units around the array.
+   Integrator 1 as drawn in Magic, 108 by 144.9 um. The OTA is at the bottom, the switch row
+   above it and the common-centroid capacitor array at the top, with routing channels between
+   them and a ring of dummy units around the array.
 
-Integrators 2 and 3 and the other blocks are not drawn. The slice passes DRC in the KLayout deck of the PDK and in
-Magic, and its LVS matches, in the CI runs of revisions 3af2efa and 09c5198.
+Integrators 2 and 3 and the other blocks are not drawn. The slice passes DRC in the KLayout deck
+of the PDK and in Magic, and its LVS matches, in the CI run of revision REVCI. Three checks are
+not part of that: antenna rules (Magic's own antenna check was run once outside CI, at revision
+1684874, and found no violation), metal density (no fill is drawn and no density deck is run),
+and capacitor mismatch (the slice is simulated at the nominal model only).

@@ -179,7 +179,7 @@ or a check is lost. No limit was eased to close a finding.
        starting with up to 4 Ib (6.4 uA wide at 1.2 uA) only within 100 to 120 mV.
      - medium
      - Clamps of about 3 kOhm at VCM at ss_cold and 1.71 V (sw_hold), three of them on VOUT.
-     - enable_narrow and enable_wide, and one startup run at 1.2 uA recorded in the README
+     - enable_narrow and enable_wide, and startup and edge_wide at 1.2 uA at three corners, recorded in the datasheet
 
 Checked and found sound: the leapfrog signs and LDI phasing, the bottom-plate release order,
 VCM recovery, input-pair headroom at ss_cold, switch leakage at ff_hot, clkgen gap and lead over

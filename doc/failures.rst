@@ -452,3 +452,21 @@ drives 2 pF. Two further changes were needed:
 
 The fractions are now below 1.4e-5 at every corner (doc/records.rst), and with IREF cut to
 0.125 uA the deck reads 0.2 to 3.1 %. It takes 46 s at tt, where the old deck took 18 s.
+
+Planted model fault larger than its note
+----------------------------------------
+The first planted model fault gave integrator 1's termination the value of C12. Its note said that
+C12 is about 6 % smaller than CT1 and that the fault moves the model's corner 1.8 % and the gain at
+4.72 kHz 0.34 dB. In the CI run of revision 3084ed3 model_edge_narrow read 0.63 to 0.72 dB on it,
+and the model at tt put the corner at 4.843 against 4.674 kHz (+3.6 %), because C12 is 11 %
+smaller than CT1 (146.5 against 165.0 fF at tt). The fault is now CT3 in place of CT1, the
+termination of integrator 3 on the next line of the model, 5.9 % smaller: +1.9 % on the corner
+(4.764 kHz at tt, inside the window) and +0.36 dB at 4.72 kHz in the model. edge_narrow at
+ss_cold with it reads model_edge_narrow 0.294 dB against the 0.1 dB row.
+
+Crossings without the shutdown figure as printed
+------------------------------------------------
+The first crossings run after the shutdown bench gained ``as_printed = ["park_mv"]`` in sign-off's
+configuration failed shutdown_hold at every crossing (0.0236 mV read as a figure that lacks its
+unit's prefix), because the crossings configuration lists its benches again and had not been
+given the same key. With it, every row is met at every crossing.

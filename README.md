@@ -33,44 +33,42 @@ and is held through phase 2.
 
 ## Results
 
-Every figure below comes from the CI run of revision 09c5198 on a clean clone beside the
-project (`signoff run signoff/magpie_ladder.toml`). The CI runs of revisions 3af2efa and
-0f45c97, whose circuits and layout are the same, gave the same transistor figures, and the CI
-runs of revisions 3aaeda9 and 21d808c (documents and a refactor of the measurement code
-changed) gave the same figures as 09c5198 in 25 and 24 minutes. Rows marked "extracted slice" come from benches in
-which integrator 1 is its extracted layout (with the wiring capacitance that Magic finds) and
-every other block its schematic, the cells netlisted from xschem with junction areas and
-estimated wire loads. Rows marked "schematic" come from block benches that do not contain
-integrator 1. Rows marked "model" come from the real-number model of the ladder, whose
-parameters come from block runs at the same corner and seed (integrator 1's capacitors from
-its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
--20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C).
+Every figure below comes from the CI run of revision REVCI on a clean clone beside the project
+(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). Rows marked "extracted
+slice" come from benches in which integrator 1 is its extracted layout (with the wiring
+capacitance that Magic finds) and every other block its schematic, the cells netlisted from
+xschem with junction areas and estimated wire loads. Rows marked "schematic" come from block
+benches that do not contain integrator 1. Rows marked "model" come from the real-number model of
+the ladder, whose parameters come from block runs at the same corner and seed (integrator 1's
+capacitors from its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
+-20 C, high R and C) and ff_hot (ff, 1.89 V, 85 C, low R and C). Every whole-filter bench
+loads VOUT with 2 pF, the datasheet's largest load.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_narrow | -0.5 to 0.5 dB | -0.147 | -0.175 | -0.119 | met, extracted slice |
-| gain_wide | -0.5 to 0.5 dB | -0.149 | -0.185 | -0.121 | met, extracted slice |
+| gain_narrow | -0.5 to 0.5 dB | -0.146 | -0.175 | -0.118 | met, extracted slice |
+| gain_wide | -0.5 to 0.5 dB | -0.149 | -0.181 | -0.12 | met, extracted slice |
 | atten_narrow | >= 28 dB | 31.6 | 31.9 | 31.4 | met, extracted slice |
-| atten_wide | >= 28 dB | 31.6 | 32 | 31.4 | met, extracted slice |
-| agree_narrow | <= 1 dB | 0.00159 | 0.0144 | 0.0049 | met, model against extracted slice |
-| agree_wide | <= 1 dB | 0.0323 | 0.0311 | 0.0305 | met, model against extracted slice |
-| thd_narrow | <= 0.5 % | 0.0256 | 0.0505 | 0.033 | met, extracted slice |
-| f3db_narrow | 4.5784 to 4.8616 kHz | 4.669 | 4.657 | 4.679 | met, model, 10 seeds |
-| f3db_wide | 18.333 to 19.467 kHz | 18.67 | 18.58 | 18.72 | met, model, 10 seeds |
+| atten_wide | >= 28 dB | 31.6 | 31.8 | 31.3 | met, extracted slice |
+| agree_narrow | <= 1 dB | 0.00154 | 0.00886 | 0.0113 | met, model against extracted slice |
+| agree_wide | <= 1 dB | 0.0275 | 0.0243 | 0.0383 | met, model against extracted slice |
+| thd_narrow | <= 0.5 % | 0.0198 | 0.0519 | 0.0244 | met, extracted slice |
+| f3db_narrow | 4.5784 to 4.8616 kHz | 4.67 | 4.66 | 4.68 | met, model, 10 seeds |
+| f3db_wide | 18.333 to 19.467 kHz | 18.7 | 18.6 | 18.7 | met, model, 10 seeds |
 | edge_narrow_tt | -3.6 to -2.4 dB | -3.17 |  |  | met, extracted slice |
-| edge_wide | -3.6 to -2.4 dB | -3.19 | -3.26 | -3.14 | met, extracted slice |
-| ota_pm | >= 60 deg | 78.2 | 87.2 | 74 | met, extracted slice |
+| edge_wide | -3.6 to -2.4 dB | -3.19 | -3.24 | -3.14 | met, extracted slice |
+| ota_pm | >= 60 deg | 76.8 | 85.4 | 71.7 | met, extracted slice |
 | startup | <= 1000 us | 252 | 252 | 252 | met, extracted slice |
 | power_narrow | <= 24 uW | 17.2 |  |  | met, extracted slice |
 | power_wide | <= 80 uW | 61 |  |  | met, extracted slice |
-| noise_narrow | <= 250 uVrms | 267 | 223 | 324 | stretch, missed |
-| offset | <= 20 mV | 6.61 |  |  | stretch, met, 10 seeds |
+| noise_narrow | <= 250 uVrms | 266 | 222 | 322 | stretch, missed |
+| offset | <= 20 mV | 8.16 |  |  | stretch, met, 10 seeds |
 | logic_bench | <= 0 | 0 |  |  | met, RTL and model |
 | logic_reset | <= 0 | 0 |  |  | met, RTL and gate netlist |
 | flow_setup_slow | >= 0 ns | 1560 |  |  | met, routed ctrl |
-| flow_hold_slow | >= 0 ns | 0.577 |  |  | met, routed ctrl |
+| flow_hold_slow | >= 0 ns | 0.58 |  |  | met, routed ctrl |
 | flow_setup_fast | >= 0 ns | 1562 |  |  | met, routed ctrl |
-| flow_hold_fast | >= 0 ns | 0.107 |  |  | met, routed ctrl |
+| flow_hold_fast | >= 0 ns | 0.108 |  |  | met, routed ctrl |
 | flow_route | <= 0 | 0 |  |  | met, routed ctrl |
 | switch_tau_n | <= 20 ns | 8.21 | 12.6 | 6.57 | met, schematic |
 | switch_tau_tg | <= 20 ns | 4.84 | 8.52 | 3.66 | met, schematic |
@@ -78,27 +76,33 @@ its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 | ota_swing_gain | >= 55 dB | 81 | 79.9 | 81.8 | met, schematic |
 | ota_slew | >= 0.2 V/us | 0.487 | 0.421 | 0.576 | met, schematic |
 | bias_drift | <= 5 % | 0.0519 | 0.0525 | 0.0551 | met, schematic |
-| pm_hold | >= 45 deg | 76.6 | 85.2 | 72.6 | met, extracted slice |
-| pm_reset | >= 45 deg | 58.8 | 70.1 | 52.7 | met, extracted slice |
-| ota_gm | >= 10 dB | 16.1 | 15.4 | 15 | met, extracted slice |
+| pm_hold | >= 45 deg | 74.8 | 81.8 | 70 | met, extracted slice |
+| pm_reset | >= 45 deg | 57.3 | 62.9 | 51.8 | met, extracted slice |
+| ota_gm | >= 10 dB | 15.9 | 15.4 | 14.6 | met, extracted slice |
 | ugf_narrow | >= 350 kHz | 642 | 591 | 681 | met, extracted slice |
-| ugf_wide | >= 1500 kHz | 2053 | 2074 | 2054 | met, extracted slice |
+| ugf_wide | >= 1500 kHz | 2052 | 2074 | 2053 | met, extracted slice |
 | ota_offset_sigma | <= 1.5 mV | 1.26 |  |  | met, schematic, 10 seeds |
-| resid_tone_narrow | >= 40 dB | 74.5 | 68.9 | 72.6 | met, extracted slice |
-| resid_tone_wide | >= 40 dB | 71.4 | 52.8 | 73.4 | met, extracted slice |
-| resid_edge_narrow | >= 40 dB | 72.2 | 69.4 | 72 | met, extracted slice |
-| resid_edge_wide | >= 40 dB | 71.9 | 65.9 | 71.8 | met, extracted slice |
-| resid_stop_narrow | >= 40 dB | 66.6 | 67.8 | 65.3 | met, extracted slice |
-| resid_stop_wide | >= 40 dB | 64.8 | 64.8 | 64.4 | met, extracted slice |
+| resid_tone_narrow | >= 40 dB | 76.5 | 68.7 | 74.6 | met, extracted slice |
+| resid_tone_wide | >= 40 dB | 72.9 | 65.8 | 74.3 | met, extracted slice |
+| thd_wide | <= 0.1 % | 0.0302 | 0.0737 | 0.0256 | met, extracted slice |
+| resid_edge_narrow | >= 40 dB | 73 | 69.8 | 72.3 | met, extracted slice |
+| resid_edge_wide | >= 40 dB | 71.1 | 71.1 | 72.1 | met, extracted slice |
+| resid_stop_narrow | >= 40 dB | 66.4 | 67.8 | 65.1 | met, extracted slice |
+| resid_stop_wide | >= 40 dB | 65.2 | 66 | 64.2 | met, extracted slice |
+| model_gain_narrow | -0.1 to 0.1 dB | -0.0181 | -0.012 | -0.0262 | met, model against extracted slice |
+| model_gain_wide | -0.1 to 0.1 dB | -0.0172 | -0.00825 | -0.0256 | met, model against extracted slice |
+| model_edge_narrow | -0.1 to 0.1 dB | -0.0162 | -0.0197 | -0.0188 | met, model against extracted slice |
+| model_edge_wide | -0.1 to 0.1 dB | -0.0119 | -0.015 | -0.0192 | met, model against extracted slice |
 | alias_narrow | >= 8 dB | 11.1 | 12.7 | 9.42 | met, schematic |
-| alias_wide | >= 8 dB | 11.3 | 13.6 | 9.51 | met, schematic |
+| alias_wide | >= 8 dB | 11.2 | 12.8 | 9.53 | met, schematic |
 | clkgen_gap | 10 to 40 ns | 15.9 | 19.2 | 13.5 | met, schematic |
 | clkgen_lead | 3 to 10 ns | 5.34 | 5.98 | 4.28 | met, schematic |
 | clkgen_width | >= 47.5 % | 49.2 | 49 | 49.3 | met, schematic |
 | clkgen_parked | >= 1 | 1 | 1 | 1 | met, schematic |
 | range_ref_dip | <= 50 mV | 10.8 | 7.06 | 15.4 | met, extracted slice |
-| range_kick | <= 50 mV | 33.5 | 21.4 | 47.6 | met, extracted slice |
-| range_kick_left | <= 0.1 mV | 0.0133 | 0.0515 | 0.0254 | met, extracted slice |
+| range_kick | <= 50 mV | 33.5 | 21.3 | 47.5 | met, extracted slice |
+| range_kick_left | <= 0.1 mV | 0.0133 | 0.0565 | 0.0254 | met, extracted slice |
+| flow_reset | <= 0 | 0 |  |  | met, routed ctrl |
 | sequence_tone_narrow | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_tone_wide | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_edge_narrow | <= 0 | 0 | 0 | 0 | met, extracted slice |
@@ -107,51 +111,65 @@ its extracted layout). Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.71 V,
 | sequence_startup | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_shutdown | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_offset | <= 0 | 0 |  |  | met, extracted slice, 10 seeds |
-| shutdown_current | <= 1 uA | 0.00318 | 0.000863 | 0.382 | met, extracted slice |
-| shutdown_hold | <= 1 mV | 0.00065 | 0.000658 | 0.113 | met, extracted slice |
+| shutdown_current | <= 1 uA | 0.00322 | 0.0009 | 0.383 | met, extracted slice |
+| shutdown_hold | <= 1 mV | 0.000101 | 0.000275 | 0.0195 | met, extracted slice |
 | shutdown_parked | >= 1 | 1 | 1 | 1 | met, extracted slice |
-| mode_recover | <= 80 cycles | 57 |  |  | met, extracted slice |
-| mode_enable | <= 100 cycles | 78 |  |  | met, extracted slice |
-| mode_step | <= 800 mV | 582 |  |  | met, extracted slice |
-| sequence_mode | <= 0 | 0 |  |  | met, extracted slice |
+| enable_narrow | <= 20 mV | 6.74 | 4.85 | 7.11 | met, extracted slice |
+| enable_wide | <= 20 mV | 8.71 | 12.2 | 6.01 | met, extracted slice |
+| mode_recover | <= 80 cycles | 58 | 58 | 58 | met, extracted slice |
+| mode_enable | <= 100 cycles | 79 | 78 | 77 | met, extracted slice |
+| mode_step | <= 800 mV | 582 | 584 | 580 | met, extracted slice |
+| mode_excursion | <= 450 mV | 401 | 402 | 404 | met, extracted slice |
+| sequence_mode | <= 0 | 0 | 0 | 0 | met, extracted slice |
 
 Rows from gain_narrow to flow_route are the specification's, locked in
 `signoff/magpie_ladder.limits.toml`. The rows below them are the project's own: switch time
-constants, amplifier gain, slew, margins, crossover and offset, bias compliance, the fit
-residuals, the anti-alias attenuation at the first alias band, the clock generator's timing and
-parking, the reference and integrator kicks at a RANGE step, the control logic's sequence in
-every whole-filter run, the shutdown current and hold, and recovery from mode changes.
-A figure is the worst over the runs at that corner (both range settings where a row has them).
-The noise figure is an estimate (see Benches) and misses its stretch row, dominated by the
+constants, amplifier gain, slew, margins and crossover with 2 pF on VOUT, offset, bias
+compliance, the fit residuals, the wide range's THD, the model's gain against the transistors' at
+each tone bench's own tone, the anti-alias attenuation at the first alias band, the clock
+generator's timing and parking, the reference and integrator kicks at a RANGE step, the reset
+test on the routed logic, the control logic's sequence in every whole-filter run, the shutdown
+current and hold, the distance of VOUT from VCM while the bias starts, and recovery from mode
+changes. A figure is the worst over the runs at that corner (both range settings where a row has
+them). The noise figure is an estimate (see Benches) and misses its stretch row, dominated by the
 charge that each integrator keeps across its Ci. The offset is the worst of ten fixed mismatch
 seeds at tt in the wide range, and ota_offset_sigma the standard deviation of the OTA's input
-offset over ten seeds. The mode rows run at tt in CI. The mode bench was run once at ss_cold
-outside CI, on the design of revision fc61776 (`signoff sim signoff/magpie_ladder.toml mode
---corner ss_cold`): 56 cycles to recover from a RANGE change, 79 cycles after EN, 582 mV of
-largest distance from the settled tone, and no sequence error.
+offset over ten seeds.
 
 The f3db rows are the model's, over ten fixed mismatch seeds at every corner. The agreement
 rows compare the stop bench's own transistor attenuation at 4 fedge with the model's, built from
-block runs that the stop bench makes in its own folder after its transient. The logic rows come
-from the Verilator bench and the Icarus reset test, and the flow rows from the routed ctrl
-(see Benches).
+block runs that the stop bench makes in its own folder after its transient. The attenuation at
+4 fedge moves little with the corner, so the model_gain and model_edge rows also hold the model's
+gain at each tone bench's own tone, passband and 1.389 fedge, against the transistors' gain of the
+same run (see Benches). The logic rows come from the Verilator bench and the Icarus reset test,
+and the flow rows from the routed ctrl.
 
-A RANGE change under a 0.4 V tone at 4 kHz drives VOUT to 468 mV from VCM at tt (and to
-468 mV at ss_cold in the schematic run of revision fc61776) for a few cycles, past the 0.45 V swing, because the tone's settled phase and amplitude
-differ between the ranges and the ladder rings into its new state. No row holds
-that excursion. Applications that change RANGE with a signal present should keep it under
-about 0.38 V peak (scaled from that run, not simulated), or change RANGE with EN low. When EN rises, VOUT also leaves VCM for less than 1 us while the bias
-starts, by up to 0.45 V (tone_wide at ss_cold), inside the reset count.
+A RANGE change clears the integrators for one clock cycle, so that the ladder restarts from VCM in
+the new range. Without that clear a RANGE change under a 0.4 V tone at 4 kHz drove VOUT past the
+0.45 V swing (doc/failures.rst). The mode_excursion row holds the largest
+distance of VOUT from VCM over the whole mode run, both RANGE changes and the EN cycle included.
+When EN rises, the output clamps hold every integrator at VCM until the eighth counted edge and
+the reset switches until the sixteenth. The enable rows hold the largest distance of VOUT from
+VCM from EN rising until rst falls, in the narrow range (startup) and the wide range
+(edge_wide). The same two benches were also run with IREF at 1.2 uA at the three corners, with
+the extracted slice and outside CI (`signoff sim signoff/magpie_ladder.toml startup edge_wide
+--corner tt,ss_cold,ff_hot --at iref=1.2e-6`, revision 3084ed3), and the datasheet's application
+note "Enable and shutdown" gives their largest distance.
+
+Two figures are judged as printed: range_step's kick_left_mv and shutdown's park_mv are listed
+in their benches' `as_printed`, because sign-off would otherwise take their small values (down to
+0.0001 mV) for a figure that lacks its unit's prefix. Sign-off also takes the figures of the
+project's own commands (model, logic, reset, flow) as they print them.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
-(`make crossings`, outside CI). doc/crossings.rst holds the figures, and every row is met at
-every crossing after two repairs there (see doc/failures.rst).
+(`make crossings`, outside CI). doc/crossings.rst holds the figures of that run at revision
+XCROSS, with 2 pF on VOUT, and every row is met at every crossing, after the repairs there that
+doc/failures.rst records.
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
-revision 09c5198 both configurations end SIGNOFF PASS, with the three planted faults of
+revision REVCI both configurations end SIGNOFF PASS, with the four planted faults of
 `signoff/magpie_ladder.toml` and the layout fault of `signoff/integ1.toml` each caught. The
-noise stretch row is missed and printed, and gates nothing. `signoff/pending` holds one row of
-the project's own, the run time of the whole-filter benches (see Run time).
+noise stretch row is missed and printed, and gates nothing. `signoff/pending` is empty.
 
 ## Getting started
 
@@ -294,13 +312,12 @@ unstrapped, and LVS fails on it.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| slice_transfer | <= 0.5 % | 0.185 | 0.162 | 0.209 |
-| slice_settled | <= 0.5 % | 0.027 | 0.029 | 0.036 |
+| slice_transfer | <= 0.5 % | 0.204 | 0.179 | 0.230 |
+| slice_settled | <= 0.5 % | 0.0274 | 0.0289 | 0.0364 |
 
-The figures are from the CI runs of revisions 3af2efa and 09c5198 (the same in both), on the
-extracted netlist. The first
-transfer reads low and the settled gain high by them, while the schematic reads 0.005 % and
-0.024 % (`signoff sim signoff/integ1.toml slice --corner tt --schematic`). The extraction (`make wirecap`, run at revision a38fbb6) gives the wiring capacitance below,
+The figures are from the CI run of revision REVCI, on the extracted netlist. The first transfer
+reads low and the settled gain high by them, while the schematic reads 0.0046 % and 0.0238 % at
+tt (`signoff sim signoff/integ1.toml slice --corner tt --schematic`, revision 3084ed3). The extraction (`make wirecap`, run at revision a38fbb6) gives the wiring capacitance below,
 against the wire loads that the schematic netlist carried before the slice was drawn. Magic
 adds to every MIM a top-plate fringe of about 0.19 fF per um of perimeter, on top of the kit
 model's own perimeter term. That fringe is 5.3 % of each of Cin, Ct1 and Ci1 (Cin's bottom
@@ -428,9 +445,9 @@ A 3% shift of the corner moves the attenuation at 4 fedge by only 0.76 dB, so th
 held where the response is steep. The post steps of tone_narrow, tone_wide, edge_narrow and
 edge_wide make the same block runs and print the model's gain at their own tone and clock minus
 their own fitted gain (`python3 -m magpie.model gain`), which four rows hold within 0.1 dB at
-every corner. The planted fault `tests/faults/model_ct1_as_c12.patch` gives integrator 1's
-termination the value of C12, 5.7% smaller, which moves the model's corner up 1.9% and stays
-inside both f3db windows, while model_edge_narrow reads +0.34 dB at tt.
+every corner. The planted fault `tests/faults/model_ct1_as_ct3.patch` gives integrator 1's
+termination the value of CT3, 5.9 % smaller than CT1 at tt, which moves the model's corner up
+1.9 % and stays inside both f3db windows, while model_edge_narrow reads about +0.35 dB.
 The planted fault `tests/faults/c23_whole_units.patch` wires integrator 3's C23 as two whole
 units instead of its 2.22-unit array, which moves the model's narrow corner to 4.42 kHz at tt
 (the row fails below 4.578 kHz).
@@ -438,15 +455,18 @@ units instead of its 2.22-unit array, which moves the model's narrow corner to 4
 The control logic has two benches of its own. The reset test (`benches/reset.sh`) starts ctrl in
 Icarus with every register and EN unknown, takes EN low with the clock running and then starts
 the filter, once on the RTL and once on the gate netlist of `make ctrl`. It counts the outputs
-still unknown with EN low and 20 edges after EN rises. The logic bench (`benches/logic.sh`)
-builds `rtl/ctrl.sv` and the ladder model under Verilator. It checks that bias_en rises two
-edges after EN, rst falls on the 16th edge after bias_en, range_q follows RANGE two edges later,
+still unknown with EN low and 20 edges after EN rises. The flow runs the same test on its routed
+netlist (`6_final.v`, with the kit's cell models), which the whole-filter benches never
+simulate, and prints routed_unknown_outputs for the flow_reset row. The logic bench
+(`benches/logic.sh`) builds `rtl/ctrl.sv` and the ladder model under Verilator. It checks that
+bias_en rises two edges after EN, hold falls on the 8th and rst on the 16th edge after bias_en,
+range_q follows RANGE two edges later and rst is high for the one cycle after range_q changes,
 and every output clears at once when EN falls, even with the clock stopped. It also checks that
-VOUT is exactly VCM while rst is high and moves within 8 edges of the release. It runs
-start-ups at 128 and 512 kHz, EN dropped after each edge of the count, RANGE changed at four
-places in every cycle of the count, and EN low with the clock stopped. The planted fault
+VOUT is exactly VCM while rst is high and moves within 8 edges of the release. It runs start-ups
+at 128 and 512 kHz, EN dropped after each edge of the count, RANGE changed at four places in
+every cycle of the count, and EN low with the clock stopped. The planted fault
 `tests/faults/ctrl_count_short.patch` releases rst one edge early, and the logic bench counts
-381 failed checks on it.
+616 failed checks on it.
 
 ### Run time
 
