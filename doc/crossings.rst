@@ -292,5 +292,5 @@ every other block is its schematic.
 
 This file is written by ``make crossings``, which runs ``signoff run crossings/crossings.toml``
 and then ``python3 -m magpie.crossings``. The figures above are from that run at revision
-3084ed3-dirty. Each cell is the worst value at that crossing, over both bias settings where a row
+2afedfc. Each cell is the worst value at that crossing, over both bias settings where a row
 has them. Every row is met at every crossing.

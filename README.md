@@ -163,7 +163,7 @@ project's own commands (model, logic, reset, flow) as they print them.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI). doc/crossings.rst holds the figures of that run at revision
-XCROSS, with 2 pF on VOUT, and every row is met at every crossing, after the repairs there that
+2afedfc, with 2 pF on VOUT, and every row is met at every crossing, after the repairs there that
 doc/failures.rst records.
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
