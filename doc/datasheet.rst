@@ -143,7 +143,7 @@ wire loads. "Schematic" is a block testbench without integrator 1. "Model" is th
 model of the ladder under Verilator, with its parameters from block simulations at the same corner
 and seed.
 
-Every figure comes from the CI run of revision REVCI, with 2 pF on VOUT in every testbench.
+Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -422,7 +422,7 @@ Every plot names its source and its run at the bottom. The plots are written by 
 from the values of a CI run and from the model's records in ``build/records``. The model curves
 shown here come from ``make records`` at tt at revision 0e9610e (doc/records.rst), and the
 transistor points and currents from the CI run of revision 09c5198 (``make plots``). Neither was
-made again for the design of revision REVCI (2 pF on VOUT, output clamps, lvt anti-alias switch,
+made again for the design of revision 9c80f2d (2 pF on VOUT, output clamps, lvt anti-alias switch,
 ota_out), whose figures are those of the table above. In that run the passband and edge gains
 moved by at most 0.03 dB and the supply power by at most 0.01 uW at every corner against the run
 of 09c5198.
@@ -472,7 +472,7 @@ settled tone (4 kHz at 0.4 V peak), and the largest distance of VOUT from VCM ov
      - <= 450 mV
 
 The worse of the two RANGE changes is held by mode_recover (80 cycles). The figures are from the
-CI run of revision REVCI with the extracted slice. Without the one-cycle clear the ladder rang
+CI run of revision 9c80f2d with the extracted slice. Without the one-cycle clear the ladder rang
 into its new state and VOUT passed the 0.45 V swing after a RANGE change. With the clear, the
 largest distance is the tone's own peak and the steps at the clock edges.
 
@@ -487,18 +487,18 @@ The bias generator of the SoC should turn IREF off with EN to save its 1 uA.
 EN is synchronised by two flip-flops, so the bias starts at the second clock edge after EN rises.
 The output clamps hold every integrator at VCM until the eighth clock edge after that, while each
 amplifier starts in reset, and the integrators are released from reset on the sixteenth, so the
-clock must run for the filter to start. From EN rising until the release VOUT stays within
-12.2 mV of VCM at every corner in both ranges (the two rows "VOUT from VCM while the bias starts"
-above). With IREF at 1.2 uA the startup and edge_wide testbenches gave 5.9 mV (narrow) and
-12.6 mV (wide) at worst over the three corners (revision 3084ed3, extracted slice, outside CI). From EN rising to VOUT settled within 25 mV after a 0.2 V input step takes
-252 us in the narrow range at every corner.
+clock must run for the filter to start. The two rows "VOUT from VCM while the bias starts" above
+give the largest distance of VOUT from VCM from EN rising until that release. With IREF at
+1.2 uA the startup and edge_wide testbenches gave 5.9 mV (narrow) and 12.6 mV (wide) at worst
+over the three corners (revision 3084ed3, extracted slice, outside CI). From EN rising to VOUT
+settled within 25 mV after a 0.2 V input step takes 252 us in the narrow range at every corner.
 
 Output
 ~~~~~~
 
 VOUT is the output of integrator 3, which integrates while CLK is high (phase 1) and holds
 through phase 2. Sample it while CLK is low, best late in that phase. In the tone testbenches of
-the CI run of revision REVCI, VOUT moves by up to 21 mV just after the falling edge of CLK, comes within 1 mV of its held value 0.23 us after the edge in the wide range and 0.6 us
+the CI run of revision 9c80f2d, VOUT moves by up to 21 mV just after the falling edge of CLK, comes within 1 mV of its held value 0.23 us after the edge in the wide range and 0.6 us
 after it in the narrow range, and moves by less than 0.15 mV over the last 150 ns of the phase,
 where the testbenches sample it. VOUT may be loaded with up to 2 pF, which is the load of every
 testbench and of the stability rows. The output amplifier (ota_out) has its nulling device sized
@@ -537,7 +537,7 @@ Layout
    them and a ring of dummy units around the array.
 
 Integrators 2 and 3 and the other blocks are not drawn. The slice passes DRC in the KLayout deck
-of the PDK and in Magic, and its LVS matches, in the CI run of revision REVCI. Three checks are
+of the PDK and in Magic, and its LVS matches, in the CI run of revision 9c80f2d. Three checks are
 not part of that: antenna rules (Magic's own antenna check was run once outside CI, at revision
 1684874, and found no violation), metal density (no fill is drawn and no density deck is run),
 and capacitor mismatch (the slice is simulated at the nominal model only).

@@ -33,7 +33,7 @@ and is held through phase 2.
 
 ## Results
 
-Every figure below comes from the CI run of revision REVCI on a clean clone beside the project
+Every figure below comes from the CI run of revision 9c80f2d on a clean clone beside the project
 (`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). Rows marked "extracted
 slice" come from benches in which integrator 1 is its extracted layout (with the wiring
 capacitance that Magic finds) and every other block its schematic, the cells netlisted from
@@ -167,7 +167,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 doc/failures.rst records.
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
-revision REVCI both configurations end SIGNOFF PASS, with the four planted faults of
+revision 9c80f2d both configurations end SIGNOFF PASS, with the four planted faults of
 `signoff/magpie_ladder.toml` and the layout fault of `signoff/integ1.toml` each caught. The
 noise stretch row is missed and printed, and gates nothing. `signoff/pending` is empty.
 
@@ -188,7 +188,7 @@ unit tests), each from a fresh clone with nothing else installed.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view, installs pytest into `build/venv-test` and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 26 minutes on 8 cores |
+| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 22 minutes on 8 cores (see Run time) |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
@@ -315,7 +315,7 @@ unstrapped, and LVS fails on it.
 | slice_transfer | <= 0.5 % | 0.204 | 0.179 | 0.230 |
 | slice_settled | <= 0.5 % | 0.0274 | 0.0289 | 0.0364 |
 
-The figures are from the CI run of revision REVCI, on the extracted netlist. The first transfer
+The figures are from the CI run of revision 9c80f2d, on the extracted netlist. The first transfer
 reads low and the settled gain high by them, while the schematic reads 0.0046 % and 0.0238 % at
 tt (`signoff sim signoff/integ1.toml slice --corner tt --schematic`, revision 3084ed3). The extraction (`make wirecap`, run at revision a38fbb6) gives the wiring capacitance below,
 against the wire loads that the schematic netlist carried before the slice was drawn. Magic
@@ -352,8 +352,8 @@ moved the whole filter's figures as follows (revision 3af2efa, same corners).
 | offset, worst of ten seeds | 8.78 mV | 6.61 mV |
 | range_kick, ff_hot | 43.4 mV | 50.2 mV with RSLOW at 400 k (revision 9c97a16), 47.6 mV at 450 k |
 
-In the pm bench at tt, integrator 1 is now the slowest loop (642 kHz narrow, against 735 kHz
-for integrators 2 and 3), because the extra capacitance on its summing node lowers the
+In the pm bench at tt, integrator 1 is now the slowest loop (642 kHz narrow, against 735 to 770 kHz
+for integrators 2 and 3, CI run of 9c80f2d), because the extra capacitance on its summing node lowers the
 feedback factor. The offset is over the same ten seeds, but the drawn pair and mirror are
 separate fingers with their own mismatch draws. The RANGE rows and the mode rows also changed
 with RSLOW (see doc/failures.rst). The fit residuals moved by up to 3.5 dB and are all at
@@ -447,7 +447,8 @@ edge_wide make the same block runs and print the model's gain at their own tone 
 their own fitted gain (`python3 -m magpie.model gain`), which four rows hold within 0.1 dB at
 every corner. The planted fault `tests/faults/model_ct1_as_ct3.patch` gives integrator 1's
 termination the value of CT3, 5.9 % smaller than CT1 at tt, which moves the model's corner up
-1.9 % and stays inside both f3db windows, while model_edge_narrow reads about +0.35 dB.
+1.9 % and stays inside both f3db windows, while model_edge_narrow reads 0.29 to 0.39 dB over
+the three corners.
 The planted fault `tests/faults/c23_whole_units.patch` wires integrator 3's C23 as two whole
 units instead of its 2.22-unit array, which moves the model's narrow corner to 4.42 kHz at tt
 (the row fails below 4.578 kHz).
@@ -471,43 +472,50 @@ every cycle of the count, and EN low with the clock stopped. The planted fault
 ### Run time
 
 Each run below is one ngspice process (or, for model, flow, logic and reset, one command) on one
-core, timed from its files in the CI run of revision 09c5198, where sign-off ran eight at a
-time on the machine's 8 cores and nothing else ran on the machine. The post column is the
-measurement step after a deck. A whole-filter record is 224 clock cycles (stop has two of 128
-in one transient, startup one of 154, mode 304 narrow-equivalent cycles). The extracted slice
-brings 64 transistors and 38 MIMs where the schematic had 29 and 13 (the OTA's fingers are
-separate devices, and the dummies are simulated too) and 224 wiring capacitors, and it made the
-whole-filter runs 20 to 90 % longer than in the schematic-only run of revision 1fcc190. Every
-whole-filter run but startup and offset is now over the 3 minutes of one core set for it, and
-the same runs differ by up to a third from one CI run to the next (in the run of 3af2efa stop
-took 223 to 269 s and mode 197 s). stop is the longest because its narrow stretch runs at the
-wide range's 125 ns step limit, and its post step makes the model's block runs for the
-agreement rows. A model run takes 25 to 45 s: 18 s of settling transient, 4 s of Verilator
-build with the runtime objects of `make model`, and the rest in the other three decks and the
-tones. The whole CI run took 27 minutes of wall time: the build and tests 1, the slice's own
-configuration (`signoff/integ1.toml`) 3.5, the rows of `signoff/magpie_ladder.toml` 17, and its
-planted faults 6, most of them the C23 fault's 30 model runs.
+core, timed from its files in the CI run of revision 9c80f2d, where sign-off ran eight at a time
+on the machine's 8 cores. Nothing else ran on the machine during that run but a few seconds of
+reading its results, and its load average was 0.3 when it started. The post column is the measurement step after a deck: for the tone, edge
+and stop benches it is almost all the model's block runs and build in the bench's own folder. A
+whole-filter record is 224 clock cycles (stop has two of 128 in one transient, startup one of
+154, mode 304 narrow-equivalent cycles). A model run is 39 to 60 s, most of it the settling deck
+(35 s of the 40 s of tt sample 1, 17 s of them in its two slow-clock runs).
+
+The whole CI run took 23 minutes of wall time: the build and tests 0.7, the slice's own
+configuration (`signoff/integ1.toml`) 1.5, the rows of `signoff/magpie_ladder.toml` 10.8, and its
+planted faults 10.2. The faults run side by side. The C23 fault's 30 model runs (33 to 51 s each,
+two at a time) set their length, and the model fault's three edge_narrow runs with their post
+steps took 3.3 minutes beside them. The rows took 4,550 core-seconds, of which the model bench
+1,355, the post steps 648 and the mode bench at three corners 427.
 
 | Bench | Runs | Seconds a run, least to most | Post step, seconds |
 |---|---|---|---|
-| stop | 3 | 251 to 289 | 33 to 35 |
-| mode | 1 | 285 | 1 |
-| tone_wide | 3 | 178 to 227 | 1 to 2 |
-| edge_narrow | 3 | 159 to 212 | 1 |
-| edge_wide | 3 | 163 to 211 | 1 |
-| tone_narrow | 3 | 181 to 203 | 1 |
-| slice | 3 | 185 to 198 | 1 |
-| startup | 3 | 124 to 151 | 1 |
-| flow | 1 | 129 | |
-| offset | 10 | 78 to 106 | 1 |
-| clkgen | 3 | 48 to 50 | |
-| model | 30 | 25 to 45 | |
-| shutdown | 3 | 31 to 40 | 1 or less |
-| pm | 6 | 12 to 14 | 1 or less |
-| logic | 1 | 11 | |
-| range_step | 3 | 10 | |
-| noise, ota_step | 3 each | 4 to 7 | 1 or less |
-| ota_ac, bias_dc, alias, ota_offset, switch_ron, reset | 1 to 10 each | 2 or less | |
+| mode | 3 | 133 to 152 | 1 |
+| stop | 3 | 99 to 117 | 39 to 48 |
+| edge_narrow | 3 | 77 to 86 | 37 to 43 |
+| edge_wide | 3 | 78 to 81 | 43 to 46 |
+| tone_narrow | 3 | 77 to 81 | 42 to 44 |
+| tone_wide | 3 | 76 to 78 | 38 to 46 |
+| slice | 3 | 82 to 84 | 1 or less |
+| flow | 1 | 71 | |
+| model | 30 | 39 to 60 | |
+| startup | 3 | 55 | 1 |
+| offset | 10 | 39 to 43 | 1 or less |
+| clkgen | 3 | 26 to 27 | |
+| shutdown | 3 | 15 | 1 or less |
+| pm, logic, range_step, ota_step, noise | 1 to 6 each | 3 to 6 | 1 or less |
+| ota_ac, bias_dc, alias, ota_offset, switch_ron, reset | 1 to 10 each | 1 or less | |
+
+What the blocks cost: tone_narrow at tt (its deck alone, without the post step) took 76.9 s at
+revision c598250 (1 pF on VOUT, one switch-size clamp on each output, the standard-threshold
+range switch) and 79.9 s at revision 2afedfc (2 pF, five sw_hold clamps, ota_out, the lvt range
+switch), both with the extracted slice, and 71.1 s at 2afedfc with integrator 1's schematic in
+place of its extracted layout (`--schematic`). The three ran at the same time on the otherwise
+idle machine. The drawn slice thus costs about 12 % of a whole-filter run, and this design's
+additions about 4 %. The architecture gives 12 minutes for a whole CI run on an idle machine
+before these changes. The increase to 23 minutes comes from the model post steps of the four
+tone and edge benches (12 runs of about 43 s), the settling deck's slow-clock runs (about 17 s in
+each of the 60 model runs of the rows and the C23 fault), the mode bench at two more
+corners, and the model fault.
 
 ## Folders
 
