@@ -123,7 +123,7 @@ below, sized from the noise bench's spectra at tt and the model's capacitors:
 - the amplifier's noise at its summing node.
 
 The amplifier's noise is slow against the clock, so a white charge is only an approximation of
-it. We size it so that its density in band equals the band average, from 1 Hz to 3.4 kHz, of
+it. It is sized so that its density in band equals the band average, from 1 Hz to 3.4 kHz, of
 the charge that the noise moves into the integrator, ``|Ci (1 - 1/z) + branches|^2`` times the
 amplifier's density, times fs/2. That holds the in-band power where the ladder's charge gain is
 flat, and it loses the spectrum's shape (1/f crowded near DC). Integrator 1's charge gain to VOUT
@@ -195,7 +195,7 @@ and over the slow step that drift would read as a loss of up to 5e-3. The amplif
 the bias block and integrator 3 drives 2 pF, as in the filter.
 
 The fractions below come from schematic runs (integrator 1 as its schematic, no mismatch) of
-revision b0a7695,
+revision 7dfb9d8,
 
 .. code-block:: sh
 
@@ -213,35 +213,38 @@ and are read from ``build/signoff/settle/spec/model/CORNER/model_params.json``.
      - ff_hot
    * - 1, narrow
      - 4.5e-7
-     - 9.1e-7
-     - 5.6e-8
+     - 8.8e-7
+     - -1.1e-8
    * - 2, narrow
-     - 1.7e-8
-     - 2.6e-7
-     - 2.4e-8
+     - 5.5e-9
+     - 2.1e-7
+     - 1.2e-8
    * - 3, narrow
-     - 3.0e-7
-     - 3.7e-7
-     - 2.8e-8
+     - 3.1e-7
+     - 3.6e-7
+     - 1.7e-8
    * - 1, wide
-     - 3.5e-7
+     - 1.2e-6
      - 1.3e-5
-     - 1.1e-7
+     - 9.8e-8
    * - 2, wide
-     - 5.3e-7
-     - 6.6e-6
-     - 9.3e-8
+     - -4.4e-7
+     - 6.2e-6
+     - 1.0e-7
    * - 3, wide
-     - 6.0e-8
+     - 6.0e-7
      - 6.5e-6
-     - 5.3e-7
+     - 5.9e-7
 
-Every integrator settles to within 1.4e-5 of its step at the nominal bias, and the wide range at
+Every integrator settles to within 1.3e-5 of its step at the nominal bias, and the wide range at
 ss_cold, with the shortest phase at the lowest speed, is the slowest case. With reltol 1e-5 in
-place of the deck's 1e-4 the figures at tt moved by less than 1e-6, which we take as their
-resolution. The same runs put the model's -3 dB corners at 4.6861 and 18.740 kHz (tt), 4.6717
-and 18.648 kHz (ss_cold) and 4.6981 and 18.792 kHz (ff_hot).
+place of the deck's 1e-4 the figures at tt moved by less than 1e-6 (a run on the deck as it first
+landed, revision 4afebb8, not repeated here), which is taken as their resolution, so the two
+negative figures are settled steps within it. The same runs put the
+model's -3 dB corners at 4.686 and 18.744 kHz (tt), 4.6715 and 18.685 kHz (ss_cold) and 4.698 and
+18.792 kHz (ff_hot).
 
 To see that the deck does read a step that falls short, it was run once at tt with IREF cut to
-0.125 uA in both copies, outside CI. It read 2.0, 1.7 and 0.21 % in the narrow range and 3.1,
-2.7 and 0.77 % in the wide range for integrators 1 to 3.
+0.125 uA in both copies (the two current sources of the deck edited in a scratch copy of revision
+7dfb9d8, the same command with ``--corner tt``), outside CI. It read 2.02, 1.73 and 0.20 % in the
+narrow range and 3.09, 2.65 and 0.76 % in the wide range for integrators 1 to 3.
