@@ -238,8 +238,8 @@ and are read from ``build/signoff/settle/spec/model/CORNER/model_params.json``.
 
 Every integrator settles to within 1.3e-5 of its step at the nominal bias, and the wide range at
 ss_cold, with the shortest phase at the lowest speed, is the slowest case. With reltol 1e-5 in
-place of the deck's 1e-4 the figures at tt moved by less than 1e-6 (a run on the deck as it first
-landed, revision 4afebb8, not repeated here), which is taken as their resolution, so the two
+place of the deck's 1e-4 the figures at tt moved by less than 1e-6 (a run made when the deck was
+written, before revision 4afebb8, and not repeated here), which is taken as their resolution, so the two
 negative figures are settled steps within it. The same runs put the
 model's -3 dB corners at 4.686 and 18.744 kHz (tt), 4.6715 and 18.685 kHz (ss_cold) and 4.698 and
 18.792 kHz (ff_hot).
