@@ -169,7 +169,9 @@ doc/failures.rst records.
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
 revision 9c80f2d both configurations end SIGNOFF PASS, with the four planted faults of
 `signoff/magpie_ladder.toml` and the layout fault of `signoff/integ1.toml` each caught. The
-noise stretch row is missed and printed, and gates nothing. `signoff/pending` is empty.
+noise stretch row is missed and printed, and gates nothing. `signoff/pending` holds one row of
+the project's own: the rows are not yet shown at the ends of the operating envelope (clock,
+duty and IREF), where the anti-alias rows are expected to miss.
 
 ## Getting started
 
