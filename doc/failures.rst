@@ -394,7 +394,8 @@ The range switch in aa was a standard-threshold transmission gate (4/0.15), whic
 near mid-rail at ss_cold, so the wide-range pole moved with the signal. The switch is now an lvt
 pair (nfet 8/0.5, pfet 16/0.35), at most 0.91 kOhm over VCM +- 0.45 V at ss_cold, and tone_wide at
 ss_cold gives 0.077% (schematic run). The anti-alias node alone now has 0.009%, so the rest comes
-from the integrators.
+from the integrators. In the CI run of revision 9c80f2d (extracted slice) the thd_wide row reads
+0.030, 0.074 and 0.026 % at tt, ss_cold and ff_hot.
 
 VOUT leaving VCM while the bias starts
 --------------------------------------
@@ -407,7 +408,9 @@ the 7.8 us before the edge, against 0.66 V in equilibrium, and the second stage 
 once released. ctrl now opens the clamps on the eighth counted edge, when stage1 has settled, and
 the same run gives 4.8 mV. In edge_wide at ss_cold, one clamp on VOUT still let it move 35 mV as
 the bias started. Integrator 3 now has three clamps in parallel, which gives 12.1 mV (12.6 mV at
-1.2 uA of IREF). All figures are schematic runs.
+1.2 uA of IREF). All figures above are schematic runs made while the repair was built. In the CI
+run of revision 9c80f2d (extracted slice) the enable rows read at most 7.1 mV (startup) and
+12.2 mV (edge_wide) over the three corners.
 
 Reset margin of integrator 3 with 2 pF on VOUT
 ----------------------------------------------
@@ -417,7 +420,9 @@ degrees at ff_hot in the wide range. Two and four reset switches in parallel gav
 scaled with it gave 45.0 degrees, because Rz times gm6 stays the same while the load doubles. The
 nulling device sets the margin: with the 7 Ib stage and the ota's own nulling device the margin
 was 56.5 degrees, and with the ota's 4 Ib stage and a nulling device of W = 1.2 in place of 1.6 it
-is 51.8 degrees at no cost in power. Integrator 3 uses the latter, as the cell ota_out.
+is 51.8 degrees at no cost in power. Integrator 3 uses the latter, as the cell ota_out. The CI
+run of revision 9c80f2d (extracted slice) gives pm_reset at least 51.76 degrees over the three
+integrators, corners and ranges, the least at ff_hot in the wide range.
 
 VOUT past the swing after a RANGE change
 ----------------------------------------
@@ -427,7 +432,8 @@ ladder rings from the state of the old range into the new one. ctrl now clears t
 for the one cycle in which the bias and the clock change, so that the ladder restarts from VCM,
 and the largest distance over the whole mode run is 400.3 to 404.0 mV at the three corners. The
 recovery rows moved by one or two cycles (58 to 59 against 56 to 57). Both are runs with the
-extracted slice, the first with ctrl's clear removed in a scratch copy.
+extracted slice, the first with ctrl's clear removed in a scratch copy. The CI run of revision
+9c80f2d gives mode_excursion 400.7, 401.9 and 404.0 mV at tt, ss_cold and ff_hot.
 
 Settling read at the switching edge
 -----------------------------------
