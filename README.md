@@ -34,7 +34,8 @@ and is held through phase 2.
 ## Results
 
 Every figure below comes from the CI run of revision 9c80f2d on a clean clone beside the project
-(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). Rows marked "extracted
+(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). The CI run of revision
+c8c2c6b, which changed only documents and the pending list, gave the same figures. Rows marked "extracted
 slice" come from benches in which integrator 1 is its extracted layout (with the wiring
 capacitance that Magic finds) and every other block its schematic, the cells netlisted from
 xschem with junction areas and estimated wire loads. Rows marked "schematic" come from block
@@ -167,7 +168,7 @@ Each block's shortest bench was also run at the crossings of the specification's
 doc/failures.rst records.
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
-revision 9c80f2d both configurations end SIGNOFF PASS, with the four planted faults of
+revisions 9c80f2d and c8c2c6b both configurations end SIGNOFF PASS, with the four planted faults of
 `signoff/magpie_ladder.toml` and the layout fault of `signoff/integ1.toml` each caught. The
 noise stretch row is missed and printed, and gates nothing. `signoff/pending` holds one row of
 the project's own: the rows are not yet shown at the ends of the operating envelope (clock,
@@ -190,7 +191,7 @@ unit tests), each from a fresh clone with nothing else installed.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view, installs pytest into `build/venv-test` and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 22 minutes on 8 cores (see Run time) |
+| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 24 minutes on 8 cores (see Run time) |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
@@ -474,37 +475,39 @@ every cycle of the count, and EN low with the clock stopped. The planted fault
 ### Run time
 
 Each run below is one ngspice process (or, for model, flow, logic and reset, one command) on one
-core, timed from its files in the CI run of revision 9c80f2d, where sign-off ran eight at a time
+core, timed from its files in the CI run of revision c8c2c6b, where sign-off ran eight at a time
 on the machine's 8 cores. Nothing else ran on the machine during that run but a few seconds of
-reading its results, and its load average was 0.3 when it started. The post column is the measurement step after a deck: for the tone, edge
-and stop benches it is almost all the model's block runs and build in the bench's own folder. A
-whole-filter record is 224 clock cycles (stop has two of 128 in one transient, startup one of
-154, mode 304 narrow-equivalent cycles). A model run is 39 to 60 s, most of it the settling deck
-(35 s of the 40 s of tt sample 1, 17 s of them in its two slow-clock runs).
+other work, and its load average was 0.0 when it started. The post column is the measurement
+step after a deck: for the tone, edge and stop benches it is almost all the model's block runs
+and build in the bench's own folder. A whole-filter record is 224 clock cycles (stop has two of
+128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). A model run is 43 to
+58 s, most of it the settling deck (40 s of the 45 s of tt sample 1, 20 s of them in its two
+slow-clock runs).
 
-The whole CI run took 23 minutes of wall time: the build and tests 0.7, the slice's own
-configuration (`signoff/integ1.toml`) 1.5, the rows of `signoff/magpie_ladder.toml` 10.8, and its
-planted faults 10.2. The faults run side by side. The C23 fault's 30 model runs (33 to 51 s each,
+The whole CI run took 25 minutes of wall time: the build and tests 0.9, the slice's own
+configuration (`signoff/integ1.toml`) 1.7, the rows of `signoff/magpie_ladder.toml` 11.8, and its
+planted faults 11.0. The faults run side by side. The C23 fault's 30 model runs (38 to 51 s each,
 two at a time) set their length, and the model fault's three edge_narrow runs with their post
-steps took 3.3 minutes beside them. The rows took 4,550 core-seconds, of which the model bench
-1,355, the post steps 648 and the mode bench at three corners 427.
+steps took 4.0 minutes beside them. The rows took 4,910 core-seconds, of which the model bench
+1,443, the post steps 728 and the mode bench at three corners 492. The CI run of revision
+9c80f2d, with the same circuits and benches, took 23 minutes and gave the same figures.
 
 | Bench | Runs | Seconds a run, least to most | Post step, seconds |
 |---|---|---|---|
-| mode | 3 | 133 to 152 | 1 |
-| stop | 3 | 99 to 117 | 39 to 48 |
-| edge_narrow | 3 | 77 to 86 | 37 to 43 |
-| edge_wide | 3 | 78 to 81 | 43 to 46 |
-| tone_narrow | 3 | 77 to 81 | 42 to 44 |
-| tone_wide | 3 | 76 to 78 | 38 to 46 |
-| slice | 3 | 82 to 84 | 1 or less |
-| flow | 1 | 71 | |
-| model | 30 | 39 to 60 | |
-| startup | 3 | 55 | 1 |
-| offset | 10 | 39 to 43 | 1 or less |
-| clkgen | 3 | 26 to 27 | |
-| shutdown | 3 | 15 | 1 or less |
-| pm, logic, range_step, ota_step, noise | 1 to 6 each | 3 to 6 | 1 or less |
+| mode | 3 | 157 to 173 | 1 |
+| stop | 3 | 111 to 148 | 39 to 58 |
+| tone_wide | 3 | 80 to 91 | 43 to 53 |
+| edge_narrow | 3 | 84 to 88 | 44 to 49 |
+| tone_narrow | 3 | 82 to 86 | 47 to 59 |
+| edge_wide | 3 | 73 to 82 | 43 to 46 |
+| slice | 3 | 93 to 94 | 1 or less |
+| flow | 1 | 73 | |
+| model | 30 | 43 to 58 | |
+| startup | 3 | 53 | 1 |
+| offset | 10 | 38 to 42 | 1 or less |
+| clkgen | 3 | 29 to 32 | |
+| shutdown | 3 | 17 to 21 | 1 or less |
+| pm, logic, range_step, ota_step, noise | 1 to 6 each | 3 to 8 | 1 or less |
 | ota_ac, bias_dc, alias, ota_offset, switch_ron, reset | 1 to 10 each | 1 or less | |
 
 What the blocks cost: tone_narrow at tt (its deck alone, without the post step) took 76.9 s at
@@ -514,8 +517,8 @@ switch), both with the extracted slice, and 71.1 s at 2afedfc with integrator 1'
 place of its extracted layout (`--schematic`). The three ran at the same time on the otherwise
 idle machine. The drawn slice thus costs about 12 % of a whole-filter run, and this design's
 additions about 4 %. The architecture gives 12 minutes for a whole CI run on an idle machine
-before these changes. The increase to 23 minutes comes from the model post steps of the four
-tone and edge benches (12 runs of about 43 s), the settling deck's slow-clock runs (about 17 s in
+before these changes. The increase to 25 minutes comes from the model post steps of the four
+tone and edge benches (12 runs of about 45 s), the settling deck's slow-clock runs (about 20 s in
 each of the 60 model runs of the rows and the C23 fault), the mode bench at two more
 corners, and the model fault.
 
