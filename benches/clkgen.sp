@@ -1,6 +1,7 @@
 clock generator with its switch loads
 
 .param fclk = 512e3
+.param duty = 0.5
 .param clk_start_high = 0
 .param period = {1/fclk}
 .param clk_v1 = {clk_start_high*vdd}
@@ -14,8 +15,9 @@ vclk vclkgen 0 {vdd}
 * fclk as a node voltage, so that the control block can read it
 vrate rate 0 {fclk}
 
-* bench clock through 1 kOhm with 1 ns edges, first rising edge at one period
-vck ckdrive 0 pulse({clk_v1} {clk_v2} {period - clk_start_high*period/2} 1n 1n {period/2 - 1n} {period})
+* bench clock through 1 kOhm with 1 ns edges, first rising edge at one period, high for duty
+* of the period
+vck ckdrive 0 pulse({clk_v1} {clk_v2} {period - clk_start_high*period/2} 1n 1n {duty*period - 1n} {period})
 rck ckdrive clk 1k
 
 * en high for the timing figures, then low from 5.75 periods, in the middle of a phase 2.

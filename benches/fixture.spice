@@ -2,8 +2,9 @@
 * each through its source impedance with real edges
 .include core.spice
 
-* clock: low for the first half period, so phase 2 comes first
-vclk clk_s 0 pulse(0 {vdd} {0.5/fclk} 1n 1n {0.5/fclk-1n} {1/fclk})
+* clock: low first, so phase 2 comes first, and high for duty of each period
+.param duty=0.5
+vclk clk_s 0 pulse(0 {vdd} {(1-duty)/fclk} 1n 1n {duty/fclk-1n} {1/fclk})
 rclk clk_s clk 1k
 
 * enable and range

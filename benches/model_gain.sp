@@ -6,6 +6,7 @@ model block run: DC gain of each integrator's amplifier, narrow and wide range
 .include header.spice
 .include cells.spice
 .include parts.spice
+.include operating.spice
 
 vdd vdd 0 {vdd}
 vcm vcm 0 {vdd/2}
@@ -15,7 +16,7 @@ vholdb holdb 0 {vdd}
 vrst rst 0 0
 vrstb rstb 0 {vdd}
 vrange range 0 0
-iref vdd iref 1u
+iref vdd iref {iref}
 xbias iref en range ib1 ib2 ib3 vdd 0 bias
 
 * every switch open, summing nodes held near VCM for the operating point

@@ -69,6 +69,21 @@ def prepare(folder, header=None, deck=None):
         if not part.is_file():
             raise ModelError(f"{part} is missing (make all)")
     (folder / "parts.spice").write_text("".join(f".include {part}\n" for part in parts))
+    point = operating_point()
+    (folder / "operating.spice").write_text(
+        f".param clock={point['clock']:.9g} duty={point['duty']:.9g} iref={point['iref']:.9g}\n")
+
+
+def operating_point():
+    """Clock share, CLK duty and IREF of the run, from the sign-off's parameters where it sets them."""
+    point = {"clock": 1.0, "duty": 0.5, "iref": 1e-6}
+    for name in point:
+        text = os.environ.get(f"SIGNOFF_{name.upper()}", "")
+        if text:
+            point[name] = float(text)
+    if not (0.5 <= point["clock"] <= 2 and 0 < point["duty"] < 1 and 0 < point["iref"] < 1e-5):
+        raise ModelError(f"operating point {point} is outside what the block runs are set for")
+    return point
 
 
 def spice_init(folder):
@@ -233,14 +248,16 @@ def tone_gain_db(binary, folder, range_q, freq, amp=0.1, cycles=600, skip=200, f
     return 20 * math.log10(fit.amplitude / amp)
 
 
-def f3db_hz(binary, folder, range_q, iterations=16):
-    """Half-power frequency, by bisection between 1.2 and 1.6 times the ripple edge."""
-    low, high = 1.2 * FEDGE_HZ[range_q], 1.6 * FEDGE_HZ[range_q]
-    if not (tone_gain_db(binary, folder, range_q, low) > HALF_POWER_DB > tone_gain_db(binary, folder, range_q, high)):
+def f3db_hz(binary, folder, range_q, iterations=16, clock=1.0):
+    """Half-power frequency, by bisection between 1.2 and 1.6 times the ripple edge, at a share of the clock."""
+    fclk = clock * FCLK_HZ[range_q]
+    low, high = 1.2 * clock * FEDGE_HZ[range_q], 1.6 * clock * FEDGE_HZ[range_q]
+    if not (tone_gain_db(binary, folder, range_q, low, fclk=fclk) > HALF_POWER_DB
+            > tone_gain_db(binary, folder, range_q, high, fclk=fclk)):
         raise ModelError(f"the {RANGE_NAMES[range_q]} response does not cross -3 dB between {low:g} and {high:g} Hz")
     for _ in range(iterations):
         mid = 0.5 * (low + high)
-        if tone_gain_db(binary, folder, range_q, mid) > HALF_POWER_DB:
+        if tone_gain_db(binary, folder, range_q, mid, fclk=fclk) > HALF_POWER_DB:
             low = mid
         else:
             high = mid
@@ -263,7 +280,8 @@ def model_from_blocks(folder, header=None, deck=None):
 
 def figures(args):
     binary, _ = model_from_blocks(args.dir, header=os.environ.get("SIGNOFF_HEADER"))
-    return [(f"f3db_{RANGE_NAMES[r]}_khz", 1e-3 * f3db_hz(binary, args.dir, r)) for r in (0, 1)]
+    clock = operating_point()["clock"]
+    return [(f"f3db_{RANGE_NAMES[r]}_khz", 1e-3 * f3db_hz(binary, args.dir, r, clock=clock)) for r in (0, 1)]
 
 
 def transistor_figures(path, keys):
@@ -292,8 +310,9 @@ def gain(args):
     transistor = transistor_figures(args.transistor, ["gain_db"])["gain_db"]
     binary, _ = model_from_blocks(args.dir, header=None, deck=pathlib.Path(args.dir) / "run.sp")
     range_q = {name: range_q for range_q, name in RANGE_NAMES.items()}[args.range]
-    modelled = tone_gain_db(binary, args.dir, range_q, args.tone_hz, amp=args.amp, fclk=args.clock_hz)
-    print(f"magpie.model: gain at {args.tone_hz:g} Hz and a {args.clock_hz:g} Hz clock {modelled:.4f} dB "
+    clock_hz, tone_hz = args.clock * args.clock_hz, args.clock * args.tone_hz
+    modelled = tone_gain_db(binary, args.dir, range_q, tone_hz, amp=args.amp, fclk=clock_hz)
+    print(f"magpie.model: gain at {tone_hz:g} Hz and a {clock_hz:g} Hz clock {modelled:.4f} dB "
           f"in the model, {transistor:.4f} dB on the transistors", file=sys.stderr)
     return [(args.name, modelled - transistor)]
 
@@ -316,6 +335,8 @@ def main(argv=None):
     gain_parser.add_argument("--range", required=True, choices=list(RANGE_NAMES.values()))
     gain_parser.add_argument("--clock-hz", required=True, type=positive)
     gain_parser.add_argument("--tone-hz", required=True, type=positive)
+    gain_parser.add_argument("--clock", type=positive, default=1.0, help="clock as a share of --clock-hz, "
+                             "which scales the tone alike")
     gain_parser.add_argument("--amp", type=positive, default=0.4, help="tone amplitude at VIN (V)")
     gain_parser.add_argument("--name", required=True, help="name of the printed difference")
     gain_parser.set_defaults(run=gain)

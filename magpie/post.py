@@ -116,6 +116,31 @@ def positive(text):
     return value
 
 
+def operating_options(sub):
+    """A run away from the nominal clock and duty, given as the nominal run's figures and the shares."""
+    sub.add_argument("--clock", type=positive, default=1.0,
+                     help="clock as a share of --clock-hz; tones scale with it and times with its inverse")
+    sub.add_argument("--duty", type=positive, default=0.5,
+                     help="CLK high share; the sample keeps its lead before the end of phase 2 (CLK low)")
+
+
+def apply_operating_point(args):
+    """Rescale the nominal clock's figures to the run's own clock and duty, in place."""
+    if not 0 < args.duty < 1:
+        raise ValueError(f"--duty must lie between 0 and 1, got {args.duty:g}")
+    if hasattr(args, "sample_offset_s"):
+        lead = 0.5 / args.clock_hz - args.sample_offset_s
+        args.clock_hz *= args.clock
+        args.sample_offset_s = (1 - args.duty) / args.clock_hz - lead
+    elif hasattr(args, "clock_hz"):
+        args.clock_hz *= args.clock
+    if getattr(args, "tone_hz", None) is not None:
+        args.tone_hz *= args.clock
+    for name in ("end_s", "from_s", "to_s"):
+        if getattr(args, name, None) is not None:
+            setattr(args, name, getattr(args, name) / args.clock)
+
+
 def record_parser(commands, name, help_text):
     """A subcommand that reads one wrdata record sampled once a clock."""
     sub = commands.add_parser(name, help=help_text)
@@ -124,6 +149,7 @@ def record_parser(commands, name, help_text):
     sub.add_argument("--end-s", type=positive, required=True, help="stop time of the deck's transient")
     sub.add_argument("--sample-offset-s", type=float, default=0.0)
     sub.add_argument("--out", default="v(vout)")
+    operating_options(sub)
     return sub
 
 
@@ -162,6 +188,7 @@ def parser():
     enable_parser.add_argument("--out", default="v(vout)")
     enable_parser.add_argument("--reference", default="v(vcm)")
     enable_parser.add_argument("--rst", default="v(xdut.rst)")
+    operating_options(enable_parser)
     enable_parser.set_defaults(run=enable)
     return top
 
@@ -170,6 +197,11 @@ def main(argv=None):
     args = parser().parse_args(argv)
     if getattr(args, "skip_cycles", 0) < 0:
         print("magpie.post: --skip-cycles must not be negative", file=sys.stderr)
+        return 1
+    try:
+        apply_operating_point(args)
+    except ValueError as error:
+        print(f"magpie.post: {error}", file=sys.stderr)
         return 1
     figures, failures = args.run(args)
     lines = []

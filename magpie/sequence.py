@@ -137,10 +137,11 @@ def main(argv=None):
     top.add_argument("--end-s", type=float, required=True, help="stop time of the deck's transient")
     top.add_argument("--window-s", type=float, default=100e-9, help="latest output change after its clock edge")
     top.add_argument("--guard-s", type=float, default=20e-9, help="closest input change to a clock edge")
+    top.add_argument("--clock", type=float, default=1.0, help="clock as a share of the nominal, which --end-s is for")
     args = top.parse_args(argv)
 
     try:
-        errors, count = check(args.data, args.end_s, args.window_s, args.guard_s)
+        errors, count = check(args.data, args.end_s / args.clock, args.window_s, args.guard_s)
     except (measure.MeasureError, OSError) as error:
         print(f"magpie.sequence: {error}", file=sys.stderr)
         return 1

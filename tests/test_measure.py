@@ -499,3 +499,37 @@ def test_enable_excursion_refused(tmp_path, case):
     done = enable_post(path)
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+# runs away from the nominal clock and duty
+
+def test_operating_point_rescales_the_nominal_figures():
+    from magpie import post as post_module
+    args = post_module.parser().parse_args(
+        ["tone", "--data", "x", "--clock-hz", "512e3", "--tone-hz", "18.89e3", "--sample-offset-s", "0.9265625e-6",
+         "--end-s", "437.5e-6", "--clock", "1.2", "--duty", "0.45"])
+    post_module.apply_operating_point(args)
+    assert args.clock_hz == pytest.approx(614.4e3)
+    assert args.tone_hz == pytest.approx(22.668e3)
+    assert args.end_s == pytest.approx(437.5e-6 / 1.2)
+    # 50 ns before CLK rises, which is 55% of the period after it falls
+    assert args.sample_offset_s == pytest.approx(0.55 / 614.4e3 - 50e-9)
+
+
+def test_operating_point_sampled_tone_keeps_its_gain(tmp_path):
+    clock, duty = 0.8, 0.55
+    t = uneven_grid(12e-3 / clock, 1e-6)
+    vin = 0.9 + 0.2 * np.cos(2 * np.pi * TONE * clock * t)
+    out = 0.9 + 0.1 * np.cos(2 * np.pi * TONE * clock * t - 0.7)
+    path = tone_record(tmp_path / "r.txt", t, out, vin)
+    done = post("tone", "--data", str(path), "--clock-hz", "128000", "--tone-hz", "1000", "--skip-cycles", "100",
+                "--sample-offset-s", "3.85625e-6", "--end-s", "12e-3", "--clock", str(clock), "--duty", str(duty))
+    assert done.returncode == 0, done.stderr
+    assert figures(done.stdout)["gain_db"] == pytest.approx(-6.0206, abs=2e-3)
+
+
+@pytest.mark.parametrize("duty", ["0", "1", "1.5"])
+def test_operating_point_rejects_a_duty_outside_the_period(duty):
+    done = post("tone", "--data", "x", "--clock-hz", "128e3", "--tone-hz", "1e3", "--end-s", "1e-3", "--duty", duty)
+    assert done.returncode != 0
+    assert done.stdout == ""

@@ -249,9 +249,12 @@ def test_each_bench_compares_the_model_at_its_own_tone_clock_and_range():
                 continue
             options = dict(zip(step[4::2], step[5::2]))
             deck = (ROOT / bench["deck"]).read_text()
-            params = dict(re.findall(r"(\w+)=([-+0-9.eE]+)", deck.split(".param", 1)[1].splitlines()[0]))
+            line = next(line for line in deck.splitlines() if line.startswith(".param fclk="))
+            params = dict(re.findall(r"(\w+)=\{?([-+0-9.eE]+)(?:\*clock\})?", line))
             assert float(options["--clock-hz"]) == float(params["fclk"])
             assert float(options["--tone-hz"]) == float(params["ftone"])
+            assert "fclk={%s*clock}" % options["--clock-hz"] in line
+            assert options["--clock"] == "${SIGNOFF_CLOCK:-1}"
             assert options["--range"] == model.RANGE_NAMES[int(params["range"])]
             assert float(options.get("--amp", 0.4)) == float(params["amp"])
             compared += 1
