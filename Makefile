@@ -13,7 +13,7 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow records plots test typical signoff crossings clean
+.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow records plots test typical signoff crossings envelope clean
 
 all: cells ladder ctrl layout model
 
@@ -152,6 +152,12 @@ signoff: all
 crossings: all
 	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
 	$(PYTHON) -m magpie.crossings && exit $$status
+
+# the whole filter at the corners of the operating envelope, outside CI; the table is written
+# even when a row misses, and the target then fails
+envelope: all
+	$(SIGNOFF) run envelope/envelope.toml; status=$$?; \
+	$(PYTHON) -m magpie.envelope && exit $$status
 
 clean:
 	rm -rf build

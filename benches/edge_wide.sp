@@ -4,8 +4,7 @@
 * clock as a share of the range's nominal clock; the tone and the record scale with it
 .param clock=1
 .param fclk={512e3*clock} range=1 ftone={18.89e3*clock} amp=0.4 step=0 ten=1u
-.csparam tstop={437.5e-6/clock}
-.csparam tstep={125e-9/clock}
+.tran 20n {437.5e-6/clock} 0 {125e-9/clock}
 
 * 96 cycles to settle, then 128 measured
 .control
@@ -14,7 +13,7 @@ set xtrtol=14
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vcm) v(vin) v(vdd) i(vdd) v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)
-tran 20n $&tstop 0 $&tstep
+run
 wrdata tone.dat v(vout) v(vin) v(vdd) i(vdd)
 wrdata enable.dat v(vout) v(vcm) v(en) v(xdut.rst)
 wrdata logic.dat v(clk) v(en) v(range) v(xdut.bias_en) v(xdut.hold) v(xdut.rst) v(xdut.range_q)

@@ -476,3 +476,23 @@ The first crossings run after the shutdown bench gained ``as_printed = ["park_mv
 configuration failed shutdown_hold at every crossing (0.0236 mV read as a figure that lacks its
 unit's prefix), because the crossings configuration lists its benches again and had not been
 given the same key. With it, every row is met at every crossing.
+
+Anti-alias pole sized on the sign-off corners alone
+---------------------------------------------------
+The planned move of the pole to 75 and 300 kOhm with 17 pF met the alias rows at the lowest clocks
+(8.8 dB at ff_hot), but at the top clock R fs Cin read 0.0121 against 0.011 at ss_cold, where Cin
+is 0.245 pF rather than the nominal 0.207 pF. Taking R to 64 kOhm with 20 pF met both at the three
+sign-off corners (8.86 dB and 0.0104), yet the crossings of R and C with the process broke each end
+in turn. With ss at -20 C and low R and C the narrow alias read 7.96 dB at 0.8 times the clock, and
+with ff at 85 C and high R and C R fs Cin read 0.0117 at 1.2 times the clock. The two ends pull R
+apart, so C is raised past what the pole alone asks: four 58 kOhm segments into 24 pF. The alias
+rows then read at least 8.58 dB and R fs Cin at most 0.0106 at every sign-off corner and crossing,
+from the alias bench alone, run with ``signoff sim`` at revision cdb6580.
+
+Record end rounded by the control block
+---------------------------------------
+The first envelope runs at 1.2 times the clock set their stop time in the control block from a
+``.csparam`` vector, which ngspice substitutes with six significant digits. The narrow records
+ended 3.3 ns before 1.75 ms / 1.2, and the post step refused them as stopped short. The whole-filter
+decks now give the stop time and step limit on a ``.tran`` card, whose braces keep full precision,
+and the control block calls ``run``.
