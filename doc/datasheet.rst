@@ -78,8 +78,13 @@ Pins
 Operating conditions
 --------------------
 
-The whole-filter testbenches run under these conditions. The clock, EN and RANGE are driven
-through 1 kOhm with 1 ns edges, as are VIN and VCM.
+The filter is specified over the envelope below. Every binding row holds inside it, at each of
+the three corners for the short testbenches in CI (amplifier margins and crossover at 0.8 and
+1.2 uA, the clock generator at 45 and 55% duty and 614 kHz, the anti-alias pole at the lowest and
+highest clock, the model's -3 dB frequency at the highest clock) and at ss_cold and ff_hot for the
+whole filter at every corner of the envelope (doc/envelope.rst). Supply power is given at the
+nominal clock and 1 uA. The testbenches drive CLK, EN and RANGE through 1 kOhm with 1 ns edges,
+and VIN and VCM through 1 kOhm.
 
 .. list-table::
    :header-rows: 1
@@ -101,19 +106,24 @@ through 1 kOhm with 1 ns edges, as are VIN and VCM.
      - 85
      - C
    * - Clock, narrow range (RANGE = 0)
-     -
+     - 102.4
      - 128
-     -
+     - 153.6
      - kHz
    * - Clock, wide range (RANGE = 1)
-     -
+     - 409.6
      - 512
-     -
+     - 614.4
      - kHz
+   * - Clock duty (share of the period with CLK high)
+     - 45
+     - 50
+     - 55
+     - %
    * - Reference current into IREF
-     -
+     - 0.8
      - 1
-     -
+     - 1.2
      - uA
    * - VCM, from a source of 1 kOhm
      -
@@ -128,8 +138,13 @@ through 1 kOhm with 1 ns edges, as are VIN and VCM.
    * - Source impedance at VIN
      -
      - 1
-     -
+     - 1
      - kOhm
+   * - EN at power-up
+     - low until VDD is in range
+     -
+     -
+     -
 
 Electrical characteristics
 --------------------------
@@ -476,6 +491,30 @@ CI run of revision 9c80f2d with the extracted slice. Without the one-cycle clear
 into its new state and VOUT passed the 0.45 V swing after a RANGE change. With the clear, the
 largest distance is the tone's own peak and the steps at the clock edges.
 
+Choosing the clock
+~~~~~~~~~~~~~~~~~~
+
+The ripple edge is the clock divided by 37.65 and the -3 dB frequency is 1.389 times the edge,
+in both ranges, so a required edge sets the clock (fclk = 37.65 fedge). The narrow range covers
+edges of 2.72 to 4.08 kHz (clocks of 102.4 to 153.6 kHz) and the wide range edges of 10.9 to
+16.3 kHz (409.6 to 614.4 kHz). Above the top clock the amplifiers, biased for their range, no
+longer settle within the phase. Below the lowest clock the first alias band (fs - fedge) falls
+where the anti-alias pole gives less than 8 dB. Edges between 4.08 and 10.9 kHz are therefore
+not covered. A clock error moves the edge by the same share, so a 1% clock gives a 1% edge.
+
+For example, an edge of 3.0 kHz needs a 112.95 kHz clock in the narrow range. The -3 dB point
+is then 4.17 kHz, 4 fedge is 12.0 kHz, and the first alias band begins at 109.95 kHz, which the
+pole attenuates by more than at 99.7 kHz, the band of the lowest clock. Every figure of the
+table scales with the clock in the same way, except the supply power, which is given at the
+nominal clock and 1 uA and grows a little with the clock (switch and clock-generator charge) and
+in proportion to IREF (the amplifiers).
+
+The clock's duty may lie between 45 and 55%. The clock generator keeps each phase at least the
+shorter half of the period less 2.5 points (clkgen_width_duty), and the amplifiers' crossover at
+0.8 uA is at least 2.86 times the top narrow clock and 3.01 times the top wide clock at every
+corner (ugf_narrow_top, ugf_wide_top), which settles each phase within 0.1% in what is left
+after the gap and the lead.
+
 Enable and shutdown
 ~~~~~~~~~~~~~~~~~~~
 
@@ -516,15 +555,16 @@ impedances were not simulated.
 Input source impedance
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The anti-alias pole is a res_high_po resistor into 11 pF of MIM. At tt the resistor is about
-393 kOhm in the narrow range and 101 kOhm in the wide range, which puts the pole at about 37 kHz
-and 142 kHz. The source impedance adds to this resistor. The first integrator's input branch
+The anti-alias pole is a res_high_po resistor into 24 pF of MIM. At tt the resistor is about
+230 kOhm in the narrow range and 58 kOhm in the wide range, which puts the pole at about 29 kHz
+and 114 kHz. The source impedance adds to this resistor. The first integrator's input branch
 (Cin = 0.225 pF) draws an average conductance of fs Cin, about 29 nS in the narrow range and
 115 nS in the wide range, so the passband gain drops by about (R + Rs) fs Cin. With the 1 kOhm
-of the testbench this is 1.1% (0.1 dB) in both ranges and is part of the passband gain above.
+of the testbench this is 0.67% (0.06 dB) in both ranges and is part of the passband gain above.
 Each further 10 kOhm of source impedance adds about 0.03% in the narrow range and 0.12% in the
-wide range, and lowers the pole by 2.5% and 10%. These are calculated from the tt values, not
-simulated.
+wide range, and lowers the pole by 4% and 17%. These are calculated from the tt values, not
+simulated. The resistor and Cin were sized so that R fs Cin stays at or below 0.011 at the top
+clock with high R and C (aa_load_narrow, aa_load_wide), which a source of 1 kOhm keeps.
 
 Layout
 ------

@@ -5,8 +5,10 @@ The architecture was reviewed before any circuit was drawn, by reading and arith
 specification, with each finding worked through a concrete failing case. The first landing was
 then reviewed from its netlists and the waveforms of its CI run, which added the next eight rows
 of the table. The filter signed off with integrator 1 drawn was reviewed the same way, which added
-the last eight rows, each a case that a customer meets first (a full-scale tone in the wide range,
-EN raised, a 2 pF load on VOUT, a RANGE change under signal). Severity is high where a binding row fails or CI cannot finish, and medium where a margin
+the next eight rows, each a case that a customer meets first (a full-scale tone in the wide range,
+EN raised, a 2 pF load on VOUT, a RANGE change under signal). A review of the plan's operating
+envelope added the last three rows, the clock, duty and IREF that a customer sets away from the
+nominal point. Severity is high where a binding row fails or CI cannot finish, and medium where a margin
 or a check is lost. No limit was eased to close a finding.
 
 .. list-table::
@@ -180,6 +182,33 @@ or a check is lost. No limit was eased to close a finding.
      - medium
      - Clamps of about 3 kOhm at VCM at ss_cold and 1.71 V (sw_hold), three of them on VOUT.
      - enable_narrow and enable_wide, and startup and edge_wide at 1.2 uA at three corners, recorded in the datasheet
+   * - Nothing ran off the nominal clocks, 50% duty and 1 uA, and the datasheet gave no clock
+       range, duty, IREF tolerance, VCM charge or input levels. With IREF at 0.8 uA the wide
+       crossover of integrator 1 was 1699 kHz at ss_cold, against 1.85 MHz for the top clock.
+     - medium
+     - The envelope is in the datasheet's operating conditions. Integrator 1's wide bias leg is
+       15% larger, which puts the lowest wide crossover at 0.8 uA at 1949 kHz. Short testbenches
+       at the envelope's ends run in CI, and the whole filter runs at its corners in
+       ``make envelope``.
+     - ugf_narrow_top, ugf_wide_top and the four margin rows at 0.8 and 1.2 uA at every corner,
+       and doc/envelope.rst
+   * - At the lowest clocks the anti-alias pole gave 7.75 and 7.84 dB at fs - fedge (ff_hot),
+       and at the top wide clock R fs Cin reached 0.0144 against the 0.011 of the passband
+       budget.
+     - medium
+     - Four 58 kOhm segments into 24 pF, larger than the plan's 17 pF, because the ss crossing
+       with low R and C and the ff crossing with high R and C break each end in turn.
+     - alias_narrow_low, alias_wide_low, aa_load_narrow and aa_load_wide at every corner and
+       crossing, and the gain rows at the top clock in doc/envelope.rst
+   * - At 45% duty a phase is about 44% of the period, so the 47.5% width row fails by
+       construction, and at 614 kHz a 1.8 MHz crossover settles only to 0.12%.
+     - medium
+     - The width row stays at 50% duty, and at 45 and 55% each phase must be at least the
+       shorter half less 2.5 points. The crossover at 0.8 uA and ss_cold is at least 2.86 times
+       the top narrow clock and 3.01 times the top wide clock.
+     - clkgen_width_top, clkgen_width_duty, clkgen_gap_top and clkgen_lead_top at 614 kHz,
+       ugf_narrow_top and ugf_wide_top, and f3db_narrow_top and f3db_wide_top (the model with its
+       settling at the top clock, 45% duty and 0.8 uA)
 
 Checked and found sound: the leapfrog signs and LDI phasing, the bottom-plate release order,
 VCM recovery, input-pair headroom at ss_cold, switch leakage at ff_hot, clkgen gap and lead over
