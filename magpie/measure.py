@@ -1,4 +1,4 @@
-"""Figures from ngspice wrdata records: clocked sampling, tone fits, THD, power and settling."""
+"""Figures from ngspice wrdata records: clocked sampling, tone fits, phase, THD, power, charge and settling."""
 
 import collections
 import math
@@ -175,6 +175,29 @@ def sine_fit(samples, fs, f0):
                    float(math.sqrt(np.mean(residual ** 2))))
 
 
+def wrapped(angle):
+    """Angle in radians folded into (-pi, pi]."""
+    turn = math.fmod(angle + math.pi, 2 * math.pi)
+    if turn <= 0:
+        turn += 2 * math.pi
+    return turn - math.pi
+
+
+def tone_phase(samples, fs, f0, t0):
+    """Phase of the tone in samples taken at t0 + n / fs, as x = dc + A cos(2 pi f0 t + phase)."""
+    fit = sine_fit(samples, fs, f0)
+    return wrapped(fit.phase - 2 * math.pi * f0 * t0)
+
+
+def group_delay_s(f_low, phase_low, f_high, phase_high):
+    """Delay from the phase difference of two nearby tones, -d(phase)/d(omega).
+
+    The tones must be close enough that the phase moves by less than half a turn between them."""
+    if not f_high > f_low:
+        raise MeasureError(f"tones at {f_low:g} and {f_high:g} Hz are not in rising order")
+    return -wrapped(phase_high - phase_low) / (2 * math.pi * (f_high - f_low))
+
+
 def thd_pct(samples, fs, f0, harmonics=5):
     """THD from one joint fit of the tone and harmonics 2..harmonics, each at its aliased frequency."""
     samples = np.asarray(samples, dtype=float)
@@ -220,6 +243,35 @@ def time_mean(t, v):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+# charge per clock edge
+
+def running_integral(t, values):
+    """Integral of the piecewise-linear values from t[0] to each point of t."""
+    return np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(t))))
+
+
+def charge_per_edge(t, current, starts, span_s):
+    """Integral of current from each start over span_s, exact for the record's piecewise-linear current."""
+    t = np.asarray(t, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = np.atleast_1d(np.asarray(starts, dtype=float))
+    if starts.size == 0:
+        raise MeasureError("no clock edges to integrate from")
+    if not span_s > 0:
+        raise MeasureError(f"integration span must be positive, got {span_s:g} s")
+    if starts.min() < t[0] or starts.max() + span_s > t[-1] + 1e-12 * abs(t[-1]):
+        raise MeasureError(f"edges {starts.min():g} to {starts.max():g} s plus {span_s:g} s "
+                           f"fall outside the record {t[0]:g} to {t[-1]:g} s")
+    total = running_integral(t, current)
+
+    def integral_to(when):
+        when = np.minimum(when, t[-1])
+        index = np.clip(np.searchsorted(t, when, side="right") - 1, 0, t.size - 2)
+        return total[index] + 0.5 * (current[index] + np.interp(when, t, current)) * (when - t[index])
+
+    return integral_to(starts + span_s) - integral_to(starts)
 
 
 # settling

@@ -4,6 +4,8 @@ import argparse
 import math
 import sys
 
+import numpy as np
+
 from magpie import measure
 
 FULL_SCALE_V = 0.4
@@ -103,6 +105,50 @@ def enable(args):
     return [("enable_excursion_mv", 1e3 * excursion)], []
 
 
+def charge(args):
+    try:
+        t, clk, rst = read_record(args, ["time", args.clk, args.rst])
+        sources = dict(zip(("vin", "vcm"), measure.read_columns(args.data, [args.vin_current, args.vcm_current])))
+        threshold = 0.5 * float(np.max(clk))
+        t_begin = t[0] + args.skip_cycles / args.clock_hz
+        span = 0.5 / args.clock_hz
+        starts = np.array([when for when, _ in measure.edges(t, clk, threshold)])
+        starts = starts[(starts >= t_begin) & (starts + span <= t[-1])]
+        if starts.size < 2 * args.min_cycles:
+            raise measure.MeasureError(f"{starts.size} clock edges after the skip, {2 * args.min_cycles} are needed")
+        if np.any(rst[t >= starts[0]] > threshold):
+            raise measure.MeasureError(f"rst is high after {starts[0]:g} s, inside the measured stretch")
+
+        figures = []
+        for name, current in sources.items():
+            # ngspice counts a source's current into its positive terminal, so the charge it delivers is the negative
+            delivered = -measure.charge_per_edge(t, current, starts, span)
+            figures += [(f"{name}_charge_max_pc", 1e12 * float(np.max(np.abs(delivered)))),
+                        (f"{name}_charge_mean_pc", 1e12 * float(np.mean(np.abs(delivered))))]
+            if name == "vcm":
+                figures.append(("vcm_current_ua", 1e6 * float(np.sum(delivered)) / (starts.size * span)))
+    except (measure.MeasureError, OSError) as error:
+        return [], [str(error)]
+    return figures, []
+
+
+def psrr(args):
+    try:
+        t, out, supply = read_record(args, ["time", args.out, args.supply])
+        t_begin = t[0] + args.skip_cycles / args.clock_hz
+        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
+        measure.check_whole_period(len(instants), args.clock_hz, args.tone_hz)
+        out_fit = measure.sine_fit(measure.sample(t, out, instants), args.clock_hz, args.tone_hz)
+        supply_fit = measure.sine_fit(measure.sample(t, supply, instants), args.clock_hz, args.tone_hz)
+        if out_fit.amplitude == 0 or supply_fit.amplitude == 0:
+            raise measure.MeasureError(f"tone amplitude is zero (supply {supply_fit.amplitude:g}, "
+                                       f"out {out_fit.amplitude:g})")
+    except (measure.MeasureError, OSError) as error:
+        return [], [str(error)]
+    return [("psrr_db", 20 * math.log10(supply_fit.amplitude / out_fit.amplitude)),
+            ("psrr_out_uv", 1e6 * out_fit.amplitude)], []
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         self.print_usage(sys.stderr)
@@ -163,6 +209,25 @@ def parser():
     enable_parser.add_argument("--reference", default="v(vcm)")
     enable_parser.add_argument("--rst", default="v(xdut.rst)")
     enable_parser.set_defaults(run=enable)
+
+    charge_parser = commands.add_parser("charge", help="charge that VIN and VCM deliver in the half period after each "
+                                        "clock edge, and VCM's mean current")
+    charge_parser.add_argument("--data", required=True)
+    charge_parser.add_argument("--clock-hz", type=positive, required=True)
+    charge_parser.add_argument("--end-s", type=positive, required=True, help="stop time of the deck's transient")
+    charge_parser.add_argument("--skip-cycles", type=int, default=0)
+    charge_parser.add_argument("--min-cycles", type=int, default=32, help="fewest whole cycles to measure")
+    charge_parser.add_argument("--clk", default="v(clk)")
+    charge_parser.add_argument("--rst", default="v(xdut.rst)")
+    charge_parser.add_argument("--vin-current", default="i(vsig)")
+    charge_parser.add_argument("--vcm-current", default="i(vcm_source)")
+    charge_parser.set_defaults(run=charge)
+
+    psrr_parser = record_parser(commands, "psrr", "supply tone against the same tone on VOUT, sampled once a clock")
+    psrr_parser.add_argument("--tone-hz", type=positive, required=True)
+    psrr_parser.add_argument("--skip-cycles", type=int, default=0)
+    psrr_parser.add_argument("--supply", default="v(vdd)")
+    psrr_parser.set_defaults(run=psrr)
     return top
 
 

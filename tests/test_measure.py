@@ -499,3 +499,142 @@ def test_enable_excursion_refused(tmp_path, case):
     done = enable_post(path)
     assert done.returncode == 1
     assert done.stdout == ""
+
+
+# phase and group delay
+
+@pytest.mark.parametrize("angle, expected", [(0.0, 0.0), (3.5, 3.5 - 2 * math.pi), (-3.5, 2 * math.pi - 3.5),
+                                             (math.pi, math.pi), (-math.pi, math.pi), (10 * math.pi + 0.1, 0.1)])
+def test_wrapped(angle, expected):
+    assert measure.wrapped(angle) == pytest.approx(expected, abs=1e-12)
+
+
+def delayed_samples(freq, delay, t0, count=600, fs=FCLK, gain=0.5, dc=0.9):
+    """Samples at t0 + n / fs of a cosine delayed by the given time."""
+    t = t0 + np.arange(count) / fs
+    return dc + gain * np.cos(2 * np.pi * freq * (t - delay))
+
+
+def test_tone_phase_is_referred_to_absolute_time():
+    for t0 in (0.0, 37 / FCLK, 1234.5 / FCLK):
+        samples = delayed_samples(1.7e3, 20e-6, t0)
+        assert measure.tone_phase(samples, FCLK, 1.7e3, t0) == pytest.approx(-2 * np.pi * 1.7e3 * 20e-6, abs=1e-9)
+
+
+@pytest.mark.parametrize("delay", [5e-6, 83e-6, 400e-6])
+def test_group_delay_of_a_pure_delay(delay):
+    low, high = 3.0e3, 3.1e3
+    phases = [measure.tone_phase(delayed_samples(freq, delay, 11 / FCLK), FCLK, freq, 11 / FCLK)
+              for freq in (low, high)]
+    assert measure.group_delay_s(low, phases[0], high, phases[1]) == pytest.approx(delay, rel=1e-6)
+
+
+def test_group_delay_of_a_first_order_lowpass():
+    """RC lowpass: phase -atan(w RC), group delay RC / (1 + (w RC)^2)."""
+    rc = 50e-6
+    for freq in (200.0, 3.18e3, 10e3):
+        step = 0.005 * freq
+        phases = []
+        for tone in (freq - step, freq + step):
+            omega = 2 * np.pi * tone
+            samples = delayed_samples(tone, math.atan(omega * rc) / omega, 0.0) * 1 / math.hypot(1, omega * rc)
+            phases.append(measure.tone_phase(samples, FCLK, tone, 0.0))
+        expected = rc / (1 + (2 * np.pi * freq * rc) ** 2)
+        assert measure.group_delay_s(freq - step, phases[0], freq + step, phases[1]) == pytest.approx(expected, rel=1e-4)
+
+
+def test_group_delay_refuses_tones_out_of_order():
+    with pytest.raises(measure.MeasureError, match="rising order"):
+        measure.group_delay_s(2e3, 0.1, 1e3, 0.2)
+
+
+# charge per clock edge
+
+def edge_currents(t, edges, charge, width, base):
+    """A steady current plus a triangle of the given charge starting at each edge."""
+    current = np.full_like(t, base)
+    for edge, area in zip(edges, charge):
+        current += 2 * area / width * np.clip(1 - np.abs(t - edge - width / 2) / (width / 2), 0, None)
+    return current
+
+
+def test_charge_per_edge_known_triangles():
+    period = 1 / FCLK
+    edges = np.arange(4, 40) * period / 2
+    charge = 1e-13 * (1 + np.sin(np.arange(edges.size)))
+    also = np.concatenate([edges + k * 5e-9 for k in range(5)] + [edges + period / 2])
+    t = uneven_grid(20.5 * period, period / 100, also=also)
+    current = edge_currents(t, edges, charge, 20e-9, 3e-9)
+
+    measured = measure.charge_per_edge(t, current, edges, period / 2)
+    assert measured == pytest.approx(charge + 3e-9 * period / 2, rel=1e-9, abs=1e-21)
+
+
+def test_charge_per_edge_refuses_windows_outside_the_record():
+    t = np.linspace(0, 10e-6, 101)
+    current = np.ones_like(t)
+    with pytest.raises(measure.MeasureError, match="outside"):
+        measure.charge_per_edge(t, current, [9e-6], 2e-6)
+    with pytest.raises(measure.MeasureError, match="no clock edges"):
+        measure.charge_per_edge(t, current, [], 2e-6)
+    assert measure.charge_per_edge(t, current, [1.05e-6], 2e-6) == pytest.approx([2e-6], rel=1e-12)
+
+
+def charge_record(path, cycles=48, rst_until=4, vin_pc=0.2, vcm_pc=0.05, vcm_steady_a=-2e-9):
+    """Clock edges a quarter period off the whole cycles, each a 1 ns ramp, with a triangle of charge after it."""
+    period = 1 / FCLK
+    clk = (np.arange(1, 2 * cycles - 1) + 0.5) * period / 2
+    steps = np.concatenate([clk + k * 1e-9 for k in (-0.5, 0.5)] + [clk + k * 5e-9 for k in range(5)])
+    t = uneven_grid(cycles * period, period / 64, also=steps)
+    corners = np.concatenate(([0.0], np.ravel(np.column_stack((clk - 0.5e-9, clk + 0.5e-9)))))
+    levels = np.concatenate(([0.0], np.ravel(np.column_stack((np.arange(clk.size) % 2, 1 - np.arange(clk.size) % 2)))))
+    clock = 1.8 * np.interp(t, corners, levels)
+    vin = edge_currents(t, clk, -1e-12 * vin_pc * (np.arange(clk.size) % 3 + 1) / 3, 20e-9, 0.0)
+    pulses = 1e-12 * vcm_pc * np.where(np.arange(clk.size) % 2, 1.0, -1.0)
+    vcm = edge_currents(t, clk, pulses, 20e-9, vcm_steady_a)
+    rst = np.where(t < rst_until * period, 1.8, 0.0)
+    path = write_record(path, {"time": t, "v(clk)": clock, "i(vsig)": vin, "i(vcm_source)": vcm, "v(xdut.rst)": rst})
+    return path, float(t[-1]), clk, pulses
+
+
+def test_charge_cli_known_edges(tmp_path):
+    path, end, edges, pulses = charge_record(tmp_path / "charge.dat")
+    done = post("charge", "--data", str(path), "--clock-hz", str(FCLK), "--end-s", repr(end), "--skip-cycles", "8")
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    half = 0.5 / FCLK
+
+    # the record holds nine digits of time, which moves each 5 ns segment by up to 1 ps
+    assert result["vin_charge_max_pc"] == pytest.approx(0.2, rel=1e-4)
+    assert result["vin_charge_mean_pc"] == pytest.approx(0.2 * 2 / 3, rel=0.02)
+    assert result["vcm_charge_max_pc"] == pytest.approx(0.05 + 2e-9 * half * 1e12, rel=1e-4)
+    measured = (edges >= 8 / FCLK) & (edges + half <= end)
+    expected = 2e-9 - pulses[measured].sum() / (np.count_nonzero(measured) * half)
+    assert result["vcm_current_ua"] == pytest.approx(1e6 * expected, rel=1e-3)
+
+
+def test_charge_cli_refuses_reset_in_the_stretch(tmp_path):
+    path, end, _, _ = charge_record(tmp_path / "charge.dat", rst_until=12)
+    done = post("charge", "--data", str(path), "--clock-hz", str(FCLK), "--end-s", repr(end), "--skip-cycles", "8")
+    assert done.returncode == 1
+    assert "rst is high" in done.stderr
+    done = post("charge", "--data", str(path), "--clock-hz", str(FCLK), "--end-s", repr(end), "--skip-cycles", "30")
+    assert done.returncode == 1
+    assert "clock edges after the skip" in done.stderr
+
+
+# supply rejection
+
+@pytest.mark.parametrize("out_amplitude, expected_db", [(2e-4, 40.0), (2e-2, 0.0)])
+def test_psrr_known_ratio(tmp_path, out_amplitude, expected_db):
+    t = uneven_grid(224 / FCLK, 0.25 / FCLK)
+    supply = 1.8 + 0.02 * np.sin(2 * np.pi * TONE * t)
+    out = 0.9 + out_amplitude * np.sin(2 * np.pi * TONE * t - 1.1)
+    path = write_record(tmp_path / "psrr.dat", {"time": t, "v(vout)": out, "v(vin)": np.full_like(t, 0.9),
+                                                 "v(vdd)": supply})
+    done = post("psrr", "--data", str(path), "--clock-hz", str(FCLK), "--tone-hz", str(TONE), "--skip-cycles", "96",
+                "--end-s", repr(float(t[-1])))
+    assert done.returncode == 0, done.stderr
+    result = figures(done.stdout)
+    assert result["psrr_db"] == pytest.approx(expected_db, abs=1e-3)
+    assert result["psrr_out_uv"] == pytest.approx(1e6 * out_amplitude, rel=1e-4)
