@@ -36,6 +36,8 @@ SETTLE_PHASES = {1: ("p1", "p2"), 2: ("p2", "p1"), 3: ("p1", "p2")}
 SETTLE_LEAD_S = 10e-9
 SETTLE_SLOWER = 5
 RUNTIME_OBJECTS = ["verilated.o", "verilated_threads.o"]
+DELAY_TONES = [0.05 * k for k in range(1, 21)]
+DELAY_STEP = 0.01
 PRINTED = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)\s*$", re.MULTILINE)
 
 
@@ -252,6 +254,29 @@ def atten_db(binary, folder, range_q):
     return -tone_gain_db(binary, folder, range_q, 4 * FEDGE_HZ[range_q], amp=0.4)
 
 
+def tone_phase(binary, folder, range_q, freq, amp=0.1, cycles=2000, skip=400):
+    """Phase of VOUT at the end of phase 2 against the driver's input, amp sin(2 pi freq t).
+
+    The skip is over 30 time constants of the slowest pole at either range, so the fit sees the
+    steady state alone."""
+    fclk = FCLK_HZ[range_q]
+    vout = run_tone(binary, folder, range_q, freq, amp, cycles)
+    out_phase = measure.tone_phase(vout[skip:], fclk, freq, (skip + 1) / fclk)
+    return measure.wrapped(out_phase + math.pi / 2)
+
+
+def group_delays(binary, folder, range_q):
+    """Group delay at each tone of DELAY_TONES, from two tones DELAY_STEP of the ripple edge to either side."""
+    fedge = FEDGE_HZ[range_q]
+    result = []
+    for share in DELAY_TONES:
+        low, high = (share - DELAY_STEP) * fedge, (share + DELAY_STEP) * fedge
+        delay = measure.group_delay_s(low, tone_phase(binary, folder, range_q, low),
+                                      high, tone_phase(binary, folder, range_q, high))
+        result.append((share * fedge, delay))
+    return result
+
+
 def model_from_blocks(folder, header=None, deck=None):
     prepare(folder, header=header, deck=deck)
     params = block_parameters(folder)
@@ -298,6 +323,21 @@ def gain(args):
     return [(args.name, modelled - transistor)]
 
 
+def delay(args):
+    binary, _ = model_from_blocks(args.dir, header=os.environ.get("SIGNOFF_HEADER"))
+    lines = ["range tone_hz group_delay_us"]
+    result = []
+    for range_q, name in RANGE_NAMES.items():
+        delays = group_delays(binary, args.dir, range_q)
+        lines += [f"{name} {freq:.6g} {1e6 * value:.6g}" for freq, value in delays]
+        values = [value for _, value in delays]
+        result += [(f"group_delay_{name}_us", 1e6 * values[0]),
+                   (f"group_delay_{name}_max_us", 1e6 * max(values)),
+                   (f"group_delay_{name}_variation_us", 1e6 * (max(values) - min(values)))]
+    (pathlib.Path(args.dir) / "group_delay.txt").write_text("\n".join(lines) + "\n")
+    return result
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(prog="python3 -m magpie.model", description=__doc__)
     commands = top.add_subparsers(dest="command", required=True)
@@ -319,6 +359,9 @@ def main(argv=None):
     gain_parser.add_argument("--amp", type=positive, default=0.4, help="tone amplitude at VIN (V)")
     gain_parser.add_argument("--name", required=True, help="name of the printed difference")
     gain_parser.set_defaults(run=gain)
+    delay_parser = commands.add_parser("delay", help="block runs, then the model's group delay over the passband")
+    delay_parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"), required=not os.environ.get("SIGNOFF_DIR"))
+    delay_parser.set_defaults(run=delay)
     args = top.parse_args(argv)
 
     try:

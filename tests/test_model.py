@@ -2,6 +2,7 @@ import json
 import math
 import pathlib
 import re
+import sys
 import tomllib
 
 import numpy as np
@@ -256,3 +257,39 @@ def test_each_bench_compares_the_model_at_its_own_tone_clock_and_range():
             assert float(options.get("--amp", 0.4)) == float(params["amp"])
             compared += 1
     assert compared == 4
+
+
+# group delay
+
+def synthesis_delay_s(ladder, freq, step, fedge=3.4e3):
+    phases = [np.angle(synth.response(ladder, tone / fedge, CLOCK_TO_EDGE)) for tone in (freq - step, freq + step)]
+    return -measure.wrapped(float(phases[1] - phases[0])) / (2 * math.pi * 2 * step)
+
+
+def test_ideal_model_group_delay_follows_the_synthesis(ideal_model):
+    folder, binary, ladder = ideal_model
+    delays = model.group_delays(binary, folder, 0)
+    assert [freq for freq, _ in delays] == pytest.approx([share * 3.4e3 for share in model.DELAY_TONES])
+    for freq, delay in delays:
+        expected = synthesis_delay_s(ladder, freq, model.DELAY_STEP * 3.4e3)
+        assert delay == pytest.approx(expected, rel=2e-3)
+    assert 70e-6 < delays[0][1] < max(delay for _, delay in delays) < 130e-6
+
+
+def test_group_delay_of_a_pure_delay(tmp_path):
+    """A stand-in for the model that writes the driver's input, delayed, at the end of every phase 2."""
+    stand_in = tmp_path / "delayed_model"
+    stand_in.write_text(f"""#!{sys.executable}
+import math, sys
+options = dict(zip(sys.argv[1::2], sys.argv[2::2]))
+fclk, freq, amp, cycles = (float(options[key]) for key in ("--fclk", "--freq", "--amp", "--cycles"))
+with open(options["--out"], "w") as out:
+    out.write("time vout\\n")
+    for cycle in range(int(cycles)):
+        t = (cycle + 1) / fclk
+        out.write(f"{{t:.12e}} {{0.9 + amp * math.sin(2 * math.pi * freq * (t - 57e-6)):.12e}}\\n")
+""")
+    stand_in.chmod(0o755)
+    for range_q in (0, 1):
+        delays = model.group_delays(stand_in, tmp_path, range_q)
+        assert [delay for _, delay in delays] == pytest.approx([57e-6] * len(model.DELAY_TONES), rel=1e-6)
