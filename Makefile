@@ -13,7 +13,7 @@ LIBERTY := $(KIT)/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 CELL_NETLISTS := $(CELLS:%=build/cells/%.spice)
 
-.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow records plots test typical signoff crossings clean
+.PHONY: all cells ladder ctrl layout wirecap layout-png model logic flow records plots test typical signoff crossings datasheet-figures clean
 
 all: cells ladder ctrl layout model
 
@@ -152,6 +152,13 @@ signoff: all
 crossings: all
 	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
 	$(PYTHON) -m magpie.crossings && exit $$status
+
+# the datasheet's measured figures at the sign-off corners, outside CI; JOBS caps the cores
+DATASHEET_OUT ?= build/signoff/datasheet
+
+datasheet-figures: all
+	$(SIGNOFF) run envelope/datasheet.toml $(if $(JOBS),-j $(JOBS)) --out $(DATASHEET_OUT); status=$$?; \
+	$(PYTHON) -m magpie.datasheet --values $(DATASHEET_OUT)/spec/values.csv && exit $$status
 
 clean:
 	rm -rf build

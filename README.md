@@ -193,6 +193,7 @@ unit tests), each from a fresh clone with nothing else installed.
 | `make test` | builds every view, installs pytest into `build/venv-test` and runs the unit tests |
 | `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 24 minutes on 8 cores (see Run time) |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
+| `make datasheet-figures` | the datasheet's measured figures at the three corners, then each figure's least and greatest value (`JOBS=2` caps the cores) |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
 | `make layout-png` | writes `layout/integ1.png` from the GDS with KLayout's Python module (`$PYTHON_EXE`) |
@@ -472,6 +473,27 @@ every cycle of the count, and EN low with the clock stopped. The planted fault
 `tests/faults/ctrl_count_short.patch` releases rst one edge early, and the logic bench counts
 616 failed checks on it.
 
+### Datasheet figures
+
+`envelope/datasheet.toml` holds the benches behind the datasheet's requirements table. It is kept
+out of signoff/, so CI does not run it, and every row has a loose bound so that it records the
+figure and gates nothing. Its corners, library and cells are those of sign-off, so integrator 1
+is its extracted layout.
+
+| Bench | Run | Figures |
+|---|---|---|
+| charge_narrow, charge_wide | whole filter, 0.4 V peak at 1 kHz (narrow) or 4.08 kHz (wide), 160 cycles | largest and mean magnitude of the charge from VIN and from VCM in the half period after each CLK edge (pC), VCM's mean current (uA) |
+| psrr_narrow | whole filter, VIN at VCM, 20 mV peak at 1 kHz on VDD alone, 224 cycles | psrr_db, the supply tone over the same tone on VOUT |
+| tone_narrow_edges | tone_narrow with 20 ns CLK edges, tt only | gain_db, power_uw |
+| input_levels | a 100 us ramp from 0 to VDD into ctrl's three input buffers and clkgen's gated input stage | threshold of each input in V and in % of VDD |
+| model_delay | the model from block runs at the corner | group delay at 0.05 fedge, its largest value and its spread from 0.05 to 1.0 fedge, in each range |
+
+The charge of each edge is the source's current integrated over the half period that follows the
+edge, from the 32nd cycle on, so the reset count is over. PSRR and the gain are read from VOUT
+sampled as in the tone benches. The group delay at each tone comes from the phase difference of
+two tones 0.01 fedge to either side of it, with VOUT taken at the end of phase 2 and the input at
+the same instant. The model's table of delays is written to `group_delay.txt` in its run folder.
+
 ### Run time
 
 Each run below is one ngspice process (or, for model, flow, logic and reset, one command) on one
@@ -535,6 +557,7 @@ corners, and the model fault.
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with the inputs they use in tests/cases and the planted faults in tests/faults |
 | crossings | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
+| envelope | the configuration of the datasheet's measured figures, kept out of signoff/ for the same reason |
 | model | the ladder's real-number model and its tone driver |
 | flow | the OpenROAD flow script of ctrl, its design configuration and SDC |
 | doc | datasheet, its plots and their script, model records, crossings, design review and failure notes |
