@@ -19,8 +19,8 @@ op
 * The load's share is the drain-current difference that the mirror forces on the pair, over
 * the pair's gm. The rest is the pair's own offset plus any systematic part.
 let vos = 1e3*(v(out) - v(vcm))
-let id_diode = @m.xdut.xmn3.msky130_fd_pr__nfet_01v8[id]
-let id_mirror = @m.xdut.xmn4.msky130_fd_pr__nfet_01v8[id]
+let id_diode = @m.xdut.xmn3.msky130_fd_pr__nfet_01v8_lvt[id]
+let id_mirror = @m.xdut.xmn4.msky130_fd_pr__nfet_01v8_lvt[id]
 let gm_pair = @m.xdut.xmp2.msky130_fd_pr__pfet_01v8_lvt[gm]
 let load = 1e3*(id_mirror - id_diode)/gm_pair
 let pair = vos - load

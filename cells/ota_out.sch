@@ -10,11 +10,12 @@ T {tail, 2 units of the diode, 2 Ib} 140 -330 0 0 0.2 0.2 {}
 T {input pair, 240 um2 each. The lvt Vth mismatch of about
 11 mV um leaves the pair near 1 mV sigma.
 W/L 10 keeps it in weak inversion for gm/Id} 140 -140 0 0 0.2 0.2 {}
-T {mirror load, 50 um2 at W/L 0.5 in moderate inversion.
-Its gm is well under the pair's, which keeps its share of
-the offset under 1 mV. Same density as the second stage
-so that stage1 rests at Vgs of MN6 with no systematic offset} 140 60 0 0 0.2 0.2 {}
-T {second stage, 4 Ib at the density of MN4.
+T {mirror load, lvt, 50 um2 at W/L 0.5 in moderate inversion.
+Its gm is close to the pair's, and the lvt device has about 20% less
+channel noise per gm than nfet_01v8, where this mirror gave over 40%
+of the noise across Ci. Stage1 rests at Vgs of MN6, 0.14 V above
+the diode, which leaves about 1.7 mV of systematic offset} 140 60 0 0 0.2 0.2 {}
+T {second stage, 4 Ib at the density of MNB1.
 L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
 T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
@@ -27,7 +28,7 @@ costs power and pushes more current into the clamps at start-up} 740 -140 0 0 0.
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
 T {replica branch, 1 Ib, so that MNB2 needs no
 sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}
-T {replica of the stage1 level, a copy of MN3} 1160 60 0 0 0.2 0.2 {}
+T {replica of the stage1 level, at the density of MN6} 1160 60 0 0 0.2 0.2 {}
 T {power-down clamps} -260 -330 0 0 0.2 0.2 {}
 T {en inverter} -460 60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vinp}
@@ -109,7 +110,7 @@ C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l14 lab=stage1}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l15 lab=vinp}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN3
 W=5
 L=10
 nf=1
@@ -120,14 +121,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -30 0 0 {name=l17 lab=diode}
 C {devices/lab_pin.sym} 220 30 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l19 lab=diode}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l20 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MN4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 0 0 0 {name=MN4
 W=5
 L=10
 nf=1
@@ -138,7 +139,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=stage1}

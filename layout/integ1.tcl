@@ -227,9 +227,9 @@ proc draw_ota {} {
     ota_track en_n [expr {$bias_y + 4.1}] 16.22
     ota_track en [expr {$bias_y + 6.2}] 16.0
 
-    # Mirror load, MN3 MN4 MN4 MN3 in 2.5/10 fingers
+    # Mirror load, MN3 MN4 MN4 MN3 in 2.5/10 lvt fingers
     set mirror_x 44.405
-    ota_place mirror sky130_fd_pr__nfet_01v8 $mirror_x $mirror_y w 2.5 l 10 nf 4 guard 0
+    ota_place mirror sky130_fd_pr__nfet_01v8_lvt $mirror_x $mirror_y w 2.5 l 10 nf 4 guard 0
     set s0 [ota_stripe $mirror_x 10 4 0]
     set s4 [ota_stripe $mirror_x 10 4 4]
     rect metal1 [expr {$s0 - 0.115}] [expr {$mirror_y + 1.41}] [expr {$s4 + 0.115}] [expr {$mirror_y + 1.64}]
@@ -241,7 +241,7 @@ proc draw_ota {} {
     ota_via1 [ota_stripe $mirror_x 10 4 3] [expr {$mirror_y + 0.8}]
     ota_via1 [ota_stripe $mirror_x 10 4 2] [expr {$mirror_y - 0.8}]
     foreach {side x} {west 17.79 east 71.02} {
-        ota_place mirror_dummy_$side sky130_fd_pr__nfet_01v8 $x $mirror_y w 2.5 l 10 nf 1 guard 0
+        ota_place mirror_dummy_$side sky130_fd_pr__nfet_01v8_lvt $x $mirror_y w 2.5 l 10 nf 1 guard 0
         rect metal1 [expr {$x - 5.26}] [expr {$mirror_y + 1.15}] [expr {$x + 5.26}] [expr {$mirror_y + 1.64}]
         ota_via1 [expr {$x - 5.145}] [expr {$mirror_y + 0.8}]
     }
