@@ -10,23 +10,24 @@ T {tail, 2 units of the diode, 2 Ib} 140 -330 0 0 0.2 0.2 {}
 T {input pair, 240 um2 each. The lvt Vth mismatch of about
 11 mV um leaves the pair near 1 mV sigma.
 W/L 10 keeps it in weak inversion for gm/Id} 140 -140 0 0 0.2 0.2 {}
-T {mirror load, lvt, 50 um2 at W/L 0.5 in moderate inversion.
-Its gm is close to the pair's, and the lvt device has about 20% less
-channel noise per gm than nfet_01v8, where this mirror gave over 40%
-of the noise across Ci. Stage1 rests at Vgs of MN6, 0.14 V above
-the diode, which leaves about 1.7 mV of systematic offset} 140 60 0 0 0.2 0.2 {}
-T {second stage, 4 Ib at the density of MNB1.
+T {mirror load, 50 um2 at W/L 0.5 in moderate inversion.
+Its gm is close to the pair's, which keeps its share of
+the offset under 1 mV. Same density as the second stage
+so that stage1 rests at Vgs of MN6 with no systematic offset.
+Every nfet of the signal path and its bias is lvt, which has about
+20% less channel noise per gm than nfet_01v8} 140 60 0 0 0.2 0.2 {}
+T {second stage, 4 Ib at the density of MN4.
 L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
 T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
 replica of the stage1 level, and MNB2 runs at the density of MN6,
-so Rz tracks 1/gm6 in both ranges. W/L 0.8 gives Rz of 3.6 to 4.7/gm6.
+so Rz tracks 1/gm6 in both ranges. W/L 0.7 gives Rz of 3.9 to 4.4/gm6.
 That is above (1 + CL/Cc)/gm6 of integrators 1 and 2, so the zero sits a
 little under the second pole and gives the reset loops their margin. The lighter loops keep over 12 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
 T {replica branch, 1 Ib, so that MNB2 needs no
 sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}
-T {replica of the stage1 level, at the density of MN6} 1160 60 0 0 0.2 0.2 {}
+T {replica of the stage1 level, a copy of MN3} 1160 60 0 0 0.2 0.2 {}
 T {power-down clamps} -260 -330 0 0 0.2 0.2 {}
 T {en inverter} -460 60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vinp}
@@ -144,7 +145,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=stage1}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=diode}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN6
 W=4
 L=2
 nf=1
@@ -155,7 +156,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=vout}
@@ -180,8 +181,8 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l30 lab=vout}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MNZ
-W=1.6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MNZ
+W=1.4
 L=2
 nf=1
 mult=1
@@ -191,7 +192,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=zero}
@@ -219,7 +220,7 @@ C {devices/lab_pin.sym} 1220 -430 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l40 lab=null_gate}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l41 lab=ibias}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l42 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MNB2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MNB2
 W=1
 L=2
 nf=1
@@ -230,14 +231,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l43 lab=null_gate}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l44 lab=null_ref}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l45 lab=null_gate}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNB1
 W=5
 L=10
 nf=1
@@ -248,7 +249,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l47 lab=null_ref}

@@ -10,25 +10,26 @@ T {tail, 2 units of the diode, 2 Ib} 140 -330 0 0 0.2 0.2 {}
 T {input pair, 240 um2 each. The lvt Vth mismatch of about
 11 mV um leaves the pair near 1 mV sigma.
 W/L 10 keeps it in weak inversion for gm/Id} 140 -140 0 0 0.2 0.2 {}
-T {mirror load, lvt, 50 um2 at W/L 0.5 in moderate inversion.
-Its gm is close to the pair's, and the lvt device has about 20% less
-channel noise per gm than nfet_01v8, where this mirror gave over 40%
-of the noise across Ci. Stage1 rests at Vgs of MN6, 0.14 V above
-the diode, which leaves about 1.7 mV of systematic offset} 140 60 0 0 0.2 0.2 {}
-T {second stage, 4 Ib at the density of MNB1.
+T {mirror load, 50 um2 at W/L 0.5 in moderate inversion.
+Its gm is close to the pair's, which keeps its share of
+the offset under 1 mV. Same density as the second stage
+so that stage1 rests at Vgs of MN6 with no systematic offset.
+Every nfet of the signal path and its bias is lvt, which has about
+20% less channel noise per gm than nfet_01v8} 140 60 0 0 0.2 0.2 {}
+T {second stage, 4 Ib at the density of MN4.
 L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
 T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
 replica of the stage1 level, and MNB2 runs at the density of MN6,
-so Rz tracks 1/gm6 in both ranges. W/L 0.6 gives Rz of 4.8 to 6.3/gm6,
+so Rz tracks 1/gm6 in both ranges. W/L 0.525 gives Rz of 5.2 to 6.6/gm6,
 above (1 + CL/Cc)/gm6 of about 4 with 2 pF on VOUT, so the zero sits a
-little under the second pole. The ota cell's W=1.6 left 45.6 degrees in
-reset at ff_hot. A 7 Ib second stage with W=1.6 gave 56.5 degrees, but
-costs power and pushes more current into the clamps at start-up} 740 -140 0 0 0.2 0.2 {}
+little under the second pole. With nfet_01v8 devices the ota cell's W/L left
+45.6 degrees in reset at ff_hot, and a 7 Ib second stage gave 56.5 degrees
+but costs power and pushes more current into the clamps at start-up} 740 -140 0 0 0.2 0.2 {}
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
 T {replica branch, 1 Ib, so that MNB2 needs no
 sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}
-T {replica of the stage1 level, at the density of MN6} 1160 60 0 0 0.2 0.2 {}
+T {replica of the stage1 level, a copy of MN3} 1160 60 0 0 0.2 0.2 {}
 T {power-down clamps} -260 -330 0 0 0.2 0.2 {}
 T {en inverter} -460 60 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -700 -560 0 0 {name=p1 lab=vinp}
@@ -146,7 +147,7 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l21 lab=stage1}
 C {devices/lab_pin.sym} 420 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l23 lab=diode}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l24 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 0 0 0 {name=MN6
 W=4
 L=2
 nf=1
@@ -157,7 +158,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -30 0 0 {name=l25 lab=vout}
@@ -182,8 +183,8 @@ C {devices/lab_pin.sym} 620 -430 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 620 -370 0 0 {name=l30 lab=vout}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MNZ
-W=1.2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MNZ
+W=1.05
 L=2
 nf=1
 mult=1
@@ -193,7 +194,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=zero}
@@ -221,7 +222,7 @@ C {devices/lab_pin.sym} 1220 -430 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 1220 -370 0 0 {name=l40 lab=null_gate}
 C {devices/lab_pin.sym} 1180 -400 0 0 {name=l41 lab=ibias}
 C {devices/lab_pin.sym} 1220 -400 0 0 {name=l42 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -200 0 0 {name=MNB2
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -200 0 0 {name=MNB2
 W=1
 L=2
 nf=1
@@ -232,14 +233,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -230 0 0 {name=l43 lab=null_gate}
 C {devices/lab_pin.sym} 1220 -170 0 0 {name=l44 lab=null_ref}
 C {devices/lab_pin.sym} 1180 -200 0 0 {name=l45 lab=null_gate}
 C {devices/lab_pin.sym} 1220 -200 0 0 {name=l46 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 0 0 0 {name=MNB1
 W=5
 L=10
 nf=1
@@ -250,7 +251,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=l47 lab=null_ref}

@@ -251,14 +251,14 @@ proc draw_ota {} {
     ota_track stage1 [expr {$mirror_y - 0.8}] [ota_stripe $mirror_x 10 4 2]
 
     # Second stage, enable devices and the nulling bias, gates up and stripes down
-    # name, x, w, l, then the nets of the left stripe, right stripe and gate
+    # name, device, x, w, l, then the nets of the left stripe, right stripe and gate
     set devices {
-        MN6  14.0 4    2    vout     vss      stage1
-        MNU  17.0 0.42 0.15 stage1   vss      en_n
-        MIN  19.0 0.42 0.15 en_n     vss      en
-        MNZ  22.0 1.6  2    zero     stage1   null_gate
-        MNB2 26.0 1    2    null_gate null_ref null_gate
-        MNB1 33.5 5    10   null_ref vss      null_ref
+        MN6  nfet_01v8_lvt 14.0 4    2    vout     vss      stage1
+        MNU  nfet_01v8     17.0 0.42 0.15 stage1   vss      en_n
+        MIN  nfet_01v8     19.0 0.42 0.15 en_n     vss      en
+        MNZ  nfet_01v8_lvt 22.0 1.4  2    zero     stage1   null_gate
+        MNB2 nfet_01v8_lvt 26.0 1    2    null_gate null_ref null_gate
+        MNB1 nfet_01v8_lvt 33.5 5    10   null_ref vss      null_ref
     }
     array set below {vout 1.4 zero 2.2 stage1 3.0 en_n 3.8}
     array set above {stage1 10.9 null_gate 11.7 en_n 12.5 en 13.3}
@@ -266,9 +266,9 @@ proc draw_ota {} {
 
     # With botc 0 the kit puts the device origin 0.155 um (nfet) or 0.18 um
     # (pfet) above the diffusion center, so we offset the placement by that.
-    foreach {name x w l left right gate} $devices {
+    foreach {name device x w l left right gate} $devices {
         set y [expr {$band_row + $w / 2.0}]
-        ota_place $name sky130_fd_pr__nfet_01v8 $x [expr {$y + 0.155}] w $w l $l nf 1 guard 0 botc 0
+        ota_place $name sky130_fd_pr__$device $x [expr {$y + 0.155}] w $w l $l nf 1 guard 0 botc 0
         set half [expr {($l + 0.29) / 2.0}]
         set top [expr {$band_row + $w}]
         foreach net [list $left $right] side {-1 1} {
