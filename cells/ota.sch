@@ -21,7 +21,7 @@ L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
 T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
 replica of the stage1 level, and MNB2 runs at the density of MN6,
-so Rz tracks 1/gm6 in both ranges. W/L 0.7 gives Rz of 3.9 to 4.4/gm6.
+so Rz tracks 1/gm6 in both ranges. W/L 0.65 gives Rz of 4.2 to 4.9/gm6.
 That is above (1 + CL/Cc)/gm6 of integrators 1 and 2, so the zero sits a
 little under the second pole and gives the reset loops their margin. The lighter loops keep over 12 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
 T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l30 lab=vout}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MNZ
-W=1.4
+W=1.3
 L=2
 nf=1
 mult=1

@@ -21,7 +21,7 @@ L=2 rather than 10 keeps its gate small} 560 60 0 0 0.2 0.2 {}
 T {second-stage load, 4 units of the diode, 4 Ib} 560 -330 0 0 0.2 0.2 {}
 T {nulling device in triode. Its gate sits one MNB2 Vgs above a
 replica of the stage1 level, and MNB2 runs at the density of MN6,
-so Rz tracks 1/gm6 in both ranges. W/L 0.525 gives Rz of 5.2 to 6.6/gm6,
+so Rz tracks 1/gm6 in both ranges. W/L 0.49 gives Rz of 5.6 to 7.1/gm6,
 above (1 + CL/Cc)/gm6 of about 4 with 2 pF on VOUT, so the zero sits a
 little under the second pole. With nfet_01v8 devices the ota cell's W/L left
 45.6 degrees in reset at ff_hot, and a 7 Ib second stage gave 56.5 degrees
@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 620 -370 0 0 {name=l30 lab=vout}
 C {devices/lab_pin.sym} 580 -400 0 0 {name=l31 lab=ibias}
 C {devices/lab_pin.sym} 620 -400 0 0 {name=l32 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -200 0 0 {name=MNZ
-W=1.05
+W=0.98
 L=2
 nf=1
 mult=1

@@ -256,7 +256,7 @@ proc draw_ota {} {
         MN6  nfet_01v8_lvt 14.0 4    2    vout     vss      stage1
         MNU  nfet_01v8     17.0 0.42 0.15 stage1   vss      en_n
         MIN  nfet_01v8     19.0 0.42 0.15 en_n     vss      en
-        MNZ  nfet_01v8_lvt 22.0 1.4  2    zero     stage1   null_gate
+        MNZ  nfet_01v8_lvt 22.0 1.3  2    zero     stage1   null_gate
         MNB2 nfet_01v8_lvt 26.0 1    2    null_gate null_ref null_gate
         MNB1 nfet_01v8_lvt 33.5 5    10   null_ref vss      null_ref
     }
