@@ -496,3 +496,35 @@ The first envelope runs at 1.2 times the clock set their stop time in the contro
 ended 3.3 ns before 1.75 ms / 1.2, and the post step refused them as stopped short. The whole-filter
 decks now give the stop time and step limit on a ``.tran`` card, whose braces keep full precision,
 and the control block calls ``run``.
+
+Amplifier noise past the stretch row
+------------------------------------
+The noise estimate read 265.7, 222.5 and 321.9 uVrms at tt, ss_cold and ff_hot against the
+250 uVrms stretch row, most of it the amplifiers' wideband noise kept across each Ci. By device
+(.noise of v(v2,sum2) from 64 kHz to 10 GHz at tt, narrow range, frozen ladder) the mirror load
+took 43.6%, the second stage MN6 14.2%, the nulling device MNZ 13.6% and the input pair 11.2%.
+Single-device runs of the kit's models give a channel noise of 1.9 times 4kT gm for nfet_01v8,
+1.55 for nfet_01v8_lvt and 0.54 for the pfet_01v8_lvt pair, and the mirror's gm is about the
+pair's (6.2 against 6.1 uS at 0.33 uA), so the mirror makes about 3.5 times the pair's noise.
+Three attempts were made.
+
+1. The mirror load in nfet_01v8_lvt at the same size: 252.8, 209.5 and 310.5 uVrms (mirror
+   38.5%). Its drain then sat 0.14 V above the diode, against a second stage of standard
+   threshold, which added about 1.7 mV of systematic offset (mean of ten seeds 1.88 mV).
+2. Every nfet of the signal path and its bias in lvt (MN3, MN4, MN6, MNZ, MNB1, MNB2), so that
+   the densities track again (0.25 mV nominal offset), with the nulling devices narrowed to
+   1.4 and 1.05 um to hold Rz: 246.5, 202.9 and 306.5 uVrms. The lowest wide crossover at
+   0.8 uA fell to 1893 kHz, 2% above the 1.85 MHz row.
+3. As 2 with the nulling devices at 1.3 and 0.98 um: 254.4, 210.2 and 314.9 uVrms, the lowest
+   wide crossover at 0.8 uA back at 1953 kHz and every margin a little wider (reset margin
+   50.9 against 49.4 deg at worst). The amplifier's DC gain falls by 5 dB (75.9 dB at worst
+   against the 60 dB row). This design is kept.
+
+The other levers cost a binding row or its margin, from screening runs at tt that were not kept.
+A lower Rz (wider MNZ) cut the noise but took the reset margin to 37.7 deg. A longer mirror
+pulled the wide crossover at 0.8 uA down to 1735 kHz. MN6 at 8/4 cost the reset loops 12 deg. A
+1 pF filter on the bias line gave 2.4%. Ten times the pair's width gives only 17% more gm, because
+the pair is already near weak inversion's gm/Id. What is left is the noise bandwidth that the
+crossover needs, so the row can be met only with more capacitance (kT/C of larger branch and
+Miller capacitors) and the current to keep the crossover, which the 10% power allowance does not
+give. The stretch row stays missed and printed, at 314.9 uVrms at ff_hot from the noise bench.

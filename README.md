@@ -229,14 +229,14 @@ can break the loop there.
 
 | Cell | Contents |
 |---|---|
-| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 48/5), nfet_01v8 mirror load 5/10 in moderate inversion, 0.8 pF Miller MIM, triode nulling device biased from a replica at the second stage's current density, power-down clamps. Tail 2 Ib, second stage 4 Ib |
-| ota_out | integrator 3's amplifier: the ota with a nulling device of W = 1.2 in place of 1.6, for 2 pF on VOUT |
-| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range, switched between their cascode and bottom device so that their gates stay on the reference |
+| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 48/5), nfet_01v8_lvt mirror load 5/10 in moderate inversion, 0.8 pF Miller MIM, triode nulling device (nfet_01v8_lvt 1.3/2) biased from a replica at the second stage's current density, power-down clamps. Every nfet of the signal path and its bias is lvt, because the lvt model has less channel noise per gm (1.55 against 1.9 times 4kT gm). Tail 2 Ib, second stage 4 Ib |
+| ota_out | integrator 3's amplifier: the ota with a nulling device of W = 0.98 in place of 1.3, for 2 pF on VOUT |
+| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range (3.6 for integrator 1, whose crossover is the lowest, so that it clears 1.85 MHz at 0.8 uA), switched between their cascode and bottom device so that their gates stay on the reference |
 | sw_n | one nfet_01v8_lvt, W/L = 0.5/0.5. At L = 0.5 um its threshold is 0.71 V at ss_cold with VCM on the source |
 | sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V. Signal-side switches and the reset switch |
 | sw_hold | output clamp, nfet_01v8_lvt 2.5/0.5 with pfet_01v8_lvt 5/0.35, about 3.4 kOhm at VCM at ss_cold. One on V1 and V2, three on VOUT |
 | clkgen | gated input stage, cross-coupled NOR latch, six-stage L = 2.4 um delay chains, early phases from a NAND of the fourth tap and the phase. With en low it parks in phase 1 |
-| aa | four 90 kOhm res_high_po segments into 11 pF of MIM. An lvt transmission gate (nfet 8/0.5, pfet 16/0.35, at most 0.91 kOhm over the swing at ss_cold) shorts three of them in the wide range |
+| aa | four 58 kOhm res_high_po segments into 24 pF of MIM (pole at 29 kHz narrow and 114 kHz wide at tt). An lvt transmission gate (nfet 8/0.5, pfet 16/0.35, at most 0.91 kOhm over the swing at ss_cold) shorts three of them in the wide range. R is set by R fs Cin at the top clock with high R and C, and C by the alias band of the lowest clock with low R and C |
 | ctrl | `rtl/ctrl.sv`: EN and RANGE synchronisers, bias enable, output clamps, 16-cycle reset count and a one-cycle clear at a RANGE change. 28 sky130_fd_sc_hd cells, simulated in the whole filter as their gate netlist in Icarus (`netlist/ctrl.spice`) between kit-cell buffers |
 
 **Clocking and reset.** EN low clears ctrl, turns the bias off, holds every integrator in
