@@ -193,6 +193,7 @@ unit tests), each from a fresh clone with nothing else installed.
 | `make test` | builds every view, installs pytest into `build/venv-test` and runs the unit tests |
 | `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 24 minutes on 8 cores (see Run time) |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
+| `make envelope` | the tone and edge benches at the corners of the operating envelope at ss_cold and ff_hot, and doc/envelope.rst, about 25 minutes on 8 cores |
 | `make datasheet-figures` | the datasheet's measured figures at the three corners, then each figure's least and greatest value (`JOBS=2` caps the cores) |
 | `make layout` | draws integrator 1 into `build/layout/integ1.gds` |
 | `make wirecap` | extracts the slice and prints its wiring capacitance against the old estimates |
@@ -432,6 +433,27 @@ band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's nois
 - the wide range and mismatch,
 - VCM and supply noise from outside the IP.
 
+Most of the estimate is the amplifiers' wideband noise kept across each Ci. The table gives each
+device's share of the noise of v(v2, sum2) from 64 kHz to 10 GHz at tt in the narrow range
+(.noise on the frozen ladder with integrator 1 extracted), before and after every nfet of the
+amplifier's signal path and bias was made lvt, whose channel noise per gm in the kit's models is
+1.55 against 1.9 times 4kT gm. The noise bench then reads 254.4, 210.2 and 314.9 uVrms at tt,
+ss_cold and ff_hot, against 265.7, 222.5 and 321.9 before. doc/failures.rst records the three
+attempts and why the stretch row stays missed.
+
+| Part | Before | After |
+|---|---|---|
+| mirror load MN3, MN4 | 43.6 % | 40.8 % |
+| second stage MN6 | 14.2 % | 11.6 % |
+| nulling device MNZ | 13.6 % | 15.6 % |
+| input pair | 11.2 % | 13.0 % |
+| MP7 | 3.9 % | 4.2 % |
+| tail MPT | 3.4 % | 4.1 % |
+| MPD, MPB, MNB1, MNB2 | 1.4 % | 1.5 % |
+| integrator 2's switches | 0.6 % | 0.7 % |
+| outside integrator 2 (bias leg MB2 about 4 %) | 8.2 % | 8.6 % |
+| total, rms | 138.8 uV | 133.6 uV |
+
 The model gives a second estimate (doc/records.rst). Seeded white charge at each summing node,
 sized from the same .noise spectra and kT/C, gives 263 uVrms at tt over four seeds, against
 260 uVrms for the same parts of the .noise estimate. The model leaves out the held VOUT's noise
@@ -472,6 +494,28 @@ at 128 and 512 kHz, EN dropped after each edge of the count, RANGE changed at fo
 every cycle of the count, and EN low with the clock stopped. The planted fault
 `tests/faults/ctrl_count_short.patch` releases rst one edge early, and the logic bench counts
 616 failed checks on it.
+
+### Operating envelope
+
+The filter is specified over an envelope around its nominal points: the clock from 0.8 to 1.2
+times 128 or 512 kHz, CLK duty from 45 to 55%, IREF from 0.8 to 1.2 uA, and 2 pF on VOUT. The
+whole-filter decks take the parameters `clock` (a share of the range's nominal clock) and `duty`
+(CLK's high share), and scale the tone, the stop time and the step limit with the clock, so each
+record holds the same clock cycles and sits at the same place in the response. The stop time is
+given on a `.tran` card, because a control-block variable keeps only six digits. Their post steps
+are given the nominal clock's figures with `--clock ${SIGNOFF_CLOCK:-1} --duty ${SIGNOFF_DUTY:-0.5}`
+and rescale them, with VOUT still sampled 50 ns before CLK rises. The model's block runs take
+clock, duty and IREF from the same sign-off parameters (`magpie.model.operating_point`), so its
+settling fraction is taken at the run's own clock.
+
+In CI the envelope's ends are short benches at every corner: pm at 0.8 and 1.2 uA in both ranges
+(ugf_narrow_top and ugf_wide_top hold the crossover at 0.8 uA to 2.86 and 3.01 times the top
+clocks, 440 kHz and 1.85 MHz, and four rows hold the margins), clkgen at 614 kHz with 45, 50 and
+55% duty, alias at 0.8 times the clock (8 dB at fs - fedge) and at 1.2 times (R fs Cin at most
+0.011), and the model's -3 dB frequency at 1.2 times the clock with its settling taken there at
+45% duty and 0.8 uA. `make envelope` runs the tone and edge benches of both ranges at all eight
+corners of the envelope at ss_cold and ff_hot with their sign-off rows, from
+`envelope/envelope.toml`, and writes doc/envelope.rst.
 
 ### Datasheet figures
 
@@ -557,7 +601,7 @@ corners, and the model fault.
 | signoff | sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, with the inputs they use in tests/cases and the planted faults in tests/faults |
 | crossings | the configuration of the crossings run, kept out of signoff/ so that CI does not run it |
-| envelope | the configuration of the datasheet's measured figures, kept out of signoff/ for the same reason |
+| envelope | the configurations of the whole filter at the envelope's corners (`envelope.toml`) and of the datasheet's measured figures (`datasheet.toml`), kept out of signoff/ for the same reason |
 | model | the ladder's real-number model and its tone driver |
 | flow | the OpenROAD flow script of ctrl, its design configuration and SDC |
 | doc | datasheet, its plots and their script, model records, crossings, design review and failure notes |
