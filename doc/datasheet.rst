@@ -53,10 +53,10 @@ Pins
    * - iref
      - analog in
      - bias reference current, flowing into the pin
-     - 1 uA
+     - 0.8 to 1.2 uA
    * - clk
      - digital in
-     - sampling clock, 50% duty
+     - sampling clock, 45 to 55% duty
      - 0 / VDD
    * - range
      - digital in

@@ -528,3 +528,13 @@ the pair is already near weak inversion's gm/Id. What is left is the noise bandw
 crossover needs, so the row can be met only with more capacitance (kT/C of larger branch and
 Miller capacitors) and the current to keep the crossover, which the 10% power allowance does not
 give. The stretch row stays missed and printed, at 314.9 uVrms at ff_hot from the noise bench.
+
+Wide-range distortion at 1.2 uA
+-------------------------------
+The first run of the envelope's tone benches, on the amplifier with standard-threshold nfets
+(revision 256d824), read thd_wide at 0.092 to 0.102% at ss_cold with IREF at 1.2 uA, against the
+0.1% row, and 0.061 to 0.071% at 0.8 uA. With every nfet of the amplifier in lvt (the third noise
+attempt) the same points read 0.071 to 0.076% (tone_wide at ss_cold and 1.2 uA, 0.075% at the
+nominal clock). The cause was not isolated. The amplifier's gain at the swing ends in ota_ac at
+ss_cold and the bias of 1.2 uA is 81.7 dB with the old devices and 77.2 dB with the new, so it is
+not the small-signal gain there. The row thd_wide_iref now holds it at 1.2 uA at every corner in CI.
