@@ -527,7 +527,9 @@ pulled the wide crossover at 0.8 uA down to 1735 kHz. MN6 at 8/4 cost the reset 
 the pair is already near weak inversion's gm/Id. What is left is the noise bandwidth that the
 crossover needs, so the row can be met only with more capacitance (kT/C of larger branch and
 Miller capacitors) and the current to keep the crossover, which the 10% power allowance does not
-give. The stretch row stays missed and printed, at 314.9 uVrms at ff_hot from the noise bench.
+give. The stretch row stays missed and printed, at 314.9 uVrms at ff_hot from the noise bench
+after the third attempt, and at 337.2 uVrms once the input pairs' wells were moved to their tails
+for supply rejection (see below).
 
 Wide-range distortion at 1.2 uA
 -------------------------------
@@ -538,3 +540,19 @@ attempt) the same points read 0.071 to 0.076% (tone_wide at ss_cold and 1.2 uA, 
 nominal clock). The cause was not isolated. The amplifier's gain at the swing ends in ota_ac at
 ss_cold and the bias of 1.2 uA is 81.7 dB with the old devices and 77.2 dB with the new, so it is
 not the small-signal gain there. The row thd_wide_iref now holds it at 1.2 uA at every corner in CI.
+
+Supply coupled through the input pair's well
+--------------------------------------------
+The first whole-filter run with a 20 mV, 1 kHz tone on VDD (psrr_narrow) gave only 12.2 to
+13.5 dB of supply rejection in the narrow range, 4.5 mV on VOUT, and twice that at 2 kHz. Copies
+of the tt deck with one supply path made clean at a time found the cause. A clean supply for
+clkgen and ctrl, for IREF, for the second-stage loads or for the switches' bodies left VOUT at
+4.46 to 4.69 mV, while a clean n-well under the input pairs alone took it to 0.037 mV. Each pair
+(pfet_01v8_lvt 48/5 in weak inversion) has about 0.34 pF from gate to body, against 0.13 pF to
+its source, and with the well on VDD that capacitance puts Cgb times the change of VDD onto Ci
+every cycle, which the ladder takes as a differentiated input. The pairs now sit in a well of
+their own tied to the tail node, 1.3 um from the VDD well, with its own taps. PSRR is 45.1 to
+46.9 dB at the three corners. The noise estimate rose from 254.4, 210.2 and 314.9 to 263.4, 209.0
+and 337.2 uVrms (tt, ss_cold, ff_hot). The likely cause is that the gate-to-body capacitance
+now follows the tail rather than loading the summing node to ground, which widens the band over
+which the loop keeps wideband noise. That was not checked by a separate run.
