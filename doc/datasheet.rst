@@ -146,6 +146,132 @@ and VIN and VCM through 1 kOhm.
      -
      -
 
+What the filter asks of the system is measured in the testbenches of ``make datasheet-figures``
+(``envelope/datasheet.toml``, outside CI) at the three corners, with integrator 1 extracted, at
+revision 0b919cc. Min and max are the least and greatest of tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 8 8 8 8
+
+   * - Requirement
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Charge from VIN in a half period, largest
+     - narrow, 0.4 V peak at 1 kHz
+     - 0.221
+     - 0.248
+     - 0.277
+     - pC
+   * - Charge from VIN in a half period, mean
+     - narrow, 0.4 V peak at 1 kHz
+     - 0.137
+     - 0.154
+     - 0.173
+     - pC
+   * - Charge from VIN in a half period, largest
+     - wide, 0.4 V peak at 4.08 kHz
+     - 0.225
+     - 0.253
+     - 0.282
+     - pC
+   * - Charge from VCM at a clock edge, largest
+     - narrow, 0.4 V peak at 1 kHz
+     - 0.196
+     - 0.221
+     - 0.249
+     - pC
+   * - Charge from VCM at a clock edge, mean
+     - narrow
+     - 0.117
+     - 0.132
+     - 0.149
+     - pC
+   * - Charge from VCM at a clock edge, largest
+     - wide, 0.4 V peak at 4.08 kHz
+     - 0.198
+     - 0.223
+     - 0.250
+     - pC
+   * - Mean current into VCM
+     - wide
+     - 0.0039
+     - 0.0039
+     - 0.0040
+     - uA
+   * - Input threshold of CLK, EN and RANGE
+     - ctrl's input buffers
+     - 0.735
+     - 0.804
+     - 0.862
+     - V
+   * - Input threshold of CLK
+     - clkgen's input stage
+     - 0.827
+     - 0.858
+     - 0.878
+     - V
+   * - CLK edge time used in the testbenches
+     - through 1 kOhm
+     - 
+     - 1
+     - 
+     - ns
+   * - Passband gain with 20 ns CLK edges
+     - narrow, 1 kHz, tt only
+     - 
+     - -0.113
+     - 
+     - dB
+   * - Supply rejection (PSRR)
+     - narrow, 20 mV peak at 1 kHz on VDD
+     - 45.1
+     - 46.9
+     - 46.9
+     - dB
+   * - Group delay at 0.05 fedge
+     - narrow
+     - 83.7
+     - 84.8
+     - 86.0
+     - us
+   * - Group delay, largest in the passband
+     - narrow
+     - 118.4
+     - 119.4
+     - 120.5
+     - us
+   * - Group delay at 0.05 fedge
+     - wide
+     - 20.9
+     - 21.2
+     - 21.5
+     - us
+   * - Group delay, largest in the passband
+     - wide
+     - 29.6
+     - 29.9
+     - 30.2
+     - us
+
+The charge from VIN is the source current integrated over each half period. With the 24 pF
+anti-alias capacitor in front of the ladder it is mostly the tone's own current into that
+capacitor, so a driver sees a 29 or 114 kHz RC load rather than the switched branches. The
+charge from VCM comes in a burst after each clock edge, as the plates return to it. VCM's mean
+current is under 0.21 nA in the narrow range and a steady 4 nA sink in the wide range. The input
+thresholds lie at 43 to 49% of VDD at every corner, so CLK, EN and RANGE must be driven from rail
+to rail by the SoC's logic (VIL at most 0.3 VDD and VIH at least 0.7 VDD leave at least 0.2 V of
+margin). The passband gain and power with 20 ns CLK edges are those of 1 ns edges within
+0.01 dB and 0.01 uW. Clock jitter was not simulated. Sampled at the worst in-band slope (0.4 V
+peak at 13.6 kHz), 1 ns rms of jitter gives at most 34 uV rms, 81 dB below full scale.
+Supply rejection is VDD's tone over the same tone on VOUT, with VCM's source kept clean as the
+SoC's reference would be. The group delay is the model's, from the phase of tone pairs at each
+frequency from 0.05 to 1.0 fedge, and it varies by 35.0 us (narrow) and 8.75 us (wide) over the
+passband.
+
 Electrical characteristics
 --------------------------
 
