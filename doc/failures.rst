@@ -556,3 +556,10 @@ their own tied to the tail node, 1.3 um from the VDD well, with its own taps. PS
 and 337.2 uVrms (tt, ss_cold, ff_hot). The likely cause is that the gate-to-body capacitance
 now follows the tail rather than loading the summing node to ground, which widens the band over
 which the loop keeps wideband noise. That was not checked by a separate run.
+
+The same change raised the wide range's THD, most at ss_cold with 1.2 uA. In make envelope at
+revision 5915ea3, thd_wide read 0.1055 % against 0.1 % at 1.2 times the clock with 55 % duty
+(0.0765 % before), and tone_wide at tt reads 0.065 % (0.034 % before). With integrator 1 as its
+schematic, whose pair has no well capacitance, that envelope point reads 0.0437 %, so the
+extracted well's capacitance on the tail node is the likely cause. The miss stands in
+signoff/pending with its figure.
