@@ -9,9 +9,7 @@ T {diode, 1 Ib, W/L 4 keeps vdd - ibias near 0.45 to 0.7 V} -60 -330 0 0 0.2 0.2
 T {tail, 2 units of the diode, 2 Ib} 140 -330 0 0 0.2 0.2 {}
 T {input pair, 240 um2 each. The lvt Vth mismatch of about
 11 mV um leaves the pair near 1 mV sigma.
-W/L 10 keeps it in weak inversion for gm/Id.
-Bodies on tail in a well of their own: on vdd, the well's
-capacitance to the gates couples supply ripple onto the summing node} 140 -140 0 0 0.2 0.2 {}
+W/L 10 keeps it in weak inversion for gm/Id} 140 -140 0 0 0.2 0.2 {}
 T {mirror load, 50 um2 at W/L 0.5 in moderate inversion.
 Its gm is close to the pair's, which keeps its share of
 the offset under 1 mV. Same density as the second stage
@@ -94,7 +92,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 -230 0 0 {name=l9 lab=tail}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l10 lab=diode}
 C {devices/lab_pin.sym} 180 -200 0 0 {name=l11 lab=vinn}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 lab=tail}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -200 0 0 {name=MP2
 W=48
 L=5
@@ -112,7 +110,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 420 -230 0 0 {name=l13 lab=tail}
 C {devices/lab_pin.sym} 420 -170 0 0 {name=l14 lab=stage1}
 C {devices/lab_pin.sym} 380 -200 0 0 {name=l15 lab=vinp}
-C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 lab=tail}
+C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 0 0 0 {name=MN3
 W=5
 L=10

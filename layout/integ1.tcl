@@ -74,8 +74,8 @@ proc draw_ota {} {
     set width 78.5
     set band_row 4.7
     set mirror_y 25.0
-    set pair_low 31.1
-    set pair_high 40.1
+    set pair_low 31.4
+    set pair_high 40.4
     set bias_y 47.4
     set height [expr {$bias_y + 8.6}]
     set pin_via [expr {$height - 1.2}]
@@ -105,33 +105,16 @@ proc draw_ota {} {
         rect mcon $x1 $y1 $x2 $y2
     }
 
-    # N-wells: the input pair's on tail, the other PMOS on vdd
-    # The pair's bodies sit on tail, so that the well's capacitance to the gates
-    # carries no supply ripple onto the summing node. Both wells end where the
-    # kit's devices end theirs, 0.5 um past the diffusion, which leaves 1.3 um
-    # between them against the 1.27 um rule.
+    # N-well for every PMOS, tapped under the vdd trunk
     set well_low [expr {$mirror_y + 2.4}]
     set well_high [expr {$bias_y + 7.0}]
-    set pair_well_high [expr {$pair_high + 3.5}]
-    set vdd_well_low [expr {$bias_y - 2.5}]
-    rect nwell 1.0 $well_low 69.0 $pair_well_high
-    rect nwell 1.0 $vdd_well_low 69.0 $well_high
-
-    # Vdd well taps, under the vdd trunk and in a line above the bias row
+    rect nwell 1.0 $well_low 69.0 $well_high
     set x $trunk(vdd)
-    rect nsd [expr {$x - 0.35}] [expr {$vdd_well_low + 0.4}] [expr {$x + 0.35}] [expr {$well_high - 0.4}]
-    rect nsc [expr {$x - 0.085}] [expr {$vdd_well_low + 0.6}] [expr {$x + 0.085}] [expr {$well_high - 0.6}]
-    rect li [expr {$x - 0.165}] [expr {$vdd_well_low + 0.55}] [expr {$x + 0.165}] [expr {$well_high - 0.55}]
-    rect mcon [expr {$x - 0.085}] [expr {$vdd_well_low + 0.7}] [expr {$x + 0.085}] [expr {$well_high - 0.7}]
-    set low(vdd) [expr {$vdd_well_low + 0.4}]
-    set y [expr {$bias_y + 5.15}]
-    rect nsd 17.6 [expr {$y - 0.25}] 50.0 [expr {$y + 0.25}]
-    rect nsc 17.9 [expr {$y - 0.085}] 49.7 [expr {$y + 0.085}]
-    rect li 17.75 [expr {$y - 0.2}] 49.85 [expr {$y + 0.2}]
-    rect mcon 17.9 [expr {$y - 0.085}] 49.7 [expr {$y + 0.085}]
-    rect metal1 17.75 [expr {$y - 0.16}] 49.85 [expr {$y + 0.16}]
-    ota_via1 18.3 $y
-    ota_track vdd $y 18.3
+    rect nsd [expr {$x - 0.35}] [expr {$well_low + 0.4}] [expr {$x + 0.35}] [expr {$well_high - 0.4}]
+    rect nsc [expr {$x - 0.085}] [expr {$well_low + 0.6}] [expr {$x + 0.085}] [expr {$well_high - 0.6}]
+    rect li [expr {$x - 0.165}] [expr {$well_low + 0.55}] [expr {$x + 0.165}] [expr {$well_high - 0.55}]
+    rect mcon [expr {$x - 0.085}] [expr {$well_low + 0.7}] [expr {$x + 0.085}] [expr {$well_high - 0.7}]
+    set low(vdd) [expr {$well_low + 0.4}]
 
     # Latch-up taps, an n-tap line between the pair rows and a p-tap line under the mirror
     set y [expr {($pair_low + $pair_high) / 2.0}]
@@ -141,7 +124,7 @@ proc draw_ota {} {
     rect mcon 12.6 [expr {$y - 0.085}] 67.7 [expr {$y + 0.085}]
     rect metal1 12.45 [expr {$y - 0.16}] 67.85 [expr {$y + 0.16}]
     ota_via1 13.0 $y
-    ota_track tail $y 13.0
+    ota_track vdd $y 13.0
     set y [expr {$mirror_y - 2.75}]
     rect psd 12.3 [expr {$y - 0.25}] $width [expr {$y + 0.25}]
     rect psc 12.6 [expr {$y - 0.085}] [expr {$width - 0.3}] [expr {$y + 0.085}]
@@ -165,7 +148,7 @@ proc draw_ota {} {
             rect metal1 [expr {$x - 2.76}] [expr {$y + 2.9}] [expr {$x + 2.76}] [expr {$y + 3.435}]
             ota_via1 [expr {$x - 2.645}] [expr {$y + 1.8}]
         }
-        ota_track tail [expr {$y + 1.8}] [expr {$dummy_east - 2.645}]
+        ota_track vdd [expr {$y + 1.8}] [expr {$dummy_east - 2.645}]
 
         for {set k 0} {$k <= 8} {incr k 2} {
             ota_via1 [ota_stripe $pair_x 5 8 $k] [expr {$y + 0.6}]
