@@ -11,9 +11,7 @@ T {cascode bias, IREF/12 in each of two branches.
 MCD1 to MCD4 stack to one long narrow diode (L = 4 x 5 um) so that vcas leaves
 about 0.13 V across every bottom device. A single L = 20 um device went singular
 at zero bias when the bias turned on at ss_cold.} 160 60 0 0 0.2 0.2 {}
-T {ib1 base leg 1 unit, wide legs 3.6 units (nf=3 of 2.4 um): integrator 1 carries the
-largest load and had the lowest crossover, 1.70 MHz at 0.8 uA and ss_cold against the
-envelope's 1.85 MHz, so its wide current is 15% above the others'} 560 60 0 0 0.2 0.2 {}
+T {ib1 base leg 1 unit, wide legs 3 units (nf=3)} 560 60 0 0 0.2 0.2 {}
 T {ib2 base leg 1 unit, wide legs 3 units (nf=3)} 960 60 0 0 0.2 0.2 {}
 T {ib3 base leg 1 unit, wide legs 3 units (nf=3)} 1360 60 0 0 0.2 0.2 {}
 T {MSW1 to MSW3 open each wide leg between its cascode and its bottom device. The wide
@@ -230,7 +228,7 @@ C {devices/lab_pin.sym} 620 30 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l31 lab=iref}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l32 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -200 0 0 {name=MC1X
-W=7.2
+W=6
 L=1
 nf=3
 mult=1
@@ -248,7 +246,7 @@ C {devices/lab_pin.sym} 820 -170 0 0 {name=l34 lab=cas1}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=vcas}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MB1X
-W=7.2
+W=6
 L=4
 nf=3
 mult=1

@@ -24,7 +24,9 @@ replica of the stage1 level, and MNB2 runs at the density of MN6,
 so Rz tracks 1/gm6 in both ranges. W/L 0.65 gives Rz of 4.2 to 4.9/gm6.
 That is above (1 + CL/Cc)/gm6 of integrators 1 and 2, so the zero sits a
 little under the second pole and gives the reset loops their margin. The lighter loops keep over 12 dB of gain margin} 740 -140 0 0 0.2 0.2 {}
-T {Miller capacitor, 20 x 20 um, 0.8 pF} 960 -280 0 0 0.2 0.2 {}
+T {Miller capacitor, 18.6 x 18.6 um, 0.7 pF. Sized for a crossover of 1.85 MHz
+at 0.8 uA and ss_cold in integrator 1, the slowest loop, because more bias
+current there kicks the held outputs past 50 mV at a RANGE step} 960 -280 0 0 0.2 0.2 {}
 T {replica branch, 1 Ib, so that MNB2 needs no
 sub-minimum width at the density of MN6} 1160 -330 0 0 0.2 0.2 {}
 T {replica of the stage1 level, a copy of MN3} 1160 60 0 0 0.2 0.2 {}
@@ -199,7 +201,7 @@ C {devices/lab_pin.sym} 820 -230 0 0 {name=l33 lab=zero}
 C {devices/lab_pin.sym} 820 -170 0 0 {name=l34 lab=stage1}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=null_gate}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l36 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CC model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -200 0 0 {name=CC model=cap_mim_m3_1 W=18.6 L=18.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1000 -230 0 0 {name=l37 lab=zero}
 C {devices/lab_pin.sym} 1000 -170 0 0 {name=l38 lab=vout}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -400 0 0 {name=MPB

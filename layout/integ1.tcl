@@ -305,11 +305,12 @@ proc draw_ota {} {
     }
 
     # Miller capacitor, top plate to zero on the west side, bottom plate to vout
-    set cap_x 65.9
-    set cap_y 12.2
-    ota_place XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w 20 l 20
-    set zero_x [expr {$cap_x - 13.0}]
-    rect metal4 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$cap_x - 10.3}] [expr {$cap_y + 0.6}]
+    set cap_side 18.6
+    set cap_x [expr {55.9 + $cap_side / 2}]
+    set cap_y [expr {2.2 + $cap_side / 2}]
+    ota_place XCC sky130_fd_pr__cap_mim_m3_1 $cap_x $cap_y w $cap_side l $cap_side
+    set zero_x 52.9
+    rect metal4 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$cap_x - $cap_side / 2 - 0.3}] [expr {$cap_y + 0.6}]
     rect metal3 [expr {$zero_x - 0.6}] [expr {$cap_y - 0.6}] [expr {$zero_x + 0.6}] [expr {$cap_y + 0.6}]
     rect via3 [expr {$zero_x - 0.16}] [expr {$cap_y - 0.16}] [expr {$zero_x + 0.16}] [expr {$cap_y + 0.16}]
     rect via2 [expr {$zero_x - 0.16}] [expr {$cap_y - 0.16}] [expr {$zero_x + 0.16}] [expr {$cap_y + 0.16}]
