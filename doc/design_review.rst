@@ -186,10 +186,11 @@ or a check is lost. No limit was eased to close a finding.
        range, duty, IREF tolerance, VCM charge or input levels. With IREF at 0.8 uA the wide
        crossover of integrator 1 was 1699 kHz at ss_cold, against 1.85 MHz for the top clock.
      - medium
-     - The envelope is in the datasheet's operating conditions. Integrator 1's wide bias leg is
-       15% larger, which puts the lowest wide crossover at 0.8 uA at 1949 kHz. Short testbenches
-       at the envelope's ends run in CI, and the whole filter runs at its corners in
-       ``make envelope``.
+     - The envelope is in the datasheet's operating conditions. The ota's Miller capacitor is
+       0.7 pF in place of 0.8 pF, which puts integrator 1's wide crossover at 0.8 uA and ss_cold
+       at 1943 kHz (a 15% larger bias leg did the same but kicked the held outputs past 50 mV at
+       a RANGE step). Short testbenches at the envelope's ends run in CI, and the whole filter
+       runs at its corners in ``make envelope``.
      - ugf_narrow_top, ugf_wide_top and the four margin rows at 0.8 and 1.2 uA at every corner,
        and doc/envelope.rst
    * - At the lowest clocks the anti-alias pole gave 7.75 and 7.84 dB at fs - fedge (ff_hot),

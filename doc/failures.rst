@@ -528,8 +528,9 @@ the pair is already near weak inversion's gm/Id. What is left is the noise bandw
 crossover needs, so the row can be met only with more capacitance (kT/C of larger branch and
 Miller capacitors) and the current to keep the crossover, which the 10% power allowance does not
 give. The stretch row stays missed and printed, at 314.9 uVrms at ff_hot from the noise bench
-after the third attempt, and at 337.2 uVrms once the input pairs' wells were moved to their tails
-for supply rejection (see below).
+after the third attempt. The Miller capacitor of 0.7 pF, chosen later for the envelope's
+crossover (see Range kick from a larger bias leg), raises it to 323.6 uVrms at ff_hot in a
+``signoff sim`` run, and the CI figure is in the README.
 
 Wide-range distortion at 1.2 uA
 -------------------------------
@@ -550,16 +551,34 @@ clkgen and ctrl, for IREF, for the second-stage loads or for the switches' bodie
 4.46 to 4.69 mV, while a clean n-well under the input pairs alone took it to 0.037 mV. Each pair
 (pfet_01v8_lvt 48/5 in weak inversion) has about 0.34 pF from gate to body, against 0.13 pF to
 its source, and with the well on VDD that capacitance puts Cgb times the change of VDD onto Ci
-every cycle, which the ladder takes as a differentiated input. The pairs now sit in a well of
-their own tied to the tail node, 1.3 um from the VDD well, with its own taps. PSRR is 45.1 to
-46.9 dB at the three corners. The noise estimate rose from 254.4, 210.2 and 314.9 to 263.4, 209.0
-and 337.2 uVrms (tt, ss_cold, ff_hot). The likely cause is that the gate-to-body capacitance
-now follows the tail rather than loading the summing node to ground, which widens the band over
-which the loop keeps wideband noise. That was not checked by a separate run.
+every cycle, which the ladder takes as a differentiated input.
 
-The same change raised the wide range's THD, most at ss_cold with 1.2 uA. In make envelope at
-revision 5915ea3, thd_wide read 0.1055 % against 0.1 % at 1.2 times the clock with 55 % duty
-(0.0765 % before), and tone_wide at tt reads 0.065 % (0.034 % before). With integrator 1 as its
-schematic, whose pair has no well capacitance, that envelope point reads 0.0437 %, so the
-extracted well's capacitance on the tail node is the likely cause. The miss stands in
-signoff/pending with its figure.
+The pairs were then given a well of their own tied to the tail node (revision 0b919cc). PSRR rose
+to 45.1 to 46.9 dB, but the tail now carries the gate-to-body capacitance and, in the extracted
+slice, the well's capacitance to the substrate, and the tail moves with the bias and the signal:
+
+- range_kick read 70.9, 47.5 and 103.0 mV at tt, ss_cold and ff_hot against 50 mV, because the
+  tail's step when the wide legs switch on couples through Cgb onto each summing node.
+- thd_wide read 0.1055 % in make envelope at ss_cold with 1.2 times the clock, 55 % duty and
+  1.2 uA (0.0765 % before), and 0.0437 % there with integrator 1 as its schematic, whose pair has
+  no well capacitance. tone_wide at tt read 0.065 % against 0.034 %.
+- The noise estimate rose to 263.4, 209.0 and 337.2 uVrms.
+
+The change was reverted, so the pairs' wells are on VDD again and the supply rejection is that of
+the first run. It stands in signoff/pending. A quiet well supply (a pin of its own, or an RC
+filter with its pole well below the band) would keep the tail free, and the run with only the
+wells clean bounds it at about 55 dB.
+
+Range kick from a larger bias leg
+---------------------------------
+To meet the envelope's 1.85 MHz crossover at 0.8 uA and ss_cold, integrator 1's wide bias leg was
+first made 15 % larger (3.6 units), which gave 1953 kHz. range_step was not run after that change,
+and it read 53.1 mV at ff_hot against the 50 mV of range_kick (47.5 before), the kick of
+integrator 1 when its larger leg switches on. Slowing the legs' switching (RSLOW 550 to 900 kOhm
+in place of 450) took the kick under 50 mV but left 0.12 to 0.38 mV at the first sample at tt or
+ss_cold against the 0.1 mV of range_kick_left, because the resistor is slowest at ss_cold,
+where the kick is small. A separate, slower leg for the extra current left 1.3 to 2.4 mV at the first sample. The
+legs are back at three units, and the ota's Miller capacitor is 18.6 um square (0.7 pF) in place
+of 20 um square, which raises every loop's crossover in the ota's two integrators by about 14 %
+without a larger current step. Integrator 1 then reads 1943 kHz at 0.8 uA and ss_cold, range_kick
+47.7 mV at ff_hot and range_kick_left 0.075 mV at ss_cold (extracted slice, ``signoff sim``).

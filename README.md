@@ -230,9 +230,9 @@ can break the loop there.
 
 | Cell | Contents |
 |---|---|
-| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 48/5), nfet_01v8_lvt mirror load 5/10 in moderate inversion, 0.8 pF Miller MIM, triode nulling device (nfet_01v8_lvt 1.3/2) biased from a replica at the second stage's current density, power-down clamps. Every nfet of the signal path and its bias is lvt, because the lvt model has less channel noise per gm (1.55 against 1.9 times 4kT gm). The input pair sits in an n-well of its own tied to the tail, because its 0.34 pF from gate to body would otherwise couple VDD onto the summing node. Tail 2 Ib, second stage 4 Ib |
-| ota_out | integrator 3's amplifier: the ota with a nulling device of W = 0.98 in place of 1.3, for 2 pF on VOUT |
-| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range (3.6 for integrator 1, whose crossover is the lowest, so that it clears 1.85 MHz at 0.8 uA), switched between their cascode and bottom device so that their gates stay on the reference |
+| ota | two-stage Miller OTA, pfet_01v8_lvt input pair (W/L = 48/5), nfet_01v8_lvt mirror load 5/10 in moderate inversion, 0.7 pF Miller MIM (sized for 1.85 MHz at 0.8 uA in integrator 1), triode nulling device (nfet_01v8_lvt 1.3/2) biased from a replica at the second stage's current density, power-down clamps. Every nfet of the signal path and its bias is lvt, because the lvt model has less channel noise per gm (1.55 against 1.9 times 4kT gm). Tail 2 Ib, second stage 4 Ib |
+| ota_out | integrator 3's amplifier: the ota with a nulling device of W = 0.98 in place of 1.3 and the 0.8 pF Miller MIM, for 2 pF on VOUT |
+| bias | cascoded NMOS mirror from IREF (1 uA), Ib = 0.333 uA per OTA, three more units per output for the wide range, switched between their cascode and bottom device so that their gates stay on the reference |
 | sw_n | one nfet_01v8_lvt, W/L = 0.5/0.5. At L = 0.5 um its threshold is 0.71 V at ss_cold with VCM on the source |
 | sw_tg | nfet_01v8_lvt 0.42/0.5 with pfet_01v8_lvt 0.84/0.35, 18.9 kOhm at worst over VCM +- 0.45 V. Signal-side switches and the reset switch |
 | sw_hold | output clamp, nfet_01v8_lvt 2.5/0.5 with pfet_01v8_lvt 5/0.35, about 3.4 kOhm at VCM at ss_cold. One on V1 and V2, three on VOUT |
@@ -290,7 +290,7 @@ pole the model follows the synthesis's z-domain response within 0.002 dB
 
 | Part | Contents |
 |---|---|
-| OTA | input pair as two rows of eight 6/5 fingers, ABBA over BAAB, with a dummy finger at both ends of each row; mirror load MN3 MN4 MN4 MN3 with end dummies; bias row above the pair with the tail next to it; Miller MIM and the small devices in a band below. A p+ ring to vss surrounds it. The pair's two rows and their dummies sit in an n-well tapped to the tail, 1.3 um from the n-well of the other pfets, which is tapped to vdd by a strip under the vdd trunk and a line above the bias row |
+| OTA | input pair as two rows of eight 6/5 fingers, ABBA over BAAB, with a dummy finger at both ends of each row; mirror load MN3 MN4 MN4 MN3 with end dummies; bias row above the pair with the tail next to it; Miller MIM and the small devices in a band below. A p+ ring to vss surrounds it. The n-well is tapped to vdd |
 | channel | one met3 track a net, from the pins west to the slice's edge, where each port is labelled. The rst, rstb and p2b tracks hop onto met4 for 3 um beside their pins |
 | switch row | fifteen device columns: the ten plate and branch switches, the reset switch and the hold clamp (its pfet in two fingers), with the pfets of the five transmission gates in one n-well and local wiring so that each net leaves on one pin |
 | channel | bottom-plate tracks next to the switch row, the plate and sum tracks 2 um above them |
@@ -438,10 +438,9 @@ device's share of the noise of v(v2, sum2) from 64 kHz to 10 GHz at tt in the na
 (.noise on the frozen ladder with integrator 1 extracted), before and after every nfet of the
 amplifier's signal path and bias was made lvt, whose channel noise per gm in the kit's models is
 1.55 against 1.9 times 4kT gm. The noise bench then read 254.4, 210.2 and 314.9 uVrms at tt,
-ss_cold and ff_hot, against 265.7, 222.5 and 321.9 before. Moving each input pair into a well of
-its own on its tail, for supply rejection, then raised it to 263.4, 209.0 and 337.2 uVrms (the
-Results table gives the CI figures). doc/failures.rst records the three attempts and why the
-stretch row stays missed.
+ss_cold and ff_hot, against 265.7, 222.5 and 321.9 before. The smaller Miller capacitor chosen
+later for the envelope's crossover raised it again (the Results table gives the CI figures).
+doc/failures.rst records the three attempts and why the stretch row stays missed.
 
 | Part | Before | After |
 |---|---|---|
