@@ -40,60 +40,60 @@ over the eight envelope points at that corner.
      - ff_hot
    * - gain_narrow
      - at least -0.5 and at most 0.5 dB
-     - -0.1539
-     - -0.1128
+     - -0.1543
+     - -0.1098
    * - thd_narrow
      - at most 0.5 %
-     - 0.07619
-     - 0.08461
+     - 0.06863
+     - 0.05323
    * - gain_wide
      - at least -0.5 and at most 0.5 dB
-     - -0.1626
-     - -0.1138
+     - -0.159
+     - -0.1125
    * - edge_narrow
      - at least -3.6 and at most -2.4 dB
-     - -3.333
-     - -3.18
+     - -3.335
+     - -3.179
    * - edge_wide
      - at least -3.6 and at most -2.4 dB
-     - -3.351
-     - -3.192
+     - -3.348
+     - -3.191
    * - thd_wide
      - at most 0.1 %
-     - 0.1055, missed
-     - 0.04567
+     - 0.07626
+     - 0.02775
    * - resid_tone_narrow
      - at least 40 dB
-     - 65.05
-     - 64.26
+     - 66.27
+     - 68.28
    * - resid_tone_wide
      - at least 40 dB
-     - 62.69
-     - 69.51
+     - 65.46
+     - 73.34
    * - resid_edge_narrow
      - at least 40 dB
-     - 67.85
-     - 69.89
+     - 68.76
+     - 70.5
    * - resid_edge_wide
      - at least 40 dB
-     - 69.41
-     - 71.32
+     - 70.42
+     - 71.48
    * - model_gain_narrow
      - at least -0.1 and at most 0.1 dB
-     - -0.02771
-     - -0.04314
+     - -0.02806
+     - -0.03918
    * - model_gain_wide
      - at least -0.1 and at most 0.1 dB
-     - -0.02079
-     - -0.03662
+     - -0.02175
+     - -0.03689
    * - model_edge_narrow
      - at least -0.1 and at most 0.1 dB
-     - -0.0335
-     - -0.03501
+     - -0.03051
+     - -0.03752
    * - model_edge_wide
      - at least -0.1 and at most 0.1 dB
-     - -0.03
-     - -0.03006
+     - -0.0296
+     - -0.03001
    * - sequence_tone_narrow
      - at most 0
      - 0
@@ -112,8 +112,8 @@ over the eight envelope points at that corner.
      - 0
    * - enable_wide
      - at most 20 mV
-     - 14.54
-     - 8.706
+     - 12.08
+     - 8.367
 
 tone_narrow
 -----------
@@ -134,145 +134,145 @@ tone_narrow
      - 0.8
      - 45%
      - 0.8
-     - -0.06903
-     - 0.05504
-     - 68.05
-     - -0.04314
+     - -0.07293
+     - 0.05323
+     - 68.28
+     - -0.03918
      - 0
    * - ff_hot
      - 0.8
      - 45%
      - 1.2
-     - -0.07526
-     - 0.06218
-     - 67.06
-     - -0.03645
+     - -0.07278
+     - 0.03369
+     - 72.22
+     - -0.03888
      - 0
    * - ff_hot
      - 0.8
      - 55%
      - 0.8
-     - -0.08289
-     - 0.02849
-     - 73.39
+     - -0.08284
+     - 0.01834
+     - 77.16
      - -0.02927
      - 0
    * - ff_hot
      - 0.8
      - 55%
      - 1.2
-     - -0.08365
-     - 0.03373
-     - 71.89
+     - -0.08231
+     - 0.02978
+     - 72.66
+     - -0.02935
+     - 0
+   * - ff_hot
+     - 1.2
+     - 45%
+     - 0.8
+     - -0.1031
+     - 0.03517
+     - 71.79
+     - -0.0318
+     - 0
+   * - ff_hot
+     - 1.2
+     - 45%
+     - 1.2
+     - -0.09971
+     - 0.03629
+     - 71.41
+     - -0.03473
+     - 0
+   * - ff_hot
+     - 1.2
+     - 55%
+     - 0.8
+     - -0.1098
+     - 0.033
+     - 72.11
+     - -0.02513
+     - 0
+   * - ff_hot
+     - 1.2
+     - 55%
+     - 1.2
+     - -0.1097
+     - 0.03256
+     - 72.65
+     - -0.02477
+     - 0
+   * - ss_cold
+     - 0.8
+     - 45%
+     - 0.8
+     - -0.1034
+     - 0.0607
+     - 67.29
      - -0.02806
      - 0
-   * - ff_hot
-     - 1.2
-     - 45%
-     - 0.8
-     - -0.1048
-     - 0.04128
-     - 70.37
-     - -0.03021
-     - 0
-   * - ff_hot
-     - 1.2
-     - 45%
-     - 1.2
-     - -0.1011
-     - 0.08461
-     - 64.26
-     - -0.03343
-     - 0
-   * - ff_hot
-     - 1.2
-     - 55%
-     - 0.8
-     - -0.1081
-     - 0.03807
-     - 71.21
-     - -0.02689
-     - 0
-   * - ff_hot
-     - 1.2
-     - 55%
-     - 1.2
-     - -0.1128
-     - 0.06701
-     - 66.1
-     - -0.02174
-     - 0
-   * - ss_cold
-     - 0.8
-     - 45%
-     - 0.8
-     - -0.1037
-     - 0.0638
-     - 66.89
-     - -0.02771
-     - 0
    * - ss_cold
      - 0.8
      - 45%
      - 1.2
-     - -0.1044
-     - 0.05397
-     - 68.24
-     - -0.02637
+     - -0.1055
+     - 0.06863
+     - 66.27
+     - -0.02527
      - 0
    * - ss_cold
      - 0.8
      - 55%
      - 0.8
-     - -0.1162
-     - 0.05356
+     - -0.1154
+     - 0.05443
      - 68.27
-     - -0.01522
+     - -0.01606
      - 0
    * - ss_cold
      - 0.8
      - 55%
      - 1.2
-     - -0.1136
-     - 0.04704
-     - 69.28
-     - -0.01717
+     - -0.1147
+     - 0.05135
+     - 68.74
+     - -0.01606
      - 0
    * - ss_cold
      - 1.2
      - 45%
      - 0.8
-     - -0.1472
-     - 0.06402
-     - 66.67
-     - -0.01985
+     - -0.1456
+     - 0.059
+     - 67.36
+     - -0.02145
      - 0
    * - ss_cold
      - 1.2
      - 45%
      - 1.2
-     - -0.1449
-     - 0.07619
-     - 65.05
-     - -0.02142
+     - -0.1441
+     - 0.06246
+     - 67.03
+     - -0.02223
      - 0
    * - ss_cold
      - 1.2
      - 55%
      - 0.8
-     - -0.1539
-     - 0.06939
-     - 65.96
-     - -0.0131
+     - -0.1525
+     - 0.06386
+     - 66.75
+     - -0.01457
      - 0
    * - ss_cold
      - 1.2
      - 55%
      - 1.2
-     - -0.1537
-     - 0.06785
-     - 65.85
-     - -0.01262
+     - -0.1543
+     - 0.06205
+     - 66.91
+     - -0.01202
      - 0
 
 tone_wide
@@ -294,145 +294,145 @@ tone_wide
      - 0.8
      - 45%
      - 0.8
-     - -0.07834
-     - 0.04533
-     - 69.51
-     - -0.03461
+     - -0.07696
+     - 0.02542
+     - 74.23
+     - -0.03593
      - 0
    * - ff_hot
      - 0.8
      - 45%
      - 1.2
-     - -0.07623
-     - 0.03451
-     - 71.88
-     - -0.03662
+     - -0.07585
+     - 0.02381
+     - 74.8
+     - -0.03689
      - 0
    * - ff_hot
      - 0.8
      - 55%
      - 0.8
-     - -0.08566
-     - 0.04567
-     - 69.67
-     - -0.0273
+     - -0.08428
+     - 0.0271
+     - 73.9
+     - -0.02861
      - 0
    * - ff_hot
      - 0.8
      - 55%
      - 1.2
-     - -0.08497
-     - 0.03269
-     - 72.36
-     - -0.02788
+     - -0.08413
+     - 0.02628
+     - 74.3
+     - -0.02861
      - 0
    * - ff_hot
      - 1.2
      - 45%
      - 0.8
-     - -0.1045
-     - 0.04391
-     - 70.04
-     - -0.0315
+     - -0.1031
+     - 0.02775
+     - 73.34
+     - -0.03289
      - 0
    * - ff_hot
      - 1.2
      - 45%
      - 1.2
-     - -0.1029
-     - 0.03292
-     - 72.43
-     - -0.03303
+     - -0.1026
+     - 0.02445
+     - 74.27
+     - -0.03324
      - 0
    * - ff_hot
      - 1.2
      - 55%
      - 0.8
-     - -0.1138
-     - 0.03382
-     - 72.33
-     - -0.02224
+     - -0.1125
+     - 0.02531
+     - 74.26
+     - -0.0235
      - 0
    * - ff_hot
      - 1.2
      - 55%
      - 1.2
      - -0.1112
-     - 0.03134
-     - 72.78
-     - -0.02478
+     - 0.02288
+     - 75.17
+     - -0.02459
      - 0
    * - ss_cold
      - 0.8
      - 45%
      - 0.8
-     - -0.1114
-     - 0.07121
-     - 66.03
-     - -0.02079
+     - -0.1105
+     - 0.06409
+     - 66.91
+     - -0.02175
      - 0
    * - ss_cold
      - 0.8
      - 45%
      - 1.2
-     - -0.1138
-     - 0.09999
-     - 63.06
-     - -0.01816
+     - -0.1108
+     - 0.07556
+     - 65.53
+     - -0.02115
      - 0
    * - ss_cold
      - 0.8
      - 55%
      - 0.8
-     - -0.1202
-     - 0.09021
-     - 63.89
-     - -0.01196
+     - -0.1179
+     - 0.06038
+     - 67.44
+     - -0.01434
      - 0
    * - ss_cold
      - 0.8
      - 55%
      - 1.2
-     - -0.1204
-     - 0.09132
-     - 63.93
-     - -0.01156
+     - -0.1183
+     - 0.0703
+     - 66.08
+     - -0.01367
      - 0
    * - ss_cold
      - 1.2
      - 45%
      - 0.8
-     - -0.1517
-     - 0.0798
-     - 64.91
-     - -0.01691
+     - -0.1494
+     - 0.064
+     - 66.9
+     - -0.01932
      - 0
    * - ss_cold
      - 1.2
      - 45%
      - 1.2
-     - -0.1516
-     - 0.0937
-     - 63.74
-     - -0.0167
+     - -0.1498
+     - 0.06825
+     - 66.37
+     - -0.01858
      - 0
    * - ss_cold
      - 1.2
      - 55%
      - 0.8
-     - -0.1589
-     - 0.07552
-     - 65.55
-     - -0.009676
+     - -0.159
+     - 0.06427
+     - 66.86
+     - -0.009616
      - 0
    * - ss_cold
      - 1.2
      - 55%
      - 1.2
-     - -0.1626
-     - 0.1055
-     - 62.69
-     - -0.005765
+     - -0.1588
+     - 0.07626
+     - 65.46
+     - -0.009569
      - 0
 
 edge_narrow
@@ -453,129 +453,129 @@ edge_narrow
      - 0.8
      - 45%
      - 0.8
-     - -3.088
-     - 71.38
-     - -0.03105
+     - -3.089
+     - 70.82
+     - -0.0299
      - 0
    * - ff_hot
      - 0.8
      - 45%
      - 1.2
-     - -3.083
-     - 71.7
-     - -0.03501
+     - -3.08
+     - 71.79
+     - -0.03752
      - 0
    * - ff_hot
      - 0.8
      - 55%
      - 0.8
-     - -3.094
-     - 71.25
-     - -0.02508
+     - -3.096
+     - 71.69
+     - -0.02303
      - 0
    * - ff_hot
      - 0.8
      - 55%
      - 1.2
      - -3.093
-     - 70.98
-     - -0.02527
+     - 72.55
+     - -0.02425
      - 0
    * - ff_hot
      - 1.2
      - 45%
      - 0.8
-     - -3.167
-     - 72.25
-     - -0.0314
+     - -3.168
+     - 71.72
+     - -0.03016
      - 0
    * - ff_hot
      - 1.2
      - 45%
      - 1.2
-     - -3.172
-     - 71.63
-     - -0.02538
+     - -3.171
+     - 71.09
+     - -0.02602
      - 0
    * - ff_hot
      - 1.2
      - 55%
      - 0.8
-     - -3.18
-     - 69.89
-     - -0.01837
+     - -3.179
+     - 70.74
+     - -0.0187
      - 0
    * - ff_hot
      - 1.2
      - 55%
      - 1.2
      - -3.176
-     - 71
-     - -0.021
+     - 70.5
+     - -0.02087
      - 0
    * - ss_cold
      - 0.8
      - 45%
      - 0.8
-     - -3.158
-     - 68.67
-     - -0.0335
+     - -3.163
+     - 69.47
+     - -0.02873
      - 0
    * - ss_cold
      - 0.8
      - 45%
      - 1.2
      - -3.16
-     - 68.55
-     - -0.03021
+     - 69.06
+     - -0.03051
      - 0
    * - ss_cold
      - 0.8
      - 55%
      - 0.8
      - -3.172
-     - 68.66
-     - -0.01976
-     - 0
-   * - ss_cold
-     - 0.8
-     - 55%
-     - 1.2
-     - -3.166
-     - 69.73
-     - -0.02428
-     - 0
-   * - ss_cold
-     - 1.2
-     - 45%
-     - 0.8
-     - -3.324
-     - 67.85
-     - -0.02832
-     - 0
-   * - ss_cold
-     - 1.2
-     - 45%
-     - 1.2
-     - -3.318
-     - 68.59
-     - -0.03201
-     - 0
-   * - ss_cold
-     - 1.2
-     - 55%
-     - 0.8
-     - -3.333
-     - 70.02
+     - 69.68
      - -0.01942
      - 0
    * - ss_cold
+     - 0.8
+     - 55%
+     - 1.2
+     - -3.168
+     - 69.82
+     - -0.02247
+     - 0
+   * - ss_cold
+     - 1.2
+     - 45%
+     - 0.8
+     - -3.323
+     - 68.76
+     - -0.02841
+     - 0
+   * - ss_cold
+     - 1.2
+     - 45%
+     - 1.2
+     - -3.321
+     - 68.97
+     - -0.02932
+     - 0
+   * - ss_cold
+     - 1.2
+     - 55%
+     - 0.8
+     - -3.335
+     - 69.06
+     - -0.01713
+     - 0
+   * - ss_cold
      - 1.2
      - 55%
      - 1.2
-     - -3.332
-     - 68.92
-     - -0.01777
+     - -3.333
+     - 69.54
+     - -0.01735
      - 0
 
 edge_wide
@@ -598,146 +598,146 @@ edge_wide
      - 45%
      - 0.8
      - -3.098
-     - 72.61
-     - -0.02927
+     - 72.77
+     - -0.02934
      - 0
-     - 7.1
+     - 6.91
    * - ff_hot
      - 0.8
      - 45%
      - 1.2
      - -3.097
-     - 72.86
-     - -0.03006
+     - 73.07
+     - -0.03001
      - 0
-     - 8.706
+     - 7.757
    * - ff_hot
      - 0.8
      - 55%
      - 0.8
-     - -3.105
-     - 71.9
-     - -0.02217
+     - -3.104
+     - 72.68
+     - -0.02323
      - 0
-     - 7.276
+     - 6.942
    * - ff_hot
      - 0.8
      - 55%
      - 1.2
      - -3.105
-     - 72.77
-     - -0.02155
+     - 72.51
+     - -0.02187
      - 0
-     - 8.366
+     - 8.367
    * - ff_hot
      - 1.2
      - 45%
      - 0.8
-     - -3.182
-     - 72.27
-     - -0.0262
+     - -3.181
+     - 71.48
+     - -0.02629
      - 0
-     - 7.816
+     - 6.936
    * - ff_hot
      - 1.2
      - 45%
      - 1.2
-     - -3.18
-     - 72.11
-     - -0.02705
+     - -3.181
+     - 71.72
+     - -0.02615
      - 0
-     - 8.464
+     - 8.32
    * - ff_hot
      - 1.2
      - 55%
      - 0.8
-     - -3.192
-     - 71.32
-     - -0.01609
+     - -3.191
+     - 71.66
+     - -0.01675
      - 0
-     - 6.705
+     - 5.983
    * - ff_hot
      - 1.2
      - 55%
      - 1.2
      - -3.189
-     - 71.43
-     - -0.01835
+     - 71.84
+     - -0.01802
      - 0
-     - 8.067
+     - 8.251
    * - ss_cold
      - 0.8
      - 45%
      - 0.8
-     - -3.171
-     - 71.53
-     - -0.03
+     - -3.172
+     - 71.18
+     - -0.0296
      - 0
-     - 10.98
+     - 8.994
    * - ss_cold
      - 0.8
      - 45%
      - 1.2
      - -3.173
-     - 70.86
-     - -0.0275
+     - 70.6
+     - -0.02831
      - 0
-     - 14.54
+     - 11.65
    * - ss_cold
      - 0.8
      - 55%
      - 0.8
      - -3.18
-     - 70.17
-     - -0.02194
+     - 70.87
+     - -0.02161
      - 0
-     - 11.03
+     - 8.815
    * - ss_cold
      - 0.8
      - 55%
      - 1.2
-     - -3.181
-     - 70.41
-     - -0.02027
+     - -3.18
+     - 71.19
+     - -0.02081
      - 0
-     - 14.35
+     - 12.08
    * - ss_cold
      - 1.2
      - 45%
      - 0.8
      - -3.339
-     - 70.5
-     - -0.02777
+     - 70.99
+     - -0.02755
      - 0
-     - 13.95
+     - 11.82
    * - ss_cold
      - 1.2
      - 45%
      - 1.2
-     - -3.341
-     - 70.5
-     - -0.02406
+     - -3.34
+     - 70.97
+     - -0.0251
      - 0
-     - 12.87
+     - 11.52
    * - ss_cold
      - 1.2
      - 55%
      - 0.8
      - -3.348
-     - 69.41
-     - -0.01937
+     - 70.42
+     - -0.01801
      - 0
-     - 13.58
+     - 11.16
    * - ss_cold
      - 1.2
      - 55%
      - 1.2
-     - -3.351
-     - 69.77
-     - -0.01435
+     - -3.348
+     - 70.48
+     - -0.01669
      - 0
-     - 11.97
+     - 11.56
 
 This file is written by ``make envelope``, which runs ``signoff run envelope/envelope.toml`` and
-then ``python3 -m magpie.envelope``. The figures are from that run at revision 5915ea3, on the
-schematic with integrator 1 extracted. Missed: thd_wide at ss_cold.
+then ``python3 -m magpie.envelope``. The figures are from that run at revision cf15be5-dirty, on the
+schematic with integrator 1 extracted. Every row is met at every point of the envelope at both corners.
