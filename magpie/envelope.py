@@ -75,6 +75,16 @@ def point_cells(point):
     return [f"{clock:g}", f"{100 * duty:g}%", f"{1e6 * iref:g}"]
 
 
+def revision_of(out):
+    """The checkout's revision, dirty only for changes other than the file being written."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              f":(exclude){out}"], capture_output=True, text=True).stdout.strip()
+    return head.stdout.strip() + ("-dirty" if changed else "")
+
+
 def main(argv=None):
     top = argparse.ArgumentParser(prog="python3 -m magpie.envelope", description=__doc__)
     top.add_argument("--config", default="envelope/envelope.toml")
@@ -127,8 +137,7 @@ def main(argv=None):
 
     verdict = ("Every row is met at every point of the envelope at both corners." if not missed
                else "Missed: " + ", ".join(missed) + ".")
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                              text=True).stdout.strip() or "unknown (not a git checkout)"
+    revision = revision_of(args.out)
     lines.append(NOTE.format(verdict=verdict, revision=revision))
     pathlib.Path(args.out).write_text("".join(lines))
     print(f"{args.out}: {len(limits)} rows at {len(corners)} corners, {len(missed)} missed")
