@@ -739,5 +739,5 @@ edge_wide
      - 11.56
 
 This file is written by ``make envelope``, which runs ``signoff run envelope/envelope.toml`` and
-then ``python3 -m magpie.envelope``. The figures are from that run at revision cf15be5-dirty, on the
+then ``python3 -m magpie.envelope``. The figures are from that run at revision 1753c9f, on the
 schematic with integrator 1 extracted. Every row is met at every point of the envelope at both corners.
