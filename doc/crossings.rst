@@ -84,85 +84,85 @@ every other block is its schematic.
      - 3.661
    * - ota_gain
      - at least 60 dB
-     - 81.13
-     - 82.45
-     - 81.93
-     - 81.54
-     - 82.53
-     - 81.13
-     - 82.77
+     - 75.86
+     - 77.77
+     - 76.61
+     - 76.25
+     - 77.78
+     - 75.86
+     - 77.99
    * - ota_swing_gain
      - at least 55 dB
-     - 79.9
-     - 80.65
-     - 81.21
-     - 80.61
-     - 81.25
-     - 79.9
-     - 81.79
+     - 74.84
+     - 76.21
+     - 76.04
+     - 75.49
+     - 76.68
+     - 74.84
+     - 77.15
    * - ota_slew
      - at least 0.2 V/us
-     - 0.4744
-     - 0.4991
-     - 0.4862
-     - 0.4798
-     - 0.4972
-     - 0.539
-     - 0.4516
+     - 0.4854
+     - 0.535
+     - 0.5049
+     - 0.4937
+     - 0.5255
+     - 0.5507
+     - 0.49
    * - ota_pm
      - at least 60 deg
-     - 83.65
-     - 74.96
-     - 76.43
-     - 78.51
-     - 75.02
-     - 81.77
-     - 75.52
+     - 82.97
+     - 76.86
+     - 79.09
+     - 80.88
+     - 77.74
+     - 81.05
+     - 78.09
    * - pm_hold
      - at least 45 deg
-     - 80.54
-     - 72.92
-     - 74.64
-     - 76.43
-     - 72.91
-     - 79.18
-     - 73.47
+     - 80.15
+     - 74.63
+     - 77.1
+     - 78.51
+     - 75.34
+     - 78.69
+     - 75.79
    * - pm_reset
      - at least 45 deg
-     - 59.67
-     - 55.5
-     - 58.53
-     - 58.83
-     - 55.46
-     - 56.19
-     - 58.7
+     - 60.23
+     - 56.42
+     - 59.84
+     - 59.83
+     - 56.65
+     - 56.7
+     - 60.01
    * - ota_gm
      - at least 10 dB
-     - 15.48
-     - 14.24
-     - 16.29
-     - 16.69
-     - 15.03
-     - 15.55
-     - 14.68
+     - 15.88
+     - 12.98
+     - 14.82
+     - 15.31
+     - 13.33
+     - 15.95
+     - 13.07
    * - ugf_narrow
      - at least 350 kHz
-     - 634.1
-     - 627.1
-     - 731.4
-     - 685.6
-     - 604.8
-     - 680.5
-     - 590.3
+     - 729.1
+     - 726.2
+     - 825.5
+     - 781.5
+     - 706
+     - 780.8
+     - 684.2
    * - ugf_wide
      - at least 1500 kHz
-     - 2197
-     - 1907
-     - 2307
-     - 2256
-     - 1899
-     - 2329
-     - 1802
+     - 2447
+     - 2207
+     - 2672
+     - 2618
+     - 2222
+     - 2595
+     - 2104
    * - bias_drift
      - at most 5 %
      - 0.05252
@@ -174,7 +174,7 @@ every other block is its schematic.
      - 0.05514
    * - range_ref_dip
      - at most 50 mV
-     - 8.354
+     - 8.353
      - 12.46
      - 9.883
      - 9.28
@@ -183,22 +183,22 @@ every other block is its schematic.
      - 11.66
    * - range_kick
      - at most 50 mV
-     - 25.9
-     - 36.3
-     - 27.26
-     - 27.38
-     - 40.45
-     - 33.07
-     - 33.28
+     - 26.69
+     - 35.84
+     - 28.72
+     - 28.46
+     - 39.92
+     - 34.31
+     - 32.33
    * - range_kick_left
      - at most 0.1 mV
-     - 0.01806
-     - 0.01838
-     - 0.01065
-     - 0.01001
-     - 0.02248
-     - 0.01439
-     - 0.02121
+     - 0.01527
+     - 0.02003
+     - 0.01054
+     - 0.009897
+     - 0.03572
+     - 0.01442
+     - 0.02508
    * - clkgen_gap
      - at least 10 and at most 40 ns
      - 19.21
@@ -237,22 +237,58 @@ every other block is its schematic.
      - 1
    * - alias_narrow
      - at least 8 dB
-     - 10.7
-     - 11.68
-     - 11.24
-     - 10.97
-     - 11.4
-     - 8.505
-     - 13.71
+     - 12.58
+     - 13.58
+     - 13.14
+     - 12.85
+     - 13.3
+     - 10.29
+     - 15.65
    * - alias_wide
      - at least 8 dB
-     - 10.83
-     - 11.78
-     - 11.34
-     - 11.07
-     - 11.51
-     - 8.641
-     - 13.8
+     - 12.73
+     - 13.68
+     - 13.22
+     - 12.96
+     - 13.4
+     - 10.46
+     - 15.73
+   * - alias_narrow_low
+     - at least 8 dB
+     - 10.78
+     - 11.75
+     - 11.31
+     - 11.04
+     - 11.47
+     - 8.575
+     - 13.78
+   * - alias_wide_low
+     - at least 8 dB
+     - 10.92
+     - 11.84
+     - 11.39
+     - 11.14
+     - 11.57
+     - 8.736
+     - 13.86
+   * - aa_load_narrow
+     - at most 0.011
+     - 0.007151
+     - 0.008071
+     - 0.007649
+     - 0.007392
+     - 0.007799
+     - 0.005282
+     - 0.01052
+   * - aa_load_wide
+     - at most 0.011
+     - 0.007265
+     - 0.008139
+     - 0.007697
+     - 0.00746
+     - 0.007871
+     - 0.00538
+     - 0.01058
    * - sequence_shutdown
      - at most 0
      - 0
@@ -264,22 +300,22 @@ every other block is its schematic.
      - 0
    * - shutdown_current
      - at most 1 uA
-     - 0.0009005
-     - 0.2954
-     - 0.002551
-     - 0.00104
-     - 0.0545
-     - 0.0009007
-     - 0.3826
+     - 0.000898
+     - 0.2958
+     - 0.002549
+     - 0.001038
+     - 0.05455
+     - 0.0008981
+     - 0.383
    * - shutdown_hold
      - at most 1 mV
-     - 0.0002755
-     - 0.02364
-     - 8.47e-05
-     - 0.0001514
-     - 0.004077
-     - 0.0002755
-     - 0.01953
+     - 0.0002577
+     - 0.02359
+     - 7.828e-05
+     - 0.0001417
+     - 0.004051
+     - 0.0002578
+     - 0.01949
    * - shutdown_parked
      - at least 1
      - 1
@@ -292,5 +328,5 @@ every other block is its schematic.
 
 This file is written by ``make crossings``, which runs ``signoff run crossings/crossings.toml``
 and then ``python3 -m magpie.crossings``. The figures above are from that run at revision
-2afedfc. Each cell is the worst value at that crossing, over both bias settings where a row
+f3894a3. Each cell is the worst value at that crossing, over both bias settings where a row
 has them. Every row is met at every crossing.
