@@ -148,7 +148,7 @@ and VIN and VCM through 1 kOhm.
 
 What the filter asks of the system is measured in the testbenches of ``make datasheet-figures``
 (``envelope/datasheet.toml``, outside CI) at the three corners, with integrator 1 extracted, at
-revision 0b919cc. Min and max are the least and greatest of tt, ss_cold and ff_hot.
+revision f3894a3. Min and max are the least and greatest of tt, ss_cold and ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ revision 0b919cc. Min and max are the least and greatest of tt, ss_cold and ff_h
      - pC
    * - Charge from VCM at a clock edge, largest
      - narrow, 0.4 V peak at 1 kHz
-     - 0.196
+     - 0.197
      - 0.221
      - 0.249
      - pC
@@ -193,14 +193,14 @@ revision 0b919cc. Min and max are the least and greatest of tt, ss_cold and ff_h
    * - Charge from VCM at a clock edge, largest
      - wide, 0.4 V peak at 4.08 kHz
      - 0.198
-     - 0.223
+     - 0.224
      - 0.250
      - pC
    * - Mean current into VCM
      - wide
-     - 0.0039
-     - 0.0039
      - 0.0040
+     - 0.0040
+     - 0.0041
      - uA
    * - Input threshold of CLK, EN and RANGE
      - ctrl's input buffers
@@ -223,14 +223,14 @@ revision 0b919cc. Min and max are the least and greatest of tt, ss_cold and ff_h
    * - Passband gain with 20 ns CLK edges
      - narrow, 1 kHz, tt only
      - 
-     - -0.113
+     - -0.111
      - 
      - dB
    * - Supply rejection (PSRR)
      - narrow, 20 mV peak at 1 kHz on VDD
-     - 45.1
-     - 46.9
-     - 46.9
+     - 12.2
+     - 12.9
+     - 13.5
      - dB
    * - Group delay at 0.05 fedge
      - narrow
@@ -265,10 +265,14 @@ current is under 0.21 nA in the narrow range and a steady 4 nA sink in the wide 
 thresholds lie at 43 to 49% of VDD at every corner, so CLK, EN and RANGE must be driven from rail
 to rail by the SoC's logic (VIL at most 0.3 VDD and VIH at least 0.7 VDD leave at least 0.2 V of
 margin). The passband gain and power with 20 ns CLK edges are those of 1 ns edges within
-0.01 dB and 0.01 uW. Clock jitter was not simulated. Sampled at the worst in-band slope (0.4 V
+0.01 dB and 0.06 uW. Clock jitter was not simulated. Sampled at the worst in-band slope (0.4 V
 peak at 13.6 kHz), 1 ns rms of jitter gives at most 34 uV rms, 81 dB below full scale.
 Supply rejection is VDD's tone over the same tone on VOUT, with VCM's source kept clean as the
-SoC's reference would be. The group delay is the model's, from the phase of tone pairs at each
+SoC's reference would be. It is poor, and it falls 6 dB an octave, because the input pairs sit in
+an n-well on VDD and their 0.34 pF from gate to body puts the change of VDD onto each summing node
+every cycle. VDD must therefore be quiet in and near the band, for example from its own LDO.
+Moving the wells to the pairs' tails gave 45 to 47 dB but broke the RANGE-step and distortion
+rows, so it was not kept (doc/failures.rst). The group delay is the model's, from the phase of tone pairs at each
 frequency from 0.05 to 1.0 fedge, and it varies by 35.0 us (narrow) and 8.75 us (wide) over the
 passband.
 
@@ -284,7 +288,7 @@ wire loads. "Schematic" is a block testbench without integrator 1. "Model" is th
 model of the ladder under Verilator, with its parameters from block simulations at the same corner
 and seed.
 
-Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in every testbench.
+Every figure comes from the CI run of revision 5572f95, with 2 pF on VOUT in every testbench.
 
 .. list-table::
    :header-rows: 1
@@ -300,31 +304,31 @@ Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in eve
      - View
    * - Passband gain
      - narrow, 1 kHz
-     - -0.175
-     - -0.146
-     - -0.118
+     - -0.130
+     - -0.112
+     - -0.093
      - dB
      - +-0.5
      - extracted slice
    * - Passband gain
      - wide, 4.08 kHz
-     - -0.181
-     - -0.149
-     - -0.120
+     - -0.133
+     - -0.113
+     - -0.093
      - dB
      - +-0.5
      - extracted slice
    * - Gain at 1.389 fedge
      - narrow, 4.72 kHz
-     - -3.22
-     - -3.17
+     - -3.24
+     - -3.18
      - -3.13
      - dB
      - -3.6 to -2.4 (tt)
      - extracted slice
    * - Gain at 1.389 fedge
      - wide, 18.89 kHz
-     - -3.24
+     - -3.25
      - -3.19
      - -3.14
      - dB
@@ -332,15 +336,15 @@ Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in eve
      - extracted slice
    * - -3 dB frequency
      - narrow, 10 mismatch samples a corner
-     - 4.658
-     - 4.674
-     - 4.689
+     - 4.650
+     - 4.671
+     - 4.687
      - kHz
      - 4.5784 to 4.8616
      - model
    * - -3 dB frequency
      - wide, 10 mismatch samples a corner
-     - 18.63
+     - 18.60
      - 18.69
      - 18.75
      - kHz
@@ -348,89 +352,105 @@ Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in eve
      - model
    * - Attenuation at 4 fedge
      - narrow, 13.6 kHz
-     - 31.37
-     - 31.59
-     - 31.86
+     - 31.56
+     - 31.87
+     - 32.25
      - dB
      - >= 28
      - extracted slice
    * - Attenuation at 4 fedge
      - wide, 54.4 kHz
-     - 31.35
-     - 31.57
-     - 31.84
+     - 31.55
+     - 31.85
+     - 32.24
      - dB
      - >= 28
      - extracted slice
    * - Model against transistors at 4 fedge
      - narrow, 13.6 kHz
-     - 0.002
-     - 0.002
-     - 0.011
+     - 0.001
+     - 0.001
+     - 0.013
      - dB
      - <= 1
      - model and extracted slice
    * - Model against transistors at 4 fedge
      - wide, 54.4 kHz
-     - 0.024
-     - 0.028
-     - 0.038
+     - 0.030
+     - 0.035
+     - 0.035
      - dB
      - <= 1
      - model and extracted slice
    * - Model less transistors, gain
      - narrow, 1 kHz
-     - -0.026
-     - -0.018
-     - -0.012
+     - -0.030
+     - -0.024
+     - -0.019
      - dB
      - +-0.1 (project)
      - model and extracted slice
    * - Model less transistors, gain
      - narrow, 4.72 kHz
-     - -0.020
-     - -0.016
-     - -0.016
+     - -0.027
+     - -0.022
+     - -0.021
      - dB
      - +-0.1 (project)
      - model and extracted slice
    * - Model less transistors, gain
      - wide, 4.08 kHz
-     - -0.026
+     - -0.031
+     - -0.024
      - -0.017
-     - -0.008
      - dB
      - +-0.1 (project)
      - model and extracted slice
    * - Model less transistors, gain
      - wide, 18.89 kHz
+     - -0.024
      - -0.019
-     - -0.012
-     - -0.012
+     - -0.019
      - dB
      - +-0.1 (project)
      - model and extracted slice
    * - Attenuation of the RC pole at fs - fedge
      - narrow, 124.6 kHz
-     - 9.42
-     - 11.14
-     - 12.70
+     - 11.25
+     - 13.03
+     - 14.63
      - dB
      - >= 8
      - schematic
    * - Attenuation of the RC pole at fs - fedge
      - wide, 498.4 kHz
-     - 9.53
-     - 11.25
-     - 12.82
+     - 11.35
+     - 13.13
+     - 14.77
      - dB
      - >= 8
      - schematic
+   * - Attenuation of the RC pole at fs - fedge
+     - narrow, lowest clock, 99.7 kHz
+     - 9.49
+     - 11.21
+     - 12.78
+     - dB
+     - >= 8 (project)
+     - schematic
+   * - Attenuation of the RC pole at fs - fedge
+     - wide, lowest clock, 398.7 kHz
+     - 9.59
+     - 11.31
+     - 12.91
+     - dB
+     - >= 8 (project)
+     - schematic
    * - THD
      - narrow, 1 kHz, 0.4 V peak out
-     - 0.020
-     - 0.020
-     - 0.052
+     - 0.025
+     - 0.025
+     - 0.051
      - %
      - <= 0.5
      - extracted slice
@@ -438,39 +458,39 @@ Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in eve
      - wide, 4.08 kHz, 0.4 V peak out
      - 0.026
      - 0.030
-     - 0.074
+     - 0.070
      - %
      - <= 0.1 (project)
      - extracted slice
    * - Output noise to 3.4 kHz
      - narrow, estimate from .noise
-     - 222
-     - 266
-     - 322
+     - 214
+     - 260
+     - 324
      - uVrms
      - <= 250 (stretch, missed)
      - extracted slice
    * - Output offset
      - wide, zero input, worst of 10 seeds
      -
-     - 8.16
+     - 8.19
      -
      - mV
      - <= 20 (stretch)
      - extracted slice, tt only
    * - Supply power, IREF included
      - narrow, 1 kHz tone
-     - 15.46
-     - 17.22
-     - 19.75
+     - 15.54
+     - 17.29
+     - 19.80
      - uW
      - <= 24 (tt)
      - extracted slice
    * - Supply power, IREF included
      - wide, 4.08 kHz tone
-     - 54.91
-     - 61.00
-     - 67.06
+     - 55.81
+     - 61.28
+     - 67.23
      - uW
      - <= 80 (tt)
      - extracted slice
@@ -478,7 +498,7 @@ Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in eve
      - EN low, clock running
      - 0.0009
      - 0.0032
-     - 0.38
+     - 0.3830
      - uA
      - <= 1
      - extracted slice
@@ -492,27 +512,43 @@ Every figure comes from the CI run of revision 9c80f2d, with 2 pF on VOUT in eve
      - extracted slice
    * - VOUT from VCM while the bias starts
      - EN rising to rst falling, narrow
-     - 4.9
-     - 6.7
-     - 7.1
+     - 5.2
+     - 6.3
+     - 6.4
      - mV
      - <= 20 (project)
      - extracted slice
    * - VOUT from VCM while the bias starts
      - EN rising to rst falling, wide
-     - 6.0
-     - 8.7
-     - 12.2
+     - 5.8
+     - 7.3
+     - 12.1
      - mV
      - <= 20 (project)
      - extracted slice
    * - OTA phase margin, integrate phase
      - worst loop, both ranges, 2 pF on VOUT
-     - 71.7
-     - 76.8
-     - 85.4
+     - 74.3
+     - 79.2
+     - 84.8
      - deg
      - >= 60
+     - extracted slice
+   * - Loop crossover at 0.8 uA
+     - lowest loop, narrow range
+     - 550
+     - 603
+     - 648
+     - kHz
+     - >= 440 (project)
+     - extracted slice
+   * - Loop crossover at 0.8 uA
+     - lowest loop, wide range
+     - 1943
+     - 2005
+     - 2015
+     - kHz
+     - >= 1850 (project)
      - extracted slice
 
 The gains at 4.72 kHz at ss_cold and ff_hot come from the edge_narrow testbench of the same run,
@@ -521,11 +557,10 @@ testbenches of the same run, whose rows hold only tt. Gains are the least-square
 sampled once a clock at the end of phase 2, at the known tone. Power is the mean supply current
 over whole clock periods times VDD.
 
-The typical -3 dB frequency is the middle of the ten tt samples (4.672 to 4.678 kHz narrow,
-18.69 to 18.71 kHz wide), and min and max are over all thirty. The corner sits about 1 % below
+The typical -3 dB frequency is the middle of the ten tt samples (4.666 to 4.674 kHz narrow,
+18.66 to 18.70 kHz wide), and min and max are over all thirty. The corner sits about 1 % below
 the ladder's own 4.72 kHz, mostly from the anti-alias pole and the R fs Cin droop, which the
-model carries. Without the pole the model's nominal tt parameters give 4.715 kHz against
-4.674 kHz with it (revision 3084ed3). The agreement at 4 fedge is the absolute difference between
+model carries. The agreement at 4 fedge is the absolute difference between
 the model's attenuation and the stop testbench's at the same corner, with the model's parameters
 from block runs that the stop testbench makes in its own folder. The gain rows below it are the
 model's gain less the transistors' at the tone and clock of each tone and edge testbench, with the
@@ -563,10 +598,12 @@ Every plot names its source and its run at the bottom. The plots are written by 
 from the values of a CI run and from the model's records in ``build/records``. The model curves
 shown here come from ``make records`` at tt at revision 0e9610e (doc/records.rst), and the
 transistor points and currents from the CI run of revision 09c5198 (``make plots``). Neither was
-made again for the design of revision 9c80f2d (2 pF on VOUT, output clamps, lvt anti-alias switch,
-ota_out), whose figures are those of the table above. In that run the passband and edge gains
-moved by at most 0.03 dB and the supply power by at most 0.01 uW at every corner against the run
-of 09c5198.
+made again for the designs since (2 pF on VOUT, output clamps, lvt anti-alias switch, ota_out,
+then the anti-alias pole of 24 pF, the lvt amplifier and the 0.7 pF Miller capacitor of revision
+5572f95), whose figures are those of the table above. Against the CI run of revision 9c80f2d,
+the passband gains of 5572f95 are up to 0.05 dB higher (the pole's smaller R fs Cin droop), the
+edge gains within 0.01 dB, and the supply power at tt up to 0.3 uW higher. The CI run of 9c80f2d
+was itself within 0.03 dB and 0.01 uW of 09c5198.
 
 Application notes
 -----------------
@@ -593,7 +630,7 @@ settled tone (4 kHz at 0.4 V peak), and the largest distance of VOUT from VCM ov
      - Limit
    * - RANGE narrow to wide
      - 57
-     - 58
+     - 59
      - 56
      -
    * - RANGE wide to narrow
@@ -607,13 +644,13 @@ settled tone (4 kHz at 0.4 V peak), and the largest distance of VOUT from VCM ov
      - 77
      - <= 100 cycles
    * - Largest distance of VOUT from VCM (mode_excursion)
-     - 400.7
-     - 401.9
      - 404.0
+     - 401.7
+     - 403.7
      - <= 450 mV
 
 The worse of the two RANGE changes is held by mode_recover (80 cycles). The figures are from the
-CI run of revision 9c80f2d with the extracted slice. Without the one-cycle clear the ladder rang
+CI run of revision 5572f95 with the extracted slice. Without the one-cycle clear the ladder rang
 into its new state and VOUT passed the 0.45 V swing after a RANGE change. With the clear, the
 largest distance is the tone's own peak and the steps at the clock edges.
 
@@ -653,9 +690,11 @@ EN is synchronised by two flip-flops, so the bias starts at the second clock edg
 The output clamps hold every integrator at VCM until the eighth clock edge after that, while each
 amplifier starts in reset, and the integrators are released from reset on the sixteenth, so the
 clock must run for the filter to start. The two rows "VOUT from VCM while the bias starts" above
-give the largest distance of VOUT from VCM from EN rising until that release. With IREF at
-1.2 uA the startup and edge_wide testbenches gave 5.9 mV (narrow) and 12.6 mV (wide) at worst
-over the three corners (revision 3084ed3, extracted slice, outside CI). From EN rising to VOUT
+give the largest distance of VOUT from VCM from EN rising until that release. Over the
+envelope (0.8 to 1.2 times the clock, 45 to 55% duty, 0.8 to 1.2 uA) the edge_wide testbench
+gave at most 12.1 mV at ss_cold and 8.4 mV at ff_hot (doc/envelope.rst). The startup testbench
+with IREF at 1.2 uA gave at most 5.9 mV (narrow) at revision 3084ed3, before the anti-alias and
+amplifier changes of the envelope, and was not run again. From EN rising to VOUT
 settled within 25 mV after a 0.2 V input step takes 252 us in the narrow range at every corner.
 
 Output
@@ -663,9 +702,10 @@ Output
 
 VOUT is the output of integrator 3, which integrates while CLK is high (phase 1) and holds
 through phase 2. Sample it while CLK is low, best late in that phase. In the tone testbenches of
-the CI run of revision 9c80f2d, VOUT moves by up to 21 mV just after the falling edge of CLK, comes within 1 mV of its held value 0.23 us after the edge in the wide range and 0.6 us
-after it in the narrow range, and moves by less than 0.15 mV over the last 150 ns of the phase,
-where the testbenches sample it. VOUT may be loaded with up to 2 pF, which is the load of every
+the CI run of revision 5572f95, VOUT moves by up to 20.3 mV just after the falling edge of CLK,
+comes within 1 mV of its held value 0.22 us after the edge in the wide range and 0.58 us after it
+in the narrow range, and moves by less than 0.14 mV over the last 150 ns of the phase, where the
+testbenches sample it. VOUT may be loaded with up to 2 pF, which is the load of every
 testbench and of the stability rows. The output amplifier (ota_out) has its nulling device sized
 for that load. A switched load such as an ADC's sampling capacitor must draw its charge while CLK
 is low, and must not exceed 2 pF.

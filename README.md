@@ -33,9 +33,8 @@ and is held through phase 2.
 
 ## Results
 
-Every figure below comes from the CI run of revision 9c80f2d on a clean clone beside the project
-(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). The CI run of revision
-c8c2c6b, which changed only documents and the pending list, gave the same figures. Rows marked "extracted
+Every figure below comes from the CI run of revision 5572f95 on a clean clone beside the project
+(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). Rows marked "extracted
 slice" come from benches in which integrator 1 is its extracted layout (with the wiring
 capacitance that Magic finds) and every other block its schematic, the cells netlisted from
 xschem with junction areas and estimated wire loads. Rows marked "schematic" come from block
@@ -47,23 +46,23 @@ loads VOUT with 2 pF, the datasheet's largest load.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_narrow | -0.5 to 0.5 dB | -0.146 | -0.175 | -0.118 | met, extracted slice |
-| gain_wide | -0.5 to 0.5 dB | -0.149 | -0.181 | -0.12 | met, extracted slice |
-| atten_narrow | >= 28 dB | 31.6 | 31.9 | 31.4 | met, extracted slice |
-| atten_wide | >= 28 dB | 31.6 | 31.8 | 31.3 | met, extracted slice |
-| agree_narrow | <= 1 dB | 0.00154 | 0.00886 | 0.0113 | met, model against extracted slice |
-| agree_wide | <= 1 dB | 0.0275 | 0.0243 | 0.0383 | met, model against extracted slice |
-| thd_narrow | <= 0.5 % | 0.0198 | 0.0519 | 0.0244 | met, extracted slice |
-| f3db_narrow | 4.5784 to 4.8616 kHz | 4.67 | 4.66 | 4.68 | met, model, 10 seeds |
+| gain_narrow | -0.5 to 0.5 dB | -0.112 | -0.13 | -0.0931 | met, extracted slice |
+| gain_wide | -0.5 to 0.5 dB | -0.113 | -0.133 | -0.0934 | met, extracted slice |
+| atten_narrow | >= 28 dB | 31.9 | 32.3 | 31.6 | met, extracted slice |
+| atten_wide | >= 28 dB | 31.8 | 32.2 | 31.5 | met, extracted slice |
+| agree_narrow | <= 1 dB | 0.000935 | 0.0128 | 0.00832 | met, model against extracted slice |
+| agree_wide | <= 1 dB | 0.0352 | 0.0298 | 0.0321 | met, model against extracted slice |
+| thd_narrow | <= 0.5 % | 0.0247 | 0.0508 | 0.0257 | met, extracted slice |
+| f3db_narrow | 4.5784 to 4.8616 kHz | 4.67 | 4.65 | 4.68 | met, model, 10 seeds |
 | f3db_wide | 18.333 to 19.467 kHz | 18.7 | 18.6 | 18.7 | met, model, 10 seeds |
-| edge_narrow_tt | -3.6 to -2.4 dB | -3.17 |  |  | met, extracted slice |
-| edge_wide | -3.6 to -2.4 dB | -3.19 | -3.24 | -3.14 | met, extracted slice |
-| ota_pm | >= 60 deg | 76.8 | 85.4 | 71.7 | met, extracted slice |
+| edge_narrow_tt | -3.6 to -2.4 dB | -3.18 |  |  | met, extracted slice |
+| edge_wide | -3.6 to -2.4 dB | -3.19 | -3.25 | -3.14 | met, extracted slice |
+| ota_pm | >= 60 deg | 79.2 | 84.8 | 74.3 | met, extracted slice |
 | startup | <= 1000 us | 252 | 252 | 252 | met, extracted slice |
-| power_narrow | <= 24 uW | 17.2 |  |  | met, extracted slice |
-| power_wide | <= 80 uW | 61 |  |  | met, extracted slice |
-| noise_narrow | <= 250 uVrms | 266 | 222 | 322 | stretch, missed |
-| offset | <= 20 mV | 8.16 |  |  | stretch, met, 10 seeds |
+| power_narrow | <= 24 uW | 17.3 |  |  | met, extracted slice |
+| power_wide | <= 80 uW | 61.3 |  |  | met, extracted slice |
+| noise_narrow | <= 250 uVrms | 260 | 214 | 324 | stretch, missed |
+| offset | <= 20 mV | 8.19 |  |  | stretch, met, 10 seeds |
 | logic_bench | <= 0 | 0 |  |  | met, RTL and model |
 | logic_reset | <= 0 | 0 |  |  | met, RTL and gate netlist |
 | flow_setup_slow | >= 0 ns | 1560 |  |  | met, routed ctrl |
@@ -73,36 +72,53 @@ loads VOUT with 2 pF, the datasheet's largest load.
 | flow_route | <= 0 | 0 |  |  | met, routed ctrl |
 | switch_tau_n | <= 20 ns | 8.21 | 12.6 | 6.57 | met, schematic |
 | switch_tau_tg | <= 20 ns | 4.84 | 8.52 | 3.66 | met, schematic |
-| ota_gain | >= 60 dB | 82 | 81.1 | 82.8 | met, schematic |
-| ota_swing_gain | >= 55 dB | 81 | 79.9 | 81.8 | met, schematic |
-| ota_slew | >= 0.2 V/us | 0.487 | 0.421 | 0.576 | met, schematic |
+| ota_gain | >= 60 dB | 77 | 75.9 | 78 | met, schematic |
+| ota_swing_gain | >= 55 dB | 76.1 | 74.8 | 77.2 | met, schematic |
+| ota_slew | >= 0.2 V/us | 0.506 | 0.431 | 0.612 | met, schematic |
 | bias_drift | <= 5 % | 0.0519 | 0.0525 | 0.0551 | met, schematic |
-| pm_hold | >= 45 deg | 74.8 | 81.8 | 70 | met, extracted slice |
-| pm_reset | >= 45 deg | 57.3 | 62.9 | 51.8 | met, extracted slice |
-| ota_gm | >= 10 dB | 15.9 | 15.4 | 14.6 | met, extracted slice |
-| ugf_narrow | >= 350 kHz | 642 | 591 | 681 | met, extracted slice |
-| ugf_wide | >= 1500 kHz | 2052 | 2074 | 2053 | met, extracted slice |
-| ota_offset_sigma | <= 1.5 mV | 1.26 |  |  | met, schematic, 10 seeds |
-| resid_tone_narrow | >= 40 dB | 76.5 | 68.7 | 74.6 | met, extracted slice |
-| resid_tone_wide | >= 40 dB | 72.9 | 65.8 | 74.3 | met, extracted slice |
-| thd_wide | <= 0.1 % | 0.0302 | 0.0737 | 0.0256 | met, extracted slice |
-| resid_edge_narrow | >= 40 dB | 73 | 69.8 | 72.3 | met, extracted slice |
-| resid_edge_wide | >= 40 dB | 71.1 | 71.1 | 72.1 | met, extracted slice |
-| resid_stop_narrow | >= 40 dB | 66.4 | 67.8 | 65.1 | met, extracted slice |
-| resid_stop_wide | >= 40 dB | 65.2 | 66 | 64.2 | met, extracted slice |
-| model_gain_narrow | -0.1 to 0.1 dB | -0.0181 | -0.012 | -0.0262 | met, model against extracted slice |
-| model_gain_wide | -0.1 to 0.1 dB | -0.0172 | -0.00825 | -0.0256 | met, model against extracted slice |
-| model_edge_narrow | -0.1 to 0.1 dB | -0.0162 | -0.0197 | -0.0188 | met, model against extracted slice |
-| model_edge_wide | -0.1 to 0.1 dB | -0.0119 | -0.015 | -0.0192 | met, model against extracted slice |
-| alias_narrow | >= 8 dB | 11.1 | 12.7 | 9.42 | met, schematic |
-| alias_wide | >= 8 dB | 11.2 | 12.8 | 9.53 | met, schematic |
+| pm_hold | >= 45 deg | 76.9 | 81.5 | 72.5 | met, extracted slice |
+| pm_reset | >= 45 deg | 58.4 | 63.5 | 53.2 | met, extracted slice |
+| ota_gm | >= 10 dB | 14.4 | 15.8 | 13 | met, extracted slice |
+| ugf_narrow | >= 350 kHz | 738 | 681 | 786 | met, extracted slice |
+| ugf_wide | >= 1500 kHz | 2387 | 2308 | 2379 | met, extracted slice |
+| ota_offset_sigma | <= 1.5 mV | 1.2 |  |  | met, schematic, 10 seeds |
+| resid_tone_narrow | >= 40 dB | 74.8 | 68.8 | 74.3 | met, extracted slice |
+| resid_tone_wide | >= 40 dB | 72.9 | 66.1 | 74.4 | met, extracted slice |
+| thd_wide | <= 0.1 % | 0.0295 | 0.0704 | 0.0257 | met, extracted slice |
+| resid_edge_narrow | >= 40 dB | 71.6 | 70.6 | 72.6 | met, extracted slice |
+| resid_edge_wide | >= 40 dB | 71.4 | 71.2 | 72.1 | met, extracted slice |
+| resid_stop_narrow | >= 40 dB | 68.6 | 69.4 | 66.3 | met, extracted slice |
+| resid_stop_wide | >= 40 dB | 64.9 | 69 | 64.3 | met, extracted slice |
+| model_gain_narrow | -0.1 to 0.1 dB | -0.0236 | -0.0187 | -0.0302 | met, model against extracted slice |
+| model_gain_wide | -0.1 to 0.1 dB | -0.0235 | -0.0168 | -0.031 | met, model against extracted slice |
+| model_edge_narrow | -0.1 to 0.1 dB | -0.0218 | -0.0268 | -0.0212 | met, model against extracted slice |
+| model_edge_wide | -0.1 to 0.1 dB | -0.0189 | -0.0236 | -0.0242 | met, model against extracted slice |
+| alias_narrow | >= 8 dB | 13 | 14.6 | 11.3 | met, schematic |
+| alias_wide | >= 8 dB | 13.1 | 14.8 | 11.3 | met, schematic |
 | clkgen_gap | 10 to 40 ns | 15.9 | 19.2 | 13.5 | met, schematic |
 | clkgen_lead | 3 to 10 ns | 5.34 | 5.98 | 4.28 | met, schematic |
 | clkgen_width | >= 47.5 % | 49.2 | 49 | 49.3 | met, schematic |
 | clkgen_parked | >= 1 | 1 | 1 | 1 | met, schematic |
 | range_ref_dip | <= 50 mV | 10.8 | 7.06 | 15.4 | met, extracted slice |
-| range_kick | <= 50 mV | 33.5 | 21.3 | 47.5 | met, extracted slice |
-| range_kick_left | <= 0.1 mV | 0.0133 | 0.0565 | 0.0254 | met, extracted slice |
+| range_kick | <= 50 mV | 34.1 | 20.7 | 47.7 | met, extracted slice |
+| range_kick_left | <= 0.1 mV | 0.0155 | 0.0751 | 0.0254 | met, extracted slice |
+| ugf_narrow_top | >= 440 kHz | 603 | 550 | 648 | met, extracted slice |
+| ugf_wide_top | >= 1850 kHz | 2005 | 1943 | 2015 | met, extracted slice |
+| ota_pm_iref | >= 60 deg | 77.7 | 83.4 | 72.8 | met, extracted slice |
+| pm_hold_iref | >= 45 deg | 75.3 | 80 | 70.9 | met, extracted slice |
+| pm_reset_iref | >= 45 deg | 56.3 | 61.7 | 50.9 | met, extracted slice |
+| ota_gm_iref | >= 10 dB | 14.1 | 15.4 | 12.8 | met, extracted slice |
+| clkgen_gap_top | 10 to 40 ns | 15.9 | 19.2 | 13.5 | met, schematic |
+| clkgen_lead_top | 3 to 10 ns | 5.34 | 5.98 | 4.28 | met, schematic |
+| clkgen_width_top | >= 47.5 % | 49 | 48.8 | 49.2 | met, schematic |
+| clkgen_width_duty | >= 42.5 % | 44 | 43.8 | 44.2 | met, schematic |
+| thd_wide_iref | <= 0.1 % | 0.0295 | 0.0731 | 0.0252 | met, extracted slice |
+| alias_narrow_low | >= 8 dB | 11.2 | 12.8 | 9.49 | met, schematic |
+| alias_wide_low | >= 8 dB | 11.3 | 12.9 | 9.59 | met, schematic |
+| aa_load_narrow | <= 0.011 | 0.00755 | 0.00932 | 0.00596 | met, schematic |
+| aa_load_wide | <= 0.011 | 0.00762 | 0.00945 | 0.00601 | met, schematic |
+| f3db_narrow_top | 5.4941 to 5.8339 kHz | 5.59 | 5.56 | 5.61 | met, model |
+| f3db_wide_top | 21.9996 to 23.3604 kHz | 22.3 | 22.2 | 22.4 | met, model |
 | flow_reset | <= 0 | 0 |  |  | met, routed ctrl |
 | sequence_tone_narrow | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_tone_wide | <= 0 | 0 | 0 | 0 | met, extracted slice |
@@ -112,15 +128,15 @@ loads VOUT with 2 pF, the datasheet's largest load.
 | sequence_startup | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_shutdown | <= 0 | 0 | 0 | 0 | met, extracted slice |
 | sequence_offset | <= 0 | 0 |  |  | met, extracted slice, 10 seeds |
-| shutdown_current | <= 1 uA | 0.00322 | 0.0009 | 0.383 | met, extracted slice |
-| shutdown_hold | <= 1 mV | 0.000101 | 0.000275 | 0.0195 | met, extracted slice |
+| shutdown_current | <= 1 uA | 0.00322 | 0.000898 | 0.383 | met, extracted slice |
+| shutdown_hold | <= 1 mV | 0.0001 | 0.000258 | 0.0195 | met, extracted slice |
 | shutdown_parked | >= 1 | 1 | 1 | 1 | met, extracted slice |
-| enable_narrow | <= 20 mV | 6.74 | 4.85 | 7.11 | met, extracted slice |
-| enable_wide | <= 20 mV | 8.71 | 12.2 | 6.01 | met, extracted slice |
-| mode_recover | <= 80 cycles | 58 | 58 | 58 | met, extracted slice |
+| enable_narrow | <= 20 mV | 6.35 | 5.17 | 6.38 | met, extracted slice |
+| enable_wide | <= 20 mV | 7.3 | 12.1 | 5.83 | met, extracted slice |
+| mode_recover | <= 80 cycles | 58 | 59 | 58 | met, extracted slice |
 | mode_enable | <= 100 cycles | 79 | 78 | 77 | met, extracted slice |
-| mode_step | <= 800 mV | 582 | 584 | 580 | met, extracted slice |
-| mode_excursion | <= 450 mV | 401 | 402 | 404 | met, extracted slice |
+| mode_step | <= 800 mV | 590 | 593 | 586 | met, extracted slice |
+| mode_excursion | <= 450 mV | 404 | 402 | 404 | met, extracted slice |
 | sequence_mode | <= 0 | 0 | 0 | 0 | met, extracted slice |
 
 Rows from gain_narrow to flow_route are the specification's, locked in
@@ -130,8 +146,10 @@ compliance, the fit residuals, the wide range's THD, the model's gain against th
 each tone bench's own tone, the anti-alias attenuation at the first alias band, the clock
 generator's timing and parking, the reference and integrator kicks at a RANGE step, the reset
 test on the routed logic, the control logic's sequence in every whole-filter run, the shutdown
-current and hold, the distance of VOUT from VCM while the bias starts, and recovery from mode
-changes. A figure is the worst over the runs at that corner (both range settings where a row has
+current and hold, the distance of VOUT from VCM while the bias starts, recovery from mode
+changes, and the operating envelope's ends (crossover and margins at 0.8 and 1.2 uA, the clock
+generator at 614 kHz with 45 and 55% duty, the anti-alias pole at the lowest and highest clock,
+the model's corner at the top clock, and the wide THD at 1.2 uA). A figure is the worst over the runs at that corner (both range settings where a row has
 them). The noise figure is an estimate (see Benches) and misses its stretch row, dominated by the
 charge that each integrator keeps across its Ci. The offset is the worst of ten fixed mismatch
 seeds at tt in the wide range, and ota_offset_sigma the standard deviation of the OTA's input
@@ -164,15 +182,30 @@ project's own commands (model, logic, reset, flow) as they print them.
 
 Each block's shortest bench was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI). doc/crossings.rst holds the figures of that run at revision
-2afedfc, with 2 pF on VOUT, and every row is met at every crossing, after the repairs there that
-doc/failures.rst records.
+f3894a3, with 2 pF on VOUT and the envelope's anti-alias rows, and every row is met at every
+crossing.
+
+The filter is specified over an operating envelope (clock 0.8 to 1.2 times nominal, 45 to 55%
+duty, IREF 0.8 to 1.2 uA). The rows from ugf_narrow_top to f3db_wide_top hold its ends in CI at
+every corner, and `make envelope` ran the tone and edge benches of both ranges at its eight
+corners at ss_cold and ff_hot on the circuits of revision de1ea8c. doc/envelope.rst holds every
+figure of that run, and every row is met at every point. Its waveforms were read as for CI:
+sequence_errors is 0 and reset_edges 16 in all 64 runs, VOUT moves by at most 0.17 mV over the
+last 150 ns before each sample, and 63 of the 64 runs have no cycle of supply current beyond
+3 sigma of the run's mean (the other has one cycle at 3.3 sigma, 1.6% above the mean).
+
+The datasheet's requirements (charge from VIN and VCM per edge, input thresholds, 20 ns clock
+edges, supply rejection and group delay) come from `make datasheet-figures` at revision f3894a3.
+Supply rejection is only 12.2 to 13.5 dB at 1 kHz, because each input pair's n-well on VDD couples
+the supply onto its summing node. Tying the wells to the tails gave 45 to 47 dB but broke
+range_kick and the wide THD in the envelope, so it was reverted, and the figure stands in
+`signoff/pending` (doc/failures.rst).
 
 The last line of sign-off is its verdict, and only SIGNOFF PASS is signed off. In the CI run of
-revisions 9c80f2d and c8c2c6b both configurations end SIGNOFF PASS, with the four planted faults of
+revision 5572f95 both configurations end SIGNOFF PASS, with the four planted faults of
 `signoff/magpie_ladder.toml` and the layout fault of `signoff/integ1.toml` each caught. The
 noise stretch row is missed and printed, and gates nothing. `signoff/pending` holds one row of
-the project's own: the rows are not yet shown at the ends of the operating envelope (clock,
-duty and IREF), where the anti-alias rows are expected to miss.
+the project's own, the supply rejection, which the specification gives no limit for.
 
 ## Getting started
 
@@ -191,7 +224,7 @@ unit tests), each from a fresh clone with nothing else installed.
 |---|---|
 | `make typical` | builds every view and runs the whole filter at tt: tone_narrow, tone_wide and stop |
 | `make test` | builds every view, installs pytest into `build/venv-test` and runs the unit tests |
-| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 24 minutes on 8 cores (see Run time) |
+| `make signoff` | the whole sign-off over all corners, the slice's configuration and then the filter's, about 21 minutes on 8 cores (see Run time) |
 | `make crossings` | each block's shortest bench at the crossings, and doc/crossings.rst |
 | `make envelope` | the tone and edge benches at the corners of the operating envelope at ss_cold and ff_hot, and doc/envelope.rst, about 25 minutes on 8 cores |
 | `make datasheet-figures` | the datasheet's measured figures at the three corners, then each figure's least and greatest value (`JOBS=2` caps the cores) |
@@ -542,39 +575,40 @@ the same instant. The model's table of delays is written to `group_delay.txt` in
 ### Run time
 
 Each run below is one ngspice process (or, for model, flow, logic and reset, one command) on one
-core, timed from its files in the CI run of revision c8c2c6b, where sign-off ran eight at a time
+core, timed from its files in the CI run of revision 5572f95, where sign-off ran eight at a time
 on the machine's 8 cores. Nothing else ran on the machine during that run but a few seconds of
-other work, and its load average was 0.0 when it started. The post column is the measurement
-step after a deck: for the tone, edge and stop benches it is almost all the model's block runs
-and build in the bench's own folder. A whole-filter record is 224 clock cycles (stop has two of
-128 in one transient, startup one of 154, mode 304 narrow-equivalent cycles). A model run is 43 to
-58 s, most of it the settling deck (40 s of the 45 s of tt sample 1, 20 s of them in its two
-slow-clock runs).
+other work (reading files), and its load average was 1.4 when it started, falling from a run that
+had just ended. The post column is the measurement step after a deck: for the tone, edge and stop
+benches it is almost all the model's block runs and build in the bench's own folder. A
+whole-filter record is 224 clock cycles (stop has two of 128 in one transient, startup one of 154,
+mode 304 narrow-equivalent cycles). A model run is 32 to 40 s, most of it the settling deck.
 
-The whole CI run took 25 minutes of wall time: the build and tests 0.9, the slice's own
-configuration (`signoff/integ1.toml`) 1.7, the rows of `signoff/magpie_ladder.toml` 11.8, and its
-planted faults 11.0. The faults run side by side. The C23 fault's 30 model runs (38 to 51 s each,
-two at a time) set their length, and the model fault's three edge_narrow runs with their post
-steps took 4.0 minutes beside them. The rows took 4,910 core-seconds, of which the model bench
-1,443, the post steps 728 and the mode bench at three corners 492. The CI run of revision
-9c80f2d, with the same circuits and benches, took 23 minutes and gave the same figures.
+The whole CI run took 21 minutes of wall time: the build, the tests and the slice's own
+configuration (`signoff/integ1.toml`) 2.0, the rows of `signoff/magpie_ladder.toml` 10.4, and its
+planted faults 8.8. The faults run side by side, and the C23 fault's 30 model runs set their
+length. The rows took 4,419 core-seconds, of which the model bench (33 runs, three of them at the
+top clock) 1,186, the post steps 622, tone_wide (six runs, three at 1.2 uA) 567 and the mode bench
+at three corners 373. The envelope's short benches at 0.8 and 1.2 uA, 614 kHz and the lowest and
+highest clocks added about 750 core-seconds against the CI run of revision c8c2c6b (25 minutes,
+4,910 core-seconds), whose whole-filter runs were each 14 to 57% longer on the same machine. The
+cause of that difference was not isolated.
 
 | Bench | Runs | Seconds a run, least to most | Post step, seconds |
 |---|---|---|---|
-| mode | 3 | 157 to 173 | 1 |
-| stop | 3 | 111 to 148 | 39 to 58 |
-| tone_wide | 3 | 80 to 91 | 43 to 53 |
-| edge_narrow | 3 | 84 to 88 | 44 to 49 |
-| tone_narrow | 3 | 82 to 86 | 47 to 59 |
-| edge_wide | 3 | 73 to 82 | 43 to 46 |
-| slice | 3 | 93 to 94 | 1 or less |
-| flow | 1 | 73 | |
-| model | 30 | 43 to 58 | |
-| startup | 3 | 53 | 1 |
-| offset | 10 | 38 to 42 | 1 or less |
-| clkgen | 3 | 29 to 32 | |
-| shutdown | 3 | 17 to 21 | 1 or less |
-| pm, logic, range_step, ota_step, noise | 1 to 6 each | 3 to 8 | 1 or less |
+| mode | 3 | 115 to 133 | 1 or less |
+| stop | 3 | 85 to 94 | 33 to 37 |
+| edge_narrow | 3 | 68 to 73 | 32 to 36 |
+| slice | 3 | 71 to 74 | 1 or less |
+| flow | 1 | 65 | |
+| tone_narrow | 3 | 64 to 65 | 30 to 34 |
+| edge_wide | 3 | 64 | 33 to 37 |
+| tone_wide | 6 | 59 to 65 | 30 to 35 |
+| startup | 3 | 45 to 48 | 1 |
+| model | 33 | 32 to 40 | |
+| offset | 10 | 35 to 39 | 1 or less |
+| clkgen | 12 | 20 to 25 | |
+| shutdown | 3 | 12 | 1 or less |
+| pm, logic, range_step, ota_step, noise | 1 to 18 each | 3 to 6 | 1 or less |
 | ota_ac, bias_dc, alias, ota_offset, switch_ron, reset | 1 to 10 each | 1 or less | |
 
 What the blocks cost: tone_narrow at tt (its deck alone, without the post step) took 76.9 s at
@@ -584,7 +618,7 @@ switch), both with the extracted slice, and 71.1 s at 2afedfc with integrator 1'
 place of its extracted layout (`--schematic`). The three ran at the same time on the otherwise
 idle machine. The drawn slice thus costs about 12 % of a whole-filter run, and this design's
 additions about 4 %. The architecture gives 12 minutes for a whole CI run on an idle machine
-before these changes. The increase to 25 minutes comes from the model post steps of the four
+before these changes. The increase to 21 to 25 minutes comes from the model post steps of the four
 tone and edge benches (12 runs of about 45 s), the settling deck's slow-clock runs (about 20 s in
 each of the 60 model runs of the rows and the C23 fault), the mode bench at two more
 corners, and the model fault.
