@@ -743,7 +743,7 @@ Layout
    them and a ring of dummy units around the array.
 
 Integrators 2 and 3 and the other blocks are not drawn. The slice passes DRC in the KLayout deck
-of the PDK and in Magic, and its LVS matches, in the CI run of revision 9c80f2d. Three checks are
-not part of that: antenna rules (Magic's own antenna check was run once outside CI, at revision
-1684874, and found no violation), metal density (no fill is drawn and no density deck is run),
+of the PDK and in Magic, and its LVS matches, in the CI run of revision 5572f95. Three checks are
+not part of that: antenna rules (Magic's own antenna check was run outside CI, at revisions
+1684874 and 5572f95, and found no violation), metal density (no fill is drawn and no density deck is run),
 and capacitor mismatch (the slice is simulated at the nominal model only).

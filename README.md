@@ -307,7 +307,7 @@ a plain deck in `benches/`: `model_caps.sp` reads the charge that each branch mo
 summing node (held at VCM by an ammeter) with the switches set for that branch, `model_gain.sp`
 the open-loop DC gain of each amplifier biased by the bias block in both ranges,
 `model_settle.sp` the first step of each integrator from VCM +- 0.3 V into the branch that
-samples it, once at the range's clock and once at a clock ten times slower, each held level
+samples it, once at the run's own clock, duty and IREF and once at a clock ten times slower, each held level
 sampled 10 ns before its early phase falls and every amplifier biased from a bias block (the
 unsettled fraction is the difference of the two),
 and `model_aa.sp` the pole's R and C at 10 kHz. The model is then built by Verilator with those
@@ -331,7 +331,8 @@ pole the model follows the synthesis's z-domain response within 0.002 dB
 
 Sign-off runs no antenna rules. Magic's own check was run headless on the extracted slice of
 revision 1684874, outside CI (`extract all`, then `antennacheck debug` and `antennacheck`), and
-reports no violation. Without the met4 hops, the rst, rstb and p2b tracks put 38 to 75 um of met3
+reports no violation. It was run again in the same way on the layout of revision 5572f95 (the
+lvt amplifier and the 0.7 pF Miller capacitor), with no violation. Without the met4 hops, the rst, rstb and p2b tracks put 38 to 75 um of met3
 on one small gate each, which gave met3 ratios of 316, 433 and 407 against the kit's 400. With
 them the worst met3 ratio is 235 (p1e, on xplate_sum). Two checks are not run on the slice at
 all: metal density (no fill is drawn, the KLayout deck that sign-off runs has no density rules,
