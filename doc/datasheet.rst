@@ -265,16 +265,16 @@ current is under 0.21 nA in the narrow range and a steady 4 nA sink in the wide 
 thresholds lie at 43 to 49% of VDD at every corner, so CLK, EN and RANGE must be driven from rail
 to rail by the SoC's logic (VIL at most 0.3 VDD and VIH at least 0.7 VDD leave at least 0.2 V of
 margin). The passband gain and power with 20 ns CLK edges are those of 1 ns edges within
-0.01 dB and 0.06 uW. Clock jitter was not simulated. Sampled at the worst in-band slope (0.4 V
+0.01 dB and 0.01 uW. Clock jitter was not simulated. Sampled at the worst in-band slope (0.4 V
 peak at 13.6 kHz), 1 ns rms of jitter gives at most 34 uV rms, 81 dB below full scale.
 Supply rejection is VDD's tone over the same tone on VOUT, with VCM's source kept clean as the
 SoC's reference would be. It is poor, and it falls 6 dB an octave, because the input pairs sit in
 an n-well on VDD and their 0.34 pF from gate to body puts the change of VDD onto each summing node
 every cycle. VDD must therefore be quiet in and near the band, for example from its own LDO.
 Moving the wells to the pairs' tails gave 45 to 47 dB but broke the RANGE-step and distortion
-rows, so it was not kept (doc/failures.rst). The group delay is the model's, from the phase of tone pairs at each
-frequency from 0.05 to 1.0 fedge, and it varies by 35.0 us (narrow) and 8.75 us (wide) over the
-passband.
+rows, so it was not kept (doc/failures.rst). The group delay is the model's, from the phase of
+tone pairs at each frequency from 0.05 to 1.0 fedge, and it varies by 35.0 us (narrow) and
+8.75 us (wide) over the passband.
 
 Electrical characteristics
 --------------------------
