@@ -715,8 +715,8 @@ VCM
 
 VCM must be held at VDD/2 by a reference with an output impedance of 1 kOhm or less, which is
 what the testbenches use. The IP decouples it with two cap_mim_m3_1 of 22.21 um square (about
-1 pF each), which supply the charge that the plates draw at each clock edge. Larger source
-impedances were not simulated.
+1 pF each), which supply the charge that the plates draw at each clock edge, at most 0.25 pC
+(see the requirements table). Larger source impedances were not simulated.
 
 Input source impedance
 ~~~~~~~~~~~~~~~~~~~~~~
