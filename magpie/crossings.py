@@ -3,6 +3,7 @@
 import argparse
 import collections
 import csv
+import os
 import pathlib
 import subprocess
 import sys
@@ -37,6 +38,29 @@ has them. {verdict}
 """
 
 
+def report_arguments(name, description, argv):
+    """--config, --values and --out of a report on `signoff run NAME/NAME.toml`, with their usual places."""
+    top = argparse.ArgumentParser(prog=f"python3 -m magpie.{name}", description=description)
+    top.add_argument("--config", default=f"{name}/{name}.toml")
+    top.add_argument("--values", default=f"build/signoff/{name}/spec/values.csv")
+    top.add_argument("--out", default=f"doc/{name}.rst")
+    return top.parse_args(argv)
+
+
+def revision_of(out):
+    """The checkout's revision, dirty only for changes other than the file being written."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    root = subprocess.run(["git", "rev-parse", "--show-toplevel"], capture_output=True, text=True)
+    if head.returncode != 0 or root.returncode != 0:
+        return "unknown (not a git checkout)"
+    revision, top = head.stdout.strip(), root.stdout.strip()
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=top,
+                            capture_output=True, text=True)
+    written = os.path.relpath(os.path.abspath(out), top)
+    changed = [line[3:] for line in status.stdout.splitlines() if line[3:] != written]
+    return revision + ("-dirty" if status.returncode != 0 or changed else "")
+
+
 def rows_and_limits(config):
     limits = {}
     for row in config["spec"]:
@@ -59,11 +83,7 @@ def worst(values, low, high):
 
 
 def main(argv=None):
-    top = argparse.ArgumentParser(prog="python3 -m magpie.crossings", description=__doc__)
-    top.add_argument("--config", default="crossings/crossings.toml")
-    top.add_argument("--values", default="build/signoff/crossings/spec/values.csv")
-    top.add_argument("--out", default="doc/crossings.rst")
-    args = top.parse_args(argv)
+    args = report_arguments("crossings", __doc__, argv)
 
     config = tomllib.loads(pathlib.Path(args.config).read_text())
     corners = config["corner"]
@@ -101,8 +121,7 @@ def main(argv=None):
 
     verdict = ("Every row is met at every crossing." if not missed
                else "Missed: " + ", ".join(missed) + ".")
-    revision = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
-                              text=True).stdout.strip() or "unknown (not a git checkout)"
+    revision = revision_of(args.out)
     lines.append(NOTE.format(verdict=verdict, revision=revision))
     pathlib.Path(args.out).write_text("".join(lines))
     print(f"{args.out}: {len(limits)} rows at {len(corners)} crossings, {len(missed)} missed")

@@ -1,14 +1,12 @@
 """doc/envelope.rst from the values of a `signoff run envelope/envelope.toml`."""
 
-import argparse
 import collections
 import csv
 import pathlib
-import subprocess
 import sys
 import tomllib
 
-from magpie.crossings import rows_and_limits, worst
+from magpie.crossings import report_arguments, revision_of, rows_and_limits, worst
 
 INTRO = """\
 Operating envelope
@@ -75,22 +73,8 @@ def point_cells(point):
     return [f"{clock:g}", f"{100 * duty:g}%", f"{1e6 * iref:g}"]
 
 
-def revision_of(out):
-    """The checkout's revision, dirty only for changes other than the file being written."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if head.returncode != 0:
-        return "unknown (not a git checkout)"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
-                              f":(exclude){out}"], capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("-dirty" if changed else "")
-
-
 def main(argv=None):
-    top = argparse.ArgumentParser(prog="python3 -m magpie.envelope", description=__doc__)
-    top.add_argument("--config", default="envelope/envelope.toml")
-    top.add_argument("--values", default="build/signoff/envelope/spec/values.csv")
-    top.add_argument("--out", default="doc/envelope.rst")
-    args = top.parse_args(argv)
+    args = report_arguments("envelope", __doc__, argv)
 
     config = tomllib.loads(pathlib.Path(args.config).read_text())
     corners = [corner["name"] for corner in config["corner"]]

@@ -18,6 +18,15 @@ def read_record(args, names):
     return columns
 
 
+def sampled_fits(t, out, reference, clock_hz, sample_offset_s, tone_hz, t_begin, t_stop):
+    """VOUT's samples once a clock and the tone fits of it and of a reference record, at the same instants."""
+    instants = measure.clock_instants(clock_hz, sample_offset_s, t_begin, t_stop)
+    measure.check_whole_period(len(instants), clock_hz, tone_hz)
+    out_samples = measure.sample(t, out, instants)
+    return (out_samples, measure.sine_fit(out_samples, clock_hz, tone_hz),
+            measure.sine_fit(measure.sample(t, reference, instants), clock_hz, tone_hz))
+
+
 def tone(args):
     wanted = ["time", args.out, args.input]
     if args.power:
@@ -35,12 +44,8 @@ def tone(args):
         return [], [f"stretch {t_start:g} to {t_stop:g} s is not inside the record {t[0]:g} to {t[-1]:g} s"]
     fits = None
     try:
-        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t_stop)
-        measure.check_whole_period(len(instants), args.clock_hz, args.tone_hz)
-        out_samples = measure.sample(t, out, instants)
-        in_samples = measure.sample(t, vin, instants)
-        out_fit = measure.sine_fit(out_samples, args.clock_hz, args.tone_hz)
-        in_fit = measure.sine_fit(in_samples, args.clock_hz, args.tone_hz)
+        out_samples, out_fit, in_fit = sampled_fits(t, out, vin, args.clock_hz, args.sample_offset_s,
+                                                    args.tone_hz, t_begin, t_stop)
         fits = out_fit, in_fit
     except measure.MeasureError as error:
         failures.append(str(error))
@@ -107,8 +112,9 @@ def enable(args):
 
 def charge(args):
     try:
-        t, clk, rst = read_record(args, ["time", args.clk, args.rst])
-        sources = dict(zip(("vin", "vcm"), measure.read_columns(args.data, [args.vin_current, args.vcm_current])))
+        t, clk, rst, vin_current, vcm_current = read_record(
+            args, ["time", args.clk, args.rst, args.vin_current, args.vcm_current])
+        sources = {"vin": vin_current, "vcm": vcm_current}
         threshold = 0.5 * float(np.max(clk))
         t_begin = t[0] + args.skip_cycles / args.clock_hz
         span = 0.5 / args.clock_hz
@@ -136,10 +142,8 @@ def psrr(args):
     try:
         t, out, supply = read_record(args, ["time", args.out, args.supply])
         t_begin = t[0] + args.skip_cycles / args.clock_hz
-        instants = measure.clock_instants(args.clock_hz, args.sample_offset_s, t_begin, t[-1])
-        measure.check_whole_period(len(instants), args.clock_hz, args.tone_hz)
-        out_fit = measure.sine_fit(measure.sample(t, out, instants), args.clock_hz, args.tone_hz)
-        supply_fit = measure.sine_fit(measure.sample(t, supply, instants), args.clock_hz, args.tone_hz)
+        _, out_fit, supply_fit = sampled_fits(t, out, supply, args.clock_hz, args.sample_offset_s,
+                                              args.tone_hz, t_begin, t[-1])
         if out_fit.amplitude == 0 or supply_fit.amplitude == 0:
             raise measure.MeasureError(f"tone amplitude is zero (supply {supply_fit.amplitude:g}, "
                                        f"out {out_fit.amplitude:g})")

@@ -75,3 +75,26 @@ def test_a_point_not_run_is_a_miss(tmp_path):
     text = (tmp_path / "envelope.rst").read_text()
     assert "7 of 8 run" in text
     assert "not run" in text
+
+
+def test_revision_counts_every_change_but_the_file_written(tmp_path, monkeypatch):
+    import subprocess
+
+    from magpie.crossings import revision_of
+
+    def git(*args):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid", *args],
+                       cwd=tmp_path, check=True, capture_output=True)
+
+    git("init", "-q")
+    (tmp_path / "doc").mkdir()
+    (tmp_path / "doc" / "table.rst").write_text("old\n")
+    (tmp_path / "deck.sp").write_text("* deck\n")
+    git("add", "-A")
+    git("commit", "-q", "-m", "start")
+    monkeypatch.chdir(tmp_path)
+
+    (tmp_path / "doc" / "table.rst").write_text("new\n")
+    assert not revision_of("doc/table.rst").endswith("-dirty")
+    (tmp_path / "deck.sp").write_text("* changed deck\n")
+    assert revision_of("doc/table.rst").endswith("-dirty")
