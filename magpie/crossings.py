@@ -73,6 +73,13 @@ def rows_and_limits(config):
     return limits
 
 
+def worst_cell(values, low, high):
+    """The worst value as a table cell, and whether it lies outside the row's limits."""
+    value = worst(values, low, high)
+    outside = (low is not None and value < low) or (high is not None and value > high)
+    return f"     - {value:.4g}{', missed' if outside else ''}\n", outside
+
+
 def worst(values, low, high):
     if high is not None and low is None:
         return max(values)
@@ -113,11 +120,10 @@ def main(argv=None):
                 lines.append("     - not run\n")
                 missed.append(f"{name} at {corner['name']} (not run)")
                 continue
-            value = worst(found, low, high)
-            outside = (low is not None and value < low) or (high is not None and value > high)
+            cell, outside = worst_cell(found, low, high)
             if outside:
                 missed.append(f"{name} at {corner['name']}")
-            lines.append(f"     - {value:.4g}{', missed' if outside else ''}\n")
+            lines.append(cell)
 
     verdict = ("Every row is met at every crossing." if not missed
                else "Missed: " + ", ".join(missed) + ".")

@@ -6,7 +6,7 @@ import pathlib
 import sys
 import tomllib
 
-from magpie.crossings import report_arguments, revision_of, rows_and_limits, worst
+from magpie.crossings import report_arguments, revision_of, rows_and_limits, worst_cell
 
 INTRO = """\
 Operating envelope
@@ -98,11 +98,10 @@ def main(argv=None):
                 lines.append(f"     - {len(found)} of 8 run\n")
                 missed.append(f"{name} at {corner} ({len(found)} of 8 points run)")
                 continue
-            value = worst(found, low, high)
-            outside = (low is not None and value < low) or (high is not None and value > high)
+            cell, outside = worst_cell(found, low, high)
             if outside:
                 missed.append(f"{name} at {corner}")
-            lines.append(f"     - {value:.4g}{', missed' if outside else ''}\n")
+            lines.append(cell)
 
     # every figure, a table a bench
     benches = collections.defaultdict(list)
