@@ -535,17 +535,20 @@ crossover (see Range kick from a larger bias leg), raises it to 323.6 uVrms at f
 Wide-range distortion at 1.2 uA
 -------------------------------
 The first run of the envelope's tone benches, on the amplifier with standard-threshold nfets
-(revision 256d824), read thd_wide at 0.092 to 0.102% at ss_cold with IREF at 1.2 uA, against the
-0.1% row, and 0.061 to 0.071% at 0.8 uA. With every nfet of the amplifier in lvt (the third noise
-attempt) the same points read 0.071 to 0.076% (tone_wide at ss_cold and 1.2 uA, 0.075% at the
-nominal clock). The cause was not isolated. The amplifier's gain at the swing ends in ota_ac at
-ss_cold and the bias of 1.2 uA is 81.7 dB with the old devices and 77.2 dB with the new, so it is
-not the small-signal gain there. The row thd_wide_iref now holds it at 1.2 uA at every corner in CI.
+(``signoff run envelope/envelope.toml`` started at revision e8c487c), read thd_wide at 0.092 to
+0.102% at ss_cold with IREF at 1.2 uA, against the 0.1% row, and 0.061 to 0.071% at 0.8 uA. With
+every nfet of the amplifier in lvt (the third noise attempt) make envelope at revision 460fae7
+read 0.071 to 0.076% at the same points, and ``signoff sim`` of tone_wide at ss_cold and 1.2 uA
+read 0.075% at the nominal clock. The cause was not isolated. The amplifier's gain at the swing
+ends in ota_ac at ss_cold and the bias of 1.2 uA is 81.7 dB with the old devices and 77.2 dB with
+the new, so it is not the small-signal gain there. The row thd_wide_iref now holds it at 1.2 uA at
+every corner in CI (at most 0.0731% in the CI run of 5572f95), and the final make envelope
+(circuits of de1ea8c) reads at most 0.0763%.
 
 Supply coupled through the input pair's well
 --------------------------------------------
-The first whole-filter run with a 20 mV, 1 kHz tone on VDD (psrr_narrow) gave only 12.2 to
-13.5 dB of supply rejection in the narrow range, 4.5 mV on VOUT, and twice that at 2 kHz. Copies
+The first whole-filter run with a 20 mV, 1 kHz tone on VDD (psrr_narrow, make datasheet-figures
+at revision 427b3e0) gave only 12.2 to 13.5 dB of supply rejection in the narrow range, 4.5 mV on VOUT, and twice that at 2 kHz. Copies
 of the tt deck with one supply path made clean at a time found the cause. A clean supply for
 clkgen and ctrl, for IREF, for the second-stage loads or for the switches' bodies left VOUT at
 4.46 to 4.69 mV, while a clean n-well under the input pairs alone took it to 0.037 mV. Each pair
@@ -557,15 +560,16 @@ The pairs were then given a well of their own tied to the tail node (revision 0b
 to 45.1 to 46.9 dB, but the tail now carries the gate-to-body capacitance and, in the extracted
 slice, the well's capacitance to the substrate, and the tail moves with the bias and the signal:
 
-- range_kick read 70.9, 47.5 and 103.0 mV at tt, ss_cold and ff_hot against 50 mV, because the
-  tail's step when the wide legs switch on couples through Cgb onto each summing node.
+- range_kick read 70.9, 47.5 and 103.0 mV at tt, ss_cold and ff_hot against 50 mV (``signoff
+  sim``), most likely because the tail's step when the wide legs switch on now couples through
+  Cgb onto each summing node. That was not checked by a separate run.
 - thd_wide read 0.1055 % in make envelope at ss_cold with 1.2 times the clock, 55 % duty and
   1.2 uA (0.0765 % before), and 0.0437 % there with integrator 1 as its schematic, whose pair has
   no well capacitance. tone_wide at tt read 0.065 % against 0.034 %.
 - The noise estimate rose to 263.4, 209.0 and 337.2 uVrms.
 
-The change was reverted, so the pairs' wells are on VDD again and the supply rejection is that of
-the first run. It stands in signoff/pending. A quiet well supply (a pin of its own, or an RC
+The change was reverted, so the pairs' wells are on VDD again, and make datasheet-figures at
+revision f3894a3 reads 12.2 to 13.5 dB again. It stands in signoff/pending. A quiet well supply (a pin of its own, or an RC
 filter with its pole well below the band) would keep the tail free, and the run with only the
 wells clean bounds it at about 55 dB.
 
@@ -581,4 +585,5 @@ where the kick is small. A separate, slower leg for the extra current left 1.3 t
 legs are back at three units, and the ota's Miller capacitor is 18.6 um square (0.7 pF) in place
 of 20 um square, which raises every loop's crossover in the ota's two integrators by about 14 %
 without a larger current step. Integrator 1 then reads 1943 kHz at 0.8 uA and ss_cold, range_kick
-47.7 mV at ff_hot and range_kick_left 0.075 mV at ss_cold (extracted slice, ``signoff sim``).
+47.7 mV at ff_hot and range_kick_left 0.075 mV at ss_cold (extracted slice, ``signoff sim`` on
+the circuits of de1ea8c), and the CI run of revision 5572f95 gives the same three figures.

@@ -469,10 +469,11 @@ band. The amplifiers' noise below 3.4 kHz goes to VOUT through the ladder's nois
 
 Most of the estimate is the amplifiers' wideband noise kept across each Ci. The table gives each
 device's share of the noise of v(v2, sum2) from 64 kHz to 10 GHz at tt in the narrow range
-(.noise on the frozen ladder with integrator 1 extracted), before and after every nfet of the
-amplifier's signal path and bias was made lvt, whose channel noise per gm in the kit's models is
-1.55 against 1.9 times 4kT gm. The noise bench then read 254.4, 210.2 and 314.9 uVrms at tt,
-ss_cold and ff_hot, against 265.7, 222.5 and 321.9 before. The smaller Miller capacitor chosen
+(.noise on the frozen ladder with integrator 1 extracted, a scratch deck outside the project),
+at revision 427b3e0 and at revision 696e0e7, where every nfet of the amplifier's signal path and
+bias was made lvt, whose channel noise per gm in the kit's models is 1.55 against 1.9 times
+4kT gm. The noise bench (`signoff sim`, extracted slice) then read 254.4, 210.2 and 314.9 uVrms
+at tt, ss_cold and ff_hot, against 265.7, 222.5 and 321.9 at 427b3e0. The smaller Miller capacitor chosen
 later for the envelope's crossover raised it again (the Results table gives the CI figures).
 doc/failures.rst records the three attempts and why the stretch row stays missed.
 
