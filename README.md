@@ -34,7 +34,9 @@ and is held through phase 2.
 ## Results
 
 Every figure below comes from the CI run of revision 5572f95 on a clean clone beside the project
-(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). Rows marked "extracted
+(`.ci/run`, which ends with `signoff run signoff/magpie_ladder.toml`). The CI run of revision
+6b52ff3, whose changes to the measurement code leave every figure as it was, gave the same worst
+figure per corner for every row and the same fault figures, in 22 minutes. Rows marked "extracted
 slice" come from benches in which integrator 1 is its extracted layout (with the wiring
 capacitance that Magic finds) and every other block its schematic, the cells netlisted from
 xschem with junction areas and estimated wire loads. Rows marked "schematic" come from block
