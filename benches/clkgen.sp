@@ -112,6 +112,7 @@ let p1e_rise = -1
 let p1eb_fall = -1
 let p1_rise_first = -1
 let p2_rise_first = -1
+let clk_fall = -1
 let iavg = 0
 
 * phase 1 ends, phase 2 starts
@@ -133,6 +134,9 @@ meas tran p1_rise when v(p1)=$half rise=1 td=$tb > /dev/null
 meas tran p1b_fall when v(p1b)=$half fall=1 td=$tb > /dev/null
 meas tran p1e_rise when v(p1e)=$half rise=1 td=$tb > /dev/null
 meas tran p1eb_fall when v(p1eb)=$half fall=1 td=$tb > /dev/null
+
+* clk falling at the pin
+meas tran clk_fall when v(clk)=$half fall=1 td=$ta > /dev/null
 
 * phase starts for the widths
 meas tran p1_rise_first when v(p1)=$half rise=1 td=$tc > /dev/null
@@ -159,6 +163,7 @@ let measured = measured*(p1e_rise gt 0)
 let measured = measured*(p1eb_fall gt 0)
 let measured = measured*(p1_rise_first gt 0)
 let measured = measured*(p2_rise_first gt 0)
+let measured = measured*(clk_fall gt 0)
 let measured = measured*(iavg lt 0)
 
 * two-input max and min as sums, since let has neither
@@ -186,6 +191,9 @@ let rise1 = p1e_rise - p1_rise
 let rise2 = p2e_rise - p2_rise
 let late_rise = (rise1 + rise2 - abs(rise1 - rise2))/2
 
+* phase 1 ending after clk falls, which a switched load on VOUT must wait out
+let p1_end = p1_fall - clk_fall
+
 let width1 = p1_fall - p1_rise_first
 let width2 = p2_fall - p2_rise_first
 
@@ -204,6 +212,7 @@ let lead2_ns = measured*lead2/1e-9 - (1 - measured)*999
 let width1_pct = measured*100*width1/$tp
 let width2_pct = measured*100*width2/$tp
 let early_rise_ns = measured*late_rise/1e-9 - (1 - measured)*999
+let p1_end_ns = measured*p1_end/1e-9 - (1 - measured)*999
 let clkgen_ua_512k = -iavg/1e-6
 let start_overlap_v = overlap
 echo "gap_ns = $&gap12_ns"
@@ -212,7 +221,7 @@ echo "lead_ns = $&lead1_ns"
 echo "lead_ns = $&lead2_ns"
 echo "width_pct = $&width1_pct"
 echo "width_pct = $&width2_pct"
-print early_rise_ns clkgen_ua_512k start_overlap_v
+print early_rise_ns p1_end_ns clkgen_ua_512k start_overlap_v
 
 * parked with en low while clk keeps toggling: phase 1 lines high, phase 2 lines low
 let parked = time ge $tpark
