@@ -44,7 +44,8 @@ Pins
      - VCM +- 0.4 V peak at full scale
    * - vout
      - analog out
-     - output of integrator 3, held through phase 2. Valid while clk is low
+     - output of integrator 3, held through phase 2. Valid from 21 ns after clk falls until clk
+       rises, best late in that phase
      - VCM +- 0.4 V peak, up to 2 pF load
    * - vcm
      - analog in
@@ -130,7 +131,7 @@ and VIN and VCM through 1 kOhm.
      - VDD/2
      -
      - V
-   * - Load capacitance on VOUT, read while CLK is low
+   * - Load capacitance on VOUT, connected 21 ns or more after CLK falls
      -
      -
      - 2
@@ -494,7 +495,7 @@ Every figure comes from the CI run of revision 5572f95, with 2 pF on VOUT in eve
      - uW
      - <= 80 (tt)
      - extracted slice
-   * - Shutdown current, IREF excluded
+   * - Shutdown current of the analog blocks, IREF and ctrl excluded
      - EN low, clock running
      - 0.0009
      - 0.0032
@@ -683,7 +684,8 @@ Enable and shutdown
 
 EN low clears ctrl at once without a clock. The bias turns off, every integrator is held in reset
 with its output clamped to VCM, and the clock generator stops in phase 1. With EN low the outputs
-stay within 0.02 mV of VCM and the supply draws at most 0.38 uA (ff_hot), not counting IREF.
+stay within 0.02 mV of VCM and the analog blocks draw at most 0.38 uA (ff_hot), not counting IREF
+or ctrl, whose clocked flip-flops the testbenches run as logic.
 The bias generator of the SoC should turn IREF off with EN to save its 1 uA.
 
 EN is synchronised by two flip-flops, so the bias starts at the second clock edge after EN rises.
@@ -707,8 +709,10 @@ comes within 1 mV of its held value 0.22 us after the edge in the wide range and
 in the narrow range, and moves by less than 0.14 mV over the last 150 ns of the phase, where the
 testbenches sample it. VOUT may be loaded with up to 2 pF, which is the load of every
 testbench and of the stability rows. The output amplifier (ota_out) has its nulling device sized
-for that load. A switched load such as an ADC's sampling capacitor must draw its charge while CLK
-is low, and must not exceed 2 pF.
+for that load. Phase 1 ends inside the IP up to 21 ns after CLK falls (the clkgen testbench's
+p1_end_ns, schematic, 20.9 ns at ss_cold and 614 kHz, revision c0930ed). A switched load such as
+an ADC's sampling capacitor must connect only after that, and must not exceed 2 pF. One that
+connects at the falling edge of CLK fails the passband gain and THD rows.
 
 VCM
 ~~~

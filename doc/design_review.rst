@@ -7,9 +7,10 @@ then reviewed from its netlists and the waveforms of its CI run, which added the
 of the table. The filter signed off with integrator 1 drawn was reviewed the same way, which added
 the next eight rows, each a case that a customer meets first (a full-scale tone in the wide range,
 EN raised, a 2 pF load on VOUT, a RANGE change under signal). A review of the plan's operating
-envelope added the last three rows, the clock, duty and IREF that a customer sets away from the
-nominal point. Severity is high where a binding row fails or CI cannot finish, and medium where a margin
-or a check is lost. No limit was eased to close a finding.
+envelope added the next three rows, the clock, duty and IREF that a customer sets away from the
+nominal point, and a sampling load on VOUT added the last. Severity is high where a binding row
+fails or CI cannot finish, and medium where a margin or a check is lost. No limit was eased to
+close a finding.
 
 .. list-table::
    :header-rows: 1
@@ -147,7 +148,7 @@ or a check is lost. No limit was eased to close a finding.
      - medium
      - Integrator 3 has its own amplifier (ota_out), the ota cell with a narrower nulling device
        (Rz of 4.8 to 6.3/gm6 in place of 3.6 to 4.7). Every bench loads VOUT with 2 pF, and the
-       datasheet gives 2 pF as the largest load, read while CLK is low.
+       datasheet gives 2 pF as the largest load.
      - ota_pm, pm_hold, pm_reset, ota_gm and the ugf rows, all at 2 pF
    * - The agreement rows compare attenuation at 4 fedge, which a 3% corner shift moves by only
        0.76 dB. A model with integrator 2 reading V1 a cycle late agrees within 0.064 dB, and one
@@ -210,6 +211,11 @@ or a check is lost. No limit was eased to close a finding.
      - clkgen_width_top, clkgen_width_duty, clkgen_gap_top and clkgen_lead_top at 614 kHz,
        ugf_narrow_top and ugf_wide_top, and f3db_narrow_top and f3db_wide_top (the model with its
        settling at the top clock, 45% duty and 0.8 uA)
+   * - A 2 pF sampling load connected as CLK falls gives -1.32 dB and 2.81% THD, because phase 1
+       ends up to 21 ns later.
+     - high
+     - The datasheet has switched loads connect 21 ns or more after CLK falls.
+     - p1_end_ns at every corner
 
 Checked and found sound: the leapfrog signs and LDI phasing, the bottom-plate release order,
 VCM recovery, input-pair headroom at ss_cold, switch leakage at ff_hot, clkgen gap and lead over

@@ -32,8 +32,8 @@ sampling ADC.
      - 0.8 to 1.2 uA
      - 0.8 to 1.2 uA
    * - VOUT load
-     - up to 2 pF, read while CLK is low
-     - up to 2 pF, read while CLK is low
+     - up to 2 pF, connected 21 ns or more after CLK falls (datasheet, Output)
+     - up to 2 pF, connected 21 ns or more after CLK falls (datasheet, Output)
 
 The tone and edge benches of both ranges were run at every corner of that envelope (0.8 and 1.2
 times the nominal clock, 45 and 55% duty, 0.8 and 1.2 uA), at ss_cold and ff_hot, with 2 pF on
