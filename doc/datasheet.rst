@@ -131,7 +131,7 @@ and VIN and VCM through 1 kOhm.
      - VDD/2
      -
      - V
-   * - Load capacitance on VOUT, connected 21 ns or more after CLK falls
+   * - Load capacitance on VOUT, a switched load connected as given under Output
      -
      -
      - 2

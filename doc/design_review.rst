@@ -211,11 +211,11 @@ close a finding.
      - clkgen_width_top, clkgen_width_duty, clkgen_gap_top and clkgen_lead_top at 614 kHz,
        ugf_narrow_top and ugf_wide_top, and f3db_narrow_top and f3db_wide_top (the model with its
        settling at the top clock, 45% duty and 0.8 uA)
-   * - A 2 pF sampling load connected as CLK falls gives -1.32 dB and 2.81% THD, because phase 1
-       ends up to 21 ns later.
+   * - A 2 pF sampling load connected as CLK falls gives -1.32 dB and 2.81% THD, as phase 1 ends
+       up to 21 ns later.
      - high
-     - The datasheet has switched loads connect 21 ns or more after CLK falls.
-     - p1_end_ns at every corner
+     - Switched loads must connect 21 ns or more after CLK falls (datasheet).
+     - none, p1_end_ns is printed, not judged
 
 Checked and found sound: the leapfrog signs and LDI phasing, the bottom-plate release order,
 VCM recovery, input-pair headroom at ss_cold, switch leakage at ff_hot, clkgen gap and lead over

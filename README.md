@@ -143,19 +143,19 @@ loads VOUT with 2 pF, the datasheet's largest load.
 
 Rows from gain_narrow to flow_route are the specification's, locked in
 `signoff/magpie_ladder.limits.toml`. The rows below them are the project's own: switch time
-constants, amplifier gain, slew, margins and crossover with 2 pF on VOUT, offset, bias
-compliance, the fit residuals, the wide range's THD, the model's gain against the transistors' at
-each tone bench's own tone, the anti-alias attenuation at the first alias band, the clock
-generator's timing and parking, the reference and integrator kicks at a RANGE step, the reset
-test on the routed logic, the control logic's sequence in every whole-filter run, the shutdown
-current of the analog blocks and their hold, the distance of VOUT from VCM while the bias starts,
-recovery from mode changes, and the operating envelope's ends (crossover and margins at 0.8 and 1.2 uA, the clock
-generator at 614 kHz with 45 and 55% duty, the anti-alias pole at the lowest and highest clock,
-the model's corner at the top clock, and the wide THD at 1.2 uA). A figure is the worst over the runs at that corner (both range settings where a row has
-them). The noise figure is an estimate (see Benches) and misses its stretch row, dominated by the
-charge that each integrator keeps across its Ci. The offset is the worst of ten fixed mismatch
-seeds at tt in the wide range, and ota_offset_sigma the standard deviation of the OTA's input
-offset over ten seeds.
+constants, amplifier gain, slew, margins and crossover with 2 pF on VOUT, offset, bias compliance,
+the fit residuals, the wide range's THD, the model's gain against the transistors' at each tone
+bench's own tone, the anti-alias attenuation at the first alias band, the clock generator's timing
+and parking, the reference and integrator kicks at a RANGE step, the reset test on the routed logic,
+the control logic's sequence in every whole-filter run, the shutdown current of the analog blocks
+and their hold, the distance of VOUT from VCM while the bias starts, recovery from mode changes, and
+the operating envelope's ends (crossover and margins at 0.8 and 1.2 uA, the clock generator
+at 614 kHz with 45 and 55% duty, the anti-alias pole at the lowest and highest clock, the model's
+corner at the top clock, and the wide THD at 1.2 uA). A figure is the worst over the runs at that
+corner (both range settings where a row has them). The noise figure is an estimate (see Benches)
+and misses its stretch row, dominated by the charge that each integrator keeps across its Ci. The
+offset is the worst of ten fixed mismatch seeds at tt in the wide range, and ota_offset_sigma the
+standard deviation of the OTA's input offset over ten seeds.
 
 The f3db rows are the model's, over ten fixed mismatch seeds at every corner. The agreement
 rows compare the stop bench's own transistor attenuation at 4 fedge with the model's, built from
@@ -435,16 +435,16 @@ falling (16). startup and edge_wide also print `enable_excursion_mv`, the larges
 VOUT from VCM, in the raw record rather than its samples, from EN rising until rst falls
 (`python3 -m magpie.post enable`).
 
-`stop` runs both ranges in one transient, because ngspice cannot restart the logic's d_cosim
-after a reset: 128 narrow cycles, EN low while the clock, RANGE and the tone change, then 128
-wide cycles. `shutdown` holds EN low from power-up, raises it with a tone running and drops it
-again, and prints the supply current of the analog blocks with EN low as shutdown_current. IREF is
-excluded (it has an ammeter in its pin), and so is ctrl, whose clocked flip-flops run as logic in
-Icarus and draw no supply current there. It also prints the worst distance from VCM of every
-integrator output, summing node and shared plate, and whether the phases are parked. `mode` runs a 4 kHz tone at 0.4 V peak, switches RANGE and the
-clock (through a kit mux) from narrow to wide and back, then drops EN for five cycles.
-`magpie/recovery.py` fits the settled tone at the end of each stretch and prints the clock
-cycles until VOUT stays within 1% of it after each change, the largest sampled distance from
+`stop` runs both ranges in one transient, because ngspice cannot restart the logic's d_cosim after a
+reset: 128 narrow cycles, EN low while the clock, RANGE and the tone change, then 128 wide cycles.
+`shutdown` holds EN low from power-up, raises it with a tone running and drops it again, and prints
+the supply current of the analog blocks with EN low as shutdown_current. IREF is excluded (it has an
+ammeter in its pin), and so is ctrl, whose clocked flip-flops run as logic in Icarus and draw no
+supply current there. It also prints the worst distance from VCM of every integrator output, summing
+node and shared plate, and whether the phases are parked. `mode` runs a 4 kHz tone at 0.4 V peak,
+switches RANGE and the clock (through a kit mux) from narrow to wide and back, then drops EN for
+five cycles. `magpie/recovery.py` fits the settled tone at the end of each stretch and prints the
+clock cycles until VOUT stays within 1% of it after each change, the largest sampled distance from
 it after a RANGE change, and the largest distance of VOUT from VCM over the whole run. The mode
 bench runs at every corner.
 
